@@ -1,0 +1,55 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LEAVES := input_pair
+DRAW_SOURCES := $(wildcard tcl/*.tcl) sizing/sizes.tcl
+NETLIST_SOURCES := sizing/netlist.tcl sizing/write_netlist.tcl sizing/sizes.tcl
+
+GDS := $(LEAVES:%=build/gds/%.gds)
+SCHEMATICS := $(LEAVES:%=build/schematic/%.spice)
+
+.PHONY: all mag test lock signoff clean
+
+all: $(GDS) $(SCHEMATICS)
+
+# LAYOUT
+# mag/ holds the drawn cells under version control; `make mag` redraws them
+# from tcl/, and `make test` fails when the two have drifted apart.
+mag: | build
+	cd mag && COITILE_CELLS="$(LEAVES)" COITILE_OUT=$(CURDIR)/mag $(MAGIC) $(CURDIR)/tcl/draw.tcl > $(CURDIR)/build/draw.log 2>&1 || (cat $(CURDIR)/build/draw.log; exit 1)
+
+build/gds/%.gds: mag/%.mag | build/gds
+	COITILE_MAG=$(CURDIR)/mag COITILE_CELL=$* COITILE_GDS=$(CURDIR)/$@ $(MAGIC) tcl/gds.tcl > build/gds/$*.log 2>&1
+	test -s $@
+
+build/mag/.drawn: $(DRAW_SOURCES) | build
+	rm -rf build/mag
+	COITILE_CELLS="$(LEAVES)" COITILE_OUT=$(CURDIR)/build/mag $(MAGIC) tcl/draw.tcl > build/draw.log 2>&1 || (cat build/draw.log; exit 1)
+	touch $@
+
+# SCHEMATICS
+build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
+	tclsh sizing/write_netlist.tcl $* sizing/sizes.tcl $@
+
+build build/gds build/schematic:
+	mkdir -p $@
+
+# CHECKS
+test: all build/mag/.drawn
+	tclsh tests/all.tcl
+	for cell in $(LEAVES); do \
+	    for file in mag/$$cell.mag $$(cd mag && ls $${cell}_*.mag 2>/dev/null | sed 's|^|mag/|'); do \
+	        diff -q -I '^timestamp' $$file build/$$file > /dev/null || { echo "$$file differs from a fresh drawing: run make mag"; exit 1; }; \
+	    done; \
+	done
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+signoff: all
+	signoff run signoff/slice.toml
+
+clean:
+	rm -rf build

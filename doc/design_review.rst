@@ -1,0 +1,106 @@
+Design review
+=============
+
+Three reviewers read the plan against the specification, one on ordinary
+operation, one at limits, errors and mode changes, and one against the
+budgets. The design review of the plan merges their findings where two or
+three found the same fault, and the architecture has been changed for each.
+Numbers marked (probe) come from the reviewers' short ngspice runs of one
+device or small circuit on the kit's models, with ideal sources and no
+extraction. The other numbers are hand calculations.
+
+The repository holds the skeleton, the sizing table (``sizing/sizes.tcl``)
+and the ``input_pair`` cell, which is clean in DRC, LVS and extraction under
+``signoff run signoff/slice.toml``. Nothing else is built, so the last column
+names the part of the project that will bring each test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test and status
+   * - R1
+     - high
+     - At 2.0 V input the 8/2 pair leaves 0.58 to 0.62 V for the tail
+       (probe), but a cascoded tail needs 0.73 to 0.86 V with its margins.
+       Its overdrive of 0.34 to 0.38 V was also above 10% of VDD.
+     - A single 4/4 tail, 0.38 to 0.41 V above saturation at 2.0 V (probe),
+       and a 2/8 load, with a 50 mV VDS margin. The cascoded mirror moves to
+       the edge cell's bias turn-around.
+     - Bias-margin rule test at both input ends, with a case 10 mV past the
+       margin that must fail. Not built yet. It comes with the sizing
+       package in the next issue, "Hand analysis".
+   * - R2
+     - high
+     - A minimum transmission gate into 50 fF holds 17.0, 15.0 and 1.5 mV
+       below the tracked level at 0.5, 1.25 and 2.0 V (probe). The held gain
+       error is about +0.8%, and 5 of 40 offset samples pass 20 mV (probe).
+     - The gain_error, offset and offset_each rows are taken on the held
+       output. The sample switch is charge-balanced for a pedestal of 5 mV
+       or less.
+     - Not built yet. The pedestal will be checked at schematic level with the
+       ``tgate`` cell ("Remaining leaf cells"), and the hold benches come
+       later with the slice benches.
+   * - R3
+     - high
+     - With four 13.1 fF units and one dropped, noise at ss 85 C is 488 uV
+       for a 120 fF load and 505 uV for 105 fF (probe). Catching the fault
+       then depends on 15 fF of parasitics and trnoise scatter.
+     - Two units of 25 fF. The fault case becomes about 511 uV at tt and
+       547 to 561 uV at ss 85 C, with at least 250 held samples.
+     - Not built yet. The units come with the ``cap_array`` cell ("Remaining
+       leaf cells"). The structure check counting units and the noise fault
+       entry come later with the noise bench.
+   * - R4
+     - high
+     - One tiler procedure wrote both the slice layout and its schematic, so
+       a buffer port swap landed in both views and LVS passed.
+     - Schematics are drawn apart, with no shared code. Leaf netlists come
+       from the Tcl netlist writer in ``sizing/``, and the slice and strip
+       from xschem.
+     - The port-swap fault entry comes with the tiler ("Tiler") and is not
+       built yet. For ``input_pair`` the split is in place, with layout from
+       ``tcl/input_pair.tcl`` and schematic from ``sizing/netlist.tcl``.
+   * - R5
+     - high
+     - A 1280-device transient took 41.5 s for ten 10 ns cycles (probe). The
+       full pattern list then needs about 50 minutes for three corners, and
+       the read-bitline fault runs it again, against the 60-minute CI limit.
+     - A CI short form of about 68 cycles, and the full list run before a
+       release. C-only extraction or a trimmed array is used if it still
+       does not fit.
+     - Timing of the line buffer's spec run and of the whole CI run. Not
+       built yet. It comes with the line buffer issues, not started.
+   * - R6
+     - medium
+     - The load's gm is 0.70 of the pair's (probe), not 0.35, so 3 sigma is
+       8.8 mV. A pair device widened by 10% moves the offset by -5.4 to
+       -8.3 mV (probe), and neither offset row fails.
+     - The offset budget is corrected in the architecture. The widened
+       device becomes a listed miss with its measured figure.
+     - Not built yet. The fixed-seed 40-sample run with and without the
+       patch, and the layout-only variant caught by LVS and the structure
+       check, come later.
+   * - R7
+     - medium
+     - With the sample switch open, .noise floats the held node to 0.43 to
+       0.44 V, and leakage noise from 1 Hz gives 759 uV at ss 85 C (probe).
+       A droop confirmation from that point reads zero leakage.
+     - The buffer's .noise is taken with its input held by a noiseless
+       source at 1.25 V, and droop from the current of a source holding the
+       node.
+     - Held-input and track-mode .noise must agree within 10% at ss 85 C.
+       Not built yet. It comes later with the noise and droop benches.
+   * - R8
+     - medium
+     - At ss, -40 C and 2.97 V an NMOS-only row select has 1.4 Mohm at
+       2.0 V, so the bus alone takes 840 ns (probe).
+     - A transmission-gate row select in ``bus_segment``, as in the pixel of
+       "Analog readout circuits for a filterless color CMOS image sensor"
+       (section 2.2.2, Figure C.1).
+     - Not built yet. The gate comes with ``bus_segment`` ("Remaining leaf
+       cells"), and the crossing run comes later.

@@ -1,0 +1,77 @@
+package require Tcl 8.6
+package provide coitile::netlist 1.0
+
+namespace eval coitile::netlist {
+    variable keys {model w l nf}
+}
+
+proc coitile::netlist::read_table {path} {
+    variable keys
+    if {![file exists $path]} {
+        error "sizing table $path not found"
+    }
+    set handle [open $path]
+    set text [regsub -all -line {^\s*#.*$} [read $handle] ""]
+    close $handle
+    if {[catch {dict size $text}] || [dict size $text] == 0} {
+        error "sizing table $path is not a list of cells and their sizes"
+    }
+    dict for {cell size} $text {
+        if {[catch {dict size $size}]} {
+            error "sizing table $path: entry $cell is not a list of keys and values"
+        }
+        foreach key $keys {
+            if {![dict exists $size $key]} {
+                error "sizing table $path: entry $cell has no $key"
+            }
+        }
+        foreach key {w l nf} {
+            set value [dict get $size $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizing table $path: entry $cell has $key '$value', not a positive number"
+            }
+        }
+        if {![string is integer -strict [dict get $size nf]]} {
+            error "sizing table $path: entry $cell has a fractional finger count"
+        }
+    }
+    return $text
+}
+
+proc coitile::netlist::um {value} {
+    return "[format %g $value]u"
+}
+
+proc coitile::netlist::device {name d g s b size {w {}} {nf {}}} {
+    if {$w eq ""} {set w [dict get $size w]}
+    if {$nf eq ""} {set nf [dict get $size nf]}
+    return "$name $d $g $s $b [dict get $size model] w=[um $w] l=[um [dict get $size l]] ng=$nf"
+}
+
+# CELLS
+proc coitile::netlist::input_pair {table} {
+    set size [dict get $table input_pair]
+    set finger [expr {[dict get $size w] / [dict get $size nf]}]
+    set lines [list ".subckt input_pair INP INN DP DN CS"]
+    lappend lines [device XA DP INP CS CS $size]
+    lappend lines [device XB DN INN CS CS $size]
+    foreach name {XDA1 XDA2} {lappend lines [device $name DP CS CS CS $size $finger 1]}
+    foreach name {XDB1 XDB2} {lappend lines [device $name DN CS CS CS $size $finger 1]}
+    lappend lines ".ends"
+    return $lines
+}
+
+proc coitile::netlist::write {cell table_path out_path} {
+    set table [read_table $table_path]
+    if {![dict exists $table $cell]} {
+        error "sizing table $table_path has no entry for $cell"
+    }
+    if {[info commands ::coitile::netlist::$cell] eq ""} {
+        error "no netlist writer for cell $cell"
+    }
+    set lines [list "* $cell, written by sizing/netlist.tcl from the sizing table"]
+    lappend lines {*}[$cell $table]
+    set handle [open $out_path w]
+    puts $handle [join $lines \n]
+    close $handle
+}

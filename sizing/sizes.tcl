@@ -1,0 +1,22 @@
+# Device sizes in um. w is the whole width of one device, split into nf fingers.
+
+input_pair {
+    model sg13_hv_pmos
+    w 8.0
+    l 2.0
+    nf 4
+}
+
+load_mirror {
+    model sg13_hv_nmos
+    w 2.0
+    l 8.0
+    nf 1
+}
+
+tail_source {
+    model sg13_hv_pmos
+    w 4.0
+    l 4.0
+    nf 1
+}

@@ -1,0 +1,52 @@
+namespace eval coitile {
+    variable rules [dict create \
+        contact        0.16 \
+        contact_space  0.18 \
+        diff_contact   0.07 \
+        metal1_width   0.16 \
+        metal1_space   0.18 \
+        metal1_via     0.05 \
+        via            0.20 \
+        via_space      0.22 \
+        metal_width    0.20 \
+        metal_space    0.21 \
+        metal_via      0.05 \
+        diff_space     0.21 \
+        gate_contact   0.19 \
+        well_tie_hv    0.62 \
+        well_pdiff_hv  0.62 \
+        well_space     1.80 \
+    ]
+}
+
+proc coitile::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+# Paint one layer over a box given in um
+proc coitile::paint_box {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc coitile::label_box {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+proc coitile::pad1 {xc yc} {
+    set half [expr {[rule via] / 2.0 + [rule metal1_via]}]
+    paint_box metal1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+proc coitile::via1 {xc yc} {
+    set half [expr {[rule via] / 2.0}]
+    paint_box via1 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+proc coitile::via2 {xc yc} {
+    set half [expr {[rule via] / 2.0}]
+    paint_box via2 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}

@@ -1,0 +1,6 @@
+input_pair {
+    model sg13_hv_pmos
+    w 6.0
+    l 1.5
+    nf 2
+}

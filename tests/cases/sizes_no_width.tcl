@@ -1,0 +1,5 @@
+input_pair {
+    model sg13_hv_pmos
+    l 1.5
+    nf 2
+}

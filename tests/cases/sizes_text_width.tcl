@@ -1,0 +1,6 @@
+input_pair {
+    model sg13_hv_pmos
+    w eight
+    l 1.5
+    nf 2
+}

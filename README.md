@@ -1,0 +1,34 @@
+# coitile
+
+coitile is the column readout of an image-sensor test tile on IHP SG13G2. Every
+column of the pixel array ends in a 12 um wide slice that samples the pixel level
+from the column bus onto a 50 fF MIM capacitor through a charge-balanced hv
+transmission gate, and buffers the held level onto a shared output bus with a
+five-transistor hv amplifier in unity feedback and a read switch. Sixteen slices
+and two edge cells, one of which holds the bias turn-around, form a strip. The
+customer's priority is least area per column.
+
+Below the strip sits an 8T SRAM line buffer of 16 words by 8 bits at 1.2 V, one
+ADC byte for each column. Every cell is drawn by a Magic Tcl procedure with the
+kit's device generators, and its schematic is written apart from the layout, so
+that LVS compares two independent descriptions.
+
+## Set-up and test
+
+    make          # every layout, netlist and report from source into build/
+    make test     # the project's own tests
+
+`make mag` redraws the committed cells in mag/ from tcl/, and `make signoff` runs
+the sign-off. `make lock` copies the locked limits into signoff/.
+
+## Tools
+
+The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic
+8.3, ngspice, KLayout, xschem 3.4, Netgen, tclsh with tcllib, and the machine's
+`signoff` command. `signoff run signoff/slice.toml` judges the slice, and only a
+last line of `SIGNOFF PASS` is signed off. Items not met yet stand in
+signoff/pending with their reasons. The xschem here is 3.4.7, a later release
+of 3.4.
+
+CI runs `.ci/run`, which installs what is missing, builds, tests, runs the
+sign-off and prints signoff/pending.
