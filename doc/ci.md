@@ -1,0 +1,15 @@
+# CI
+
+`.ci/run` installs what is missing, then runs `make`, `make test` and
+`signoff run signoff/slice.toml` whole, and prints signoff/pending. It exits
+non-zero when any step fails or the sign-off ends in FAIL or ERROR.
+
+## Measured time
+
+| Date | Machine | Content | Time |
+|---|---|---|---|
+| 2026-12-23 | this machine, 8 cores, clean clone, empty HOME | input_pair drawn, every other cell pending | 11 s |
+
+The budget is 60 minutes on a machine that may have only 2 cores. Every run
+uses one ngspice thread, so the slice benches scale with the corner and sample
+counts rather than with the core count.
