@@ -6,13 +6,15 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/
 LEAVES := input_pair
 DRAW_SOURCES := $(wildcard tcl/*.tcl) sizing/sizes.tcl
 NETLIST_SOURCES := sizing/netlist.tcl sizing/write_netlist.tcl sizing/sizes.tcl
+NETLISTED := input_pair load_mirror tail_source cascode_mirror edge_left column_buffer
+SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_ron.sp signoff/slice.limits.toml
 
 GDS := $(LEAVES:%=build/gds/%.gds)
-SCHEMATICS := $(LEAVES:%=build/schematic/%.spice)
+SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
 .PHONY: all mag test lock signoff clean
 
-all: $(GDS) $(SCHEMATICS)
+all: $(GDS) $(SCHEMATICS) doc/sizing.md
 
 # LAYOUT
 # mag/ holds the drawn cells under version control; `make mag` redraws them
@@ -32,6 +34,13 @@ build/mag/.drawn: $(DRAW_SOURCES) | build
 # SCHEMATICS
 build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
 	tclsh sizing/write_netlist.tcl $* sizing/sizes.tcl $@
+
+# HAND ANALYSIS
+# doc/sizing.md is committed; it is rebuilt whenever the sizing table, the
+# analysis or the decks change.
+doc/sizing.md: $(SIZING_SOURCES) $(SCHEMATICS)
+	rm -rf build/sizing
+	tclsh sizing/report.tcl $@ build/sizing
 
 build build/gds build/schematic:
 	mkdir -p $@

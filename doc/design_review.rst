@@ -31,9 +31,14 @@ names the part of the project that will bring each test.
      - A single 4/4 tail, 0.38 to 0.41 V above saturation at 2.0 V (probe),
        and a 2/8 load, with a 50 mV VDS margin. The cascoded mirror moves to
        the edge cell's bias turn-around.
-     - Bias-margin rule test at both input ends, with a case 10 mV past the
-       margin that must fail. Not built yet. It comes with the sizing
-       package in the next issue, "Hand analysis".
+     - Covered by ``tests/r1.test`` in ``make test``. The margin rule
+       (``sizing/bias.tcl``) reads ngspice operating points of the
+       schematic buffer at 0.5 and 2.0 V at the three binding corners and
+       at ff, 85 C and 2.97 V. The first plan's cascoded tail fails (tail
+       overdrive 10.3 to 12.2% of VDD, cascode VDS 25 to 36 mV, load
+       overdrive 4.2 to 4.8%), and the single 4/4 tail with the 2/8 load
+       passes with at least 160 mV of VDS margin. ``tests/bias.test``
+       holds the cases just past each limit (4.9%, 10.1% and 49 mV).
    * - R2
      - high
      - A minimum transmission gate into 50 fF holds 17.0, 15.0 and 1.5 mV

@@ -42,6 +42,13 @@ proc coitile::netlist::um {value} {
     return "[format %g $value]u"
 }
 
+proc coitile::netlist::entry {table cell} {
+    if {![dict exists $table $cell]} {
+        error "sizing table has no entry for $cell"
+    }
+    return [dict get $table $cell]
+}
+
 proc coitile::netlist::device {name d g s b size {w {}} {nf {}}} {
     if {$w eq ""} {set w [dict get $size w]}
     if {$nf eq ""} {set nf [dict get $size nf]}
@@ -50,7 +57,7 @@ proc coitile::netlist::device {name d g s b size {w {}} {nf {}}} {
 
 # CELLS
 proc coitile::netlist::input_pair {table} {
-    set size [dict get $table input_pair]
+    set size [entry $table input_pair]
     set finger [expr {[dict get $size w] / [dict get $size nf]}]
     set lines [list ".subckt input_pair INP INN DP DN CS"]
     lappend lines [device XA DP INP CS CS $size]
@@ -61,12 +68,51 @@ proc coitile::netlist::input_pair {table} {
     return $lines
 }
 
+proc coitile::netlist::load_mirror {table} {
+    set size [entry $table load_mirror]
+    return [list ".subckt load_mirror D1 D2 VSS" \
+        [device XD D1 D1 VSS VSS $size] \
+        [device XO D2 D1 VSS VSS $size] \
+        ".ends"]
+}
+
+proc coitile::netlist::tail_source {table} {
+    set size [entry $table tail_source]
+    return [list ".subckt tail_source CS VBP VDD" \
+        [device XT CS VBP VDD VDD $size] \
+        ".ends"]
+}
+
+proc coitile::netlist::cascode_mirror {table} {
+    set size [entry $table cascode_mirror]
+    set cascode [dict replace $size w [dict get $size cascode_w] l [dict get $size cascode_l]]
+    return [list ".subckt cascode_mirror IN OUT VSS" \
+        [device XCD IN IN MID VSS $cascode] \
+        [device XMD MID MID VSS VSS $size] \
+        [device XCO OUT IN LOW VSS $cascode] \
+        [device XMO LOW MID VSS VSS $size] \
+        ".ends"]
+}
+
+proc coitile::netlist::edge_left {table} {
+    set size [entry $table bias_diode]
+    return [list ".subckt edge_left IBIAS VBP VDD VSS" \
+        "XM IBIAS VBP VSS cascode_mirror" \
+        [device XP VBP VBP VDD VDD $size] \
+        ".ends"]
+}
+
+proc coitile::netlist::column_buffer {table} {
+    return [list ".subckt column_buffer INP OUT VBP VDD VSS" \
+        "XPAIR INP OUT DP OUT CS input_pair" \
+        "XLOAD DP OUT VSS load_mirror" \
+        "XTAIL CS VBP VDD tail_source" \
+        ".ends"]
+}
+
 proc coitile::netlist::write {cell table_path out_path} {
     set table [read_table $table_path]
-    if {![dict exists $table $cell]} {
-        error "sizing table $table_path has no entry for $cell"
-    }
-    if {[info commands ::coitile::netlist::$cell] eq ""} {
+    if {[info commands ::coitile::netlist::$cell] eq "" || $cell in {read_table um device entry write}} {
         error "no netlist writer for cell $cell"
     }
     set lines [list "* $cell, written by sizing/netlist.tcl from the sizing table"]

@@ -20,3 +20,33 @@ tail_source {
     l 4.0
     nf 1
 }
+
+cascode_mirror {
+    model sg13_hv_nmos
+    w 2.0
+    l 4.0
+    nf 1
+    cascode_w 2.0
+    cascode_l 4.0
+}
+
+bias_diode {
+    model sg13_hv_pmos
+    w 4.0
+    l 4.0
+    nf 1
+}
+
+sample_switch_n {
+    model sg13_hv_nmos
+    w 0.6
+    l 0.45
+    nf 1
+}
+
+sample_switch_p {
+    model sg13_hv_pmos
+    w 0.6
+    l 0.4
+    nf 1
+}

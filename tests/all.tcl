@@ -1,5 +1,8 @@
 package require tcltest
-tcltest::configure -testdir [file dirname [file normalize [info script]]] {*}$argv
+set here [file dirname [file normalize [info script]]]
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+tcltest::configure -testdir $here -tmpdir $scratch {*}$argv
 set failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
