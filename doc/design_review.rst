@@ -109,3 +109,55 @@ names the part of the project that will bring each test.
        (section 2.2.2, Figure C.1).
      - Not built yet. The gate comes with ``bus_segment`` ("Remaining leaf
        cells"), and the crossing run comes later.
+
+Second review
+-------------
+
+A second reading of the plan raised five cases. Each was tried with the
+shortest run that shows it, where a part exists to run it on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - Case
+     - Failing case
+     - Run and result
+     - Answer
+   * - 1
+     - Clamping the held node in the buffer's .noise hides the feedback of
+       the output onto the held node through the pair's gate capacitance.
+     - Schematic buffer at ss, 85 C, into 100 fF: 371 uV clamped, 464 uV
+       with the node floating on a noiseless 1 Tohm. About 553 uV with
+       kT/C, so the case held.
+     - The noise bench floats the node in band, and the band-limiting
+       output MIM is sized from that figure (334 uV with 200 fF at the
+       output in the same probe). Row noise_floating, pending until the
+       noise bench exists.
+   * - 2
+     - The benches keep RD closed while sampling, so coupling from OUT and
+       RD onto the held node in a strip is never exercised.
+     - Needs the tiled slice. Not run.
+     - Gain, offset and droop benches sample with RD open and OUT preset to
+       the opposite end. Rows gain_error_late_read and offset_late_read,
+       pending.
+   * - 3
+     - A checkerboard pattern passes a decoder that ignores A1 to A3, and
+       read-after-write order misses later corruption.
+     - Line buffer not built. Not run.
+     - The short form writes {i, ~i} to all words before reading, then the
+       inverse. Row linebuf pattern_address, pending.
+   * - 4
+     - The shortest bench at a crossing cannot show the top of the input
+       range failing.
+     - Schematic buffer at ss, -40 C, 2.97 V: the margin rule passes at
+       1.25 V and fails at 2.0 V (tail VDS 0.15 V, VDSAT 0.18 V). The case
+       held.
+     - Crossings run the settling and gain-error benches over 0.5 to 2.0 V.
+       Crossing rows at ss, -40 C, 2.97 V and ff, 85 C, 2.97 V, pending.
+   * - 5
+     - Charge balancing depends on SMP and SMPB switching together, and
+       nothing bounds their skew.
+     - The balanced switch is not drawn yet. Not run.
+     - SMPB is made from SMP in edge_left and driven from there. Row
+       pedestal_driven, pending until the drivers exist.
