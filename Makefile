@@ -3,10 +3,11 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LEAVES := input_pair
-DRAW_SOURCES := $(wildcard tcl/*.tcl) sizing/sizes.tcl
+LEAVES := $(basename $(notdir $(wildcard tcl/cells/*.tcl)))
+DRAW_SOURCES := $(wildcard tcl/*.tcl tcl/lib/*.tcl tcl/cells/*.tcl) sizing/sizes.tcl
 NETLIST_SOURCES := sizing/netlist.tcl sizing/write_netlist.tcl sizing/sizes.tcl
-NETLISTED := input_pair load_mirror tail_source cascode_mirror edge_left column_buffer
+NETLISTED := input_pair load_mirror tail_source cascode_mirror edge_left edge_right column_buffer \
+    tgate cap_unit cap_array tap_n tap_p bus_segment
 SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_ron.sp signoff/slice.limits.toml
 
 GDS := $(LEAVES:%=build/gds/%.gds)

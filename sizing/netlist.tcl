@@ -110,9 +110,58 @@ proc coitile::netlist::column_buffer {table} {
         ".ends"]
 }
 
+proc coitile::netlist::tgate {table} {
+    set n [entry $table tgate_n]
+    set p [entry $table tgate_p]
+    return [list ".subckt tgate A B CK CKB VDD VSS" \
+        [device XN A CK B VSS $n] \
+        [device XP A CKB B VDD $p] \
+        [device XDN B CKB B VSS $n [dict get $n dummy_w] 1] \
+        [device XDP B CK B VDD $p [dict get $p dummy_w] 1] \
+        ".ends"]
+}
+
+proc coitile::netlist::capacitor {name top bottom size} {
+    return "$name $top $bottom [dict get $size model] w=[um [dict get $size w]] l=[um [dict get $size l]]"
+}
+
+proc coitile::netlist::cap_unit {table} {
+    set size [entry $table cap_unit]
+    return [list ".subckt cap_unit TOP BOT" [capacitor XC TOP BOT $size] ".ends"]
+}
+
+proc coitile::netlist::cap_array {table} {
+    set size [entry $table cap_unit]
+    return [list ".subckt cap_array TOP BOT" \
+        [capacitor XC1 TOP BOT $size] \
+        [capacitor XC2 TOP BOT $size] \
+        ".ends"]
+}
+
+proc coitile::netlist::tap_n {table} {
+    return [list ".subckt tap_n VDD" ".ends"]
+}
+
+proc coitile::netlist::tap_p {table} {
+    return [list ".subckt tap_p VSS" ".ends"]
+}
+
+proc coitile::netlist::edge_right {table} {
+    return [list ".subckt edge_right VDD VSS" ".ends"]
+}
+
+proc coitile::netlist::bus_segment {table} {
+    set n [entry $table row_select_n]
+    set p [entry $table row_select_p]
+    return [list ".subckt bus_segment COL PIX RS RSB VDD VSS" \
+        [device XN PIX RS COL VSS $n] \
+        [device XP PIX RSB COL VDD $p] \
+        ".ends"]
+}
+
 proc coitile::netlist::write {cell table_path out_path} {
     set table [read_table $table_path]
-    if {[info commands ::coitile::netlist::$cell] eq "" || $cell in {read_table um device entry write}} {
+    if {[info commands ::coitile::netlist::$cell] eq "" || $cell in {read_table um device entry write capacitor}} {
         error "no netlist writer for cell $cell"
     }
     set lines [list "* $cell, written by sizing/netlist.tcl from the sizing table"]

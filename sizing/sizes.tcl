@@ -50,3 +50,40 @@ sample_switch_p {
     l 0.4
     nf 1
 }
+
+tgate_n {
+    model sg13_hv_nmos
+    w 0.6
+    l 0.45
+    nf 1
+    dummy_w 0.3
+}
+
+tgate_p {
+    model sg13_hv_pmos
+    w 0.6
+    l 0.4
+    nf 1
+    dummy_w 0.3
+}
+
+cap_unit {
+    model cap_cmim
+    w 4.0
+    l 4.0
+    nf 1
+}
+
+row_select_n {
+    model sg13_hv_nmos
+    w 0.6
+    l 0.45
+    nf 1
+}
+
+row_select_p {
+    model sg13_hv_pmos
+    w 0.6
+    l 0.4
+    nf 1
+}

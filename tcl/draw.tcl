@@ -2,13 +2,28 @@
 namespace eval coitile {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 }
-foreach part {rules sizing devices guard_ring input_pair} {
-    source [file join $coitile::root tcl $part.tcl]
+foreach path [concat [lsort [glob [file join $coitile::root tcl lib *.tcl]]] \
+                    [lsort [glob [file join $coitile::root tcl cells *.tcl]]]] {
+    source $path
+}
+
+# A cell that places other leaves names them in CELL_uses; they are drawn first.
+proc coitile::order {cells} {
+    set ordered {}
+    foreach cell $cells {
+        if {[info commands ::coitile::${cell}_uses] ne ""} {
+            foreach used [order [::coitile::${cell}_uses]] {
+                if {$used ni $ordered} {lappend ordered $used}
+            }
+        }
+        if {$cell ni $ordered} {lappend ordered $cell}
+    }
+    return $ordered
 }
 
 file mkdir $env(COITILE_OUT)
 cd $env(COITILE_OUT)
-foreach cell $env(COITILE_CELLS) {
+foreach cell [coitile::order $env(COITILE_CELLS)] {
     file delete -force $cell.mag
     load $cell -force
     box values 0 0 0 0
