@@ -13,7 +13,7 @@ SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_r
 GDS := $(LEAVES:%=build/gds/%.gds)
 SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
-.PHONY: all mag test lock signoff clean
+.PHONY: all mag test tapcheck lock signoff clean
 
 all: $(GDS) $(SCHEMATICS) doc/sizing.md
 
@@ -47,12 +47,20 @@ build build/gds build/schematic:
 	mkdir -p $@
 
 # CHECKS
-test: all build/mag/.drawn
+test: all build/mag/.drawn tapcheck
 	tclsh tests/all.tcl
 	for cell in $(LEAVES); do \
 	    for file in mag/$$cell.mag $$(cd mag && ls $${cell}_*.mag 2>/dev/null | sed 's|^|mag/|'); do \
 	        diff -q -I '^timestamp' $$file build/$$file > /dev/null || { echo "$$file differs from a fresh drawing: run make mag"; exit 1; }; \
 	    done; \
+	done
+
+# Cells without devices, which signoff's LVS does not take
+DEVICELESS := tap_n tap_p edge_right
+tapcheck: $(DEVICELESS:%=build/schematic/%.spice)
+	for cell in $(DEVICELESS); do \
+	    signoff extract signoff/slice.toml $$cell > build/tapcheck_$$cell.log 2>&1 || { cat build/tapcheck_$$cell.log; exit 1; }; \
+	    tclsh tools/tapcheck.tcl build/extracted/$$cell.spice build/schematic/$$cell.spice || exit 1; \
 	done
 
 lock:

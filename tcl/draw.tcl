@@ -26,6 +26,7 @@ cd $env(COITILE_OUT)
 foreach cell [coitile::order $env(COITILE_CELLS)] {
     file delete -force $cell.mag
     load $cell -force
+    set coitile::current $cell
     box values 0 0 0 0
     coitile::${cell}_draw
     save $cell

@@ -1,7 +1,15 @@
+# The cell being drawn. Magic's "cellname list self" names the last cell
+# placed by getcell rather than the edit cell, so the drawing loop keeps the
+# name here.
+proc coitile::current_cell {} {
+    variable current
+    return $current
+}
+
 # Kit MOS generator wrapped to give a named unit cell, placed by its gate centre.
 # contact is the poly contact side before rotation: top or bottom.
 proc coitile::mos_unit {name model w l contact} {
-    set parent [cellname list self]
+    set parent [current_cell]
     set params [sg13g2::${model}_defaults]
     dict set params w $w
     dict set params l $l
@@ -19,7 +27,7 @@ proc coitile::mos_unit {name model w l contact} {
 
 # Gate centre of a unit cell in its own coordinates (um)
 proc coitile::gate_centre {name model} {
-    set parent [cellname list self]
+    set parent [current_cell]
     load $name
     select top cell
     set type [expr {[string match *pmos $model] ? "hvpmos" : "hvnmos"}]
@@ -35,5 +43,67 @@ proc coitile::gate_centre {name model} {
 proc coitile::place_unit {name centre angle x y} {
     lassign $centre cx cy
     box values 0 0 0 0
-    getcell $name $angle child ${cx}um ${cy}um parent ${x}um ${y}um
+    set turn [expr {$angle == 0 ? {} : [list $angle]}]
+    getcell $name {*}$turn child ${cx}um ${cy}um parent ${x}um ${y}um
+}
+
+# Boxes of a unit cell relative to its gate centre (um): gate, diffusion
+# contacts (both columns together) and poly contact
+proc coitile::unit_geometry {name model} {
+    set parent [current_cell]
+    load $name
+    select top cell
+    set hv [expr {[string match *pmos $model] ? "hvp" : "hvn"}]
+    units microns
+    set boxes {}
+    foreach {key type} [list gate ${hv}mos contacts ${hv}diffc poly_contact polycont] {
+        select area $type
+        lappend boxes $key [select bbox]
+        select clear
+    }
+    load $parent
+    lassign [dict get $boxes gate] x1 y1 x2 y2
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    set relative {}
+    dict for {key box} $boxes {
+        lassign $box x1 y1 x2 y2
+        dict set relative $key [list [expr {$x1 - $cx}] [expr {$y1 - $cy}] [expr {$x2 - $cx}] [expr {$y2 - $cy}]]
+    }
+    dict set relative centre [list $cx $cy]
+    return $relative
+}
+
+# LEAF CELLS
+# Bounding box of a drawn leaf (um), read from its .mag in the current folder
+proc coitile::cell_box {name} {
+    set parent [current_cell]
+    load $name
+    select top cell
+    units microns
+    set box [box values]
+    load $parent
+    return $box
+}
+
+# Box of a port label of a leaf, in the leaf's coordinates (um)
+proc coitile::port_box {name port} {
+    set parent [current_cell]
+    load $name
+    select top cell
+    units microns
+    set found [expr {[catch {findlabel $port}] ? "" : [box values]}]
+    load $parent
+    if {$found eq ""} {error "cell $name has no port $port"}
+    return $found
+}
+
+proc coitile::port_x {name port} {
+    lassign [port_box $name $port] x1 y1 x2 y2
+    return [expr {($x1 + $x2) / 2.0}]
+}
+
+proc coitile::place_cell {name x y} {
+    box values 0 0 0 0
+    getcell $name child 0 0 parent ${x}um ${y}um
 }

@@ -33,3 +33,19 @@ proc coitile::guard_ring {kind x1 y1 x2 y2 width} {
     paint_box $cont [expr {$x2 + $inset}] [expr {$y1 - $inset + $gap}] [expr {$ox2 - $inset}] [expr {$y2 + $inset - $gap}]
     return [list $ox1 $oy1 $ox2 $oy2]
 }
+
+# Straight tap of the same make as the ring over a box, with Metal1 on it
+# stretched to x1 and x2 of the rail (um)
+proc coitile::tap_strip {kind x1 y1 x2 y2 {rail_x1 {}} {rail_x2 {}}} {
+    switch -- $kind {
+        n {set diff hvnsubdiff; set cont hvnsubdiffcont}
+        p {set diff hvpsubdiff; set cont hvpsubdiffcont}
+        default {error "tap_strip: kind must be n or p, not '$kind'"}
+    }
+    if {$rail_x1 eq ""} {set rail_x1 $x1}
+    if {$rail_x2 eq ""} {set rail_x2 $x2}
+    set edge [rule diff_contact]
+    paint_box $diff $x1 $y1 $x2 $y2
+    paint_box metal1 $rail_x1 $y1 $rail_x2 $y2
+    paint_box $cont [expr {$x1 + $edge}] [expr {$y1 + $edge}] [expr {$x2 - $edge}] [expr {$y2 - $edge}]
+}

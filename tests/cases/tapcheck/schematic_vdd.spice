@@ -1,0 +1,3 @@
+* tap
+.subckt tap VDD
+.ends
