@@ -13,9 +13,9 @@ SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_r
 GDS := $(LEAVES:%=build/gds/%.gds)
 SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
-.PHONY: all mag test tapcheck lock signoff clean
+.PHONY: all mag test tapcheck structure lock signoff clean
 
-all: $(GDS) $(SCHEMATICS) doc/sizing.md
+all: $(GDS) $(SCHEMATICS) doc/sizing.md doc/pedestal.md
 
 # LAYOUT
 # mag/ holds the drawn cells under version control; `make mag` redraws them
@@ -39,21 +39,36 @@ build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
 # HAND ANALYSIS
 # doc/sizing.md is committed; it is rebuilt whenever the sizing table, the
 # analysis or the decks change.
-doc/sizing.md: $(SIZING_SOURCES) $(SCHEMATICS)
+doc/sizing.md: $(SIZING_SOURCES) $(SCHEMATICS) benches/segment_load.sp mag/bus_segment.mag
 	rm -rf build/sizing
+	signoff extract signoff/slice.toml bus_segment > build/extract_bus_segment.log 2>&1 || { cat build/extract_bus_segment.log; exit 1; }
 	tclsh sizing/report.tcl $@ build/sizing
+
+# The pedestal script exits non-zero when a pedestal passes 5 mV or the hand
+# estimate misses by a factor of 2.
+doc/pedestal.md: sizing/pedestal.tcl sizing/spice.tcl benches/pedestal_tgate.sp sizing/sizes.tcl $(SCHEMATICS)
+	rm -rf build/pedestal
+	tclsh sizing/pedestal.tcl $@ build/pedestal
 
 build build/gds build/schematic:
 	mkdir -p $@
 
 # CHECKS
-test: all build/mag/.drawn tapcheck
+test: all build/mag/.drawn tapcheck structure
 	tclsh tests/all.tcl
 	for cell in $(LEAVES); do \
 	    for file in mag/$$cell.mag $$(cd mag && ls $${cell}_*.mag 2>/dev/null | sed 's|^|mag/|'); do \
 	        diff -q -I '^timestamp' $$file build/$$file > /dev/null || { echo "$$file differs from a fresh drawing: run make mag"; exit 1; }; \
 	    done; \
 	done
+
+# STRUCTURE
+# Guard rings, pair dummies, pair symmetry and capacitor units, on the GDS of
+# mag/. A sign-off fault that patches tcl/ redraws mag/ with `make mag` first.
+PYTHON_EXE ?= python3
+STRUCTURE_CELLS := $(filter input_pair load_mirror cap_array,$(LEAVES))
+structure: $(STRUCTURE_CELLS:%=build/gds/%.gds)
+	$(PYTHON_EXE) tools/structure.py build/gds $(STRUCTURE_CELLS)
 
 # Cells without devices, which signoff's LVS does not take
 DEVICELESS := tap_n tap_p edge_right

@@ -60,6 +60,31 @@ foreach corner $corners {
     }
 }
 
+# SEGMENT LOAD
+# C_X of the bus model is the ac load of one off segment, from the extracted
+# bus_segment, at the worst of the three input levels.
+set segment_netlist [file join $root build extracted bus_segment.spice]
+if {![file exists $segment_netlist]} {
+    error "no extracted bus_segment at $segment_netlist (signoff extract signoff/slice.toml bus_segment)"
+}
+set c_x {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    foreach vin {0.5 1.25 2.0} {
+        set dir [file join $run_root segment ${name}_$vin]
+        set log [coitile::sizing::spice::run [file join $root benches segment_load.sp] [list $segment_netlist] $corner [list vin $vin] $dir]
+        set handle [open $log]
+        set found [regexp -line {^segment_load\s+(\S+)} [read $handle] -> value]
+        close $handle
+        if {!$found || ![string is double -strict $value] || $value <= 0} {
+            error "no segment load in $log"
+        }
+        if {![dict exists $c_x $name] || $value > [dict get $c_x $name]} {
+            dict set c_x $name $value
+        }
+    }
+}
+
 # SETTLING MODEL
 set bus [dict get $analysis bus]
 set buffer [dict get $analysis buffer]
@@ -74,15 +99,16 @@ foreach corner $corners {
     set name [dict get $corner name]
     set worst_ron [tcl::mathfunc::max {*}[dict values [dict get $r_on $name]]]
     set r_seg [expr {[dict exists $corner res] && [dict get $corner res] eq "wcs" ? [dict get $bus r_seg_wcs] : [dict get $bus r_seg]}]
-    set p [dict create n [dict get $bus n] r_seg $r_seg c_x [dict get $bus c_x] r_on $worst_ron \
-        c_eqa [dict get $bus c_eqa] c_y [expr {[dict get $bus c_x] + [dict get $bus c_eqa]}] \
+    set segment [dict get $c_x $name]
+    set p [dict create n [dict get $bus n] r_seg $r_seg c_x $segment r_on $worst_ron \
+        c_eqa [dict get $bus c_eqa] c_y [expr {$segment + [dict get $bus c_eqa]}] \
         c_z [expr {[dict get $bus c_ech] + [dict get $bus c_eqa]}]]
     set ratio [dict get $gm_over_id $name]
     set t_bus [coitile::sizing::settling::bus_time [dict replace $p c_z [expr {[dict get $p c_z] + $c_in}]]]
     set t_buffer [coitile::sizing::settling::buffer_time $i_tail [expr {$c_load + $c_in}] [dict get $buffer step] $ratio]
     set least [coitile::sizing::settling::least_tail [dict get $buffer budget] $t_bus [expr {$c_load + $c_in}] [dict get $buffer step] $ratio]
     set area [coitile::sizing::settling::largest_pair_area [dict get $buffer budget] $p $i_tail $c_load [dict get $buffer step] $ratio $l_pair [dict get $buffer cox] [dict get $buffer lov]]
-    dict set settling $name [dict create r_on $worst_ron gm_over_id $ratio t_bus $t_bus t_buffer $t_buffer least $least area $area]
+    dict set settling $name [dict create c_x $segment r_on $worst_ron gm_over_id $ratio t_bus $t_bus t_buffer $t_buffer least $least area $area]
 }
 
 # REPORT
@@ -123,11 +149,11 @@ if {[dict get $verdict pass]} {
 }
 
 lappend lines "" "## Settling" ""
-lappend lines "The column-bus model is the Elmore sum of the ladder in \"Analog readout circuits for a filterless color CMOS image sensor\", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer adds its slew over the 1.5 V step and 4.96 linear time constants into [format %.0f [expr {$c_load * 1e15}]] fF plus its own input capacitance from equation (D.11) of Appendix D ([format %.1f [expr {$c_in * 1e15}]] fF for the pair device). The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. Segment values are the hand estimates of sizing/analysis.tcl." ""
-lappend lines "| Corner | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at 1 uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |" "|---|---|---|---|---|---|---|---|"
+lappend lines "The column-bus model is the Elmore sum of the ladder in \"Analog readout circuits for a filterless color CMOS image sensor\", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer adds its slew over the 1.5 V step and 4.96 linear time constants into [format %.0f [expr {$c_load * 1e15}]] fF plus its own input capacitance from equation (D.11) of Appendix D ([format %.1f [expr {$c_in * 1e15}]] fF for the pair device). The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance." ""
+lappend lines "| Corner | C_X (fF) | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at 1 uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |" "|---|---|---|---|---|---|---|---|---|"
 dict for {name row} $settling {
     dict with row {}
-    lappend lines [format "| %s | %.2f | %.1f | %.0f | %.0f | %.0f | %.3f | %.0f |" $name [expr {$r_on / 1e3}] $gm_over_id \
+    lappend lines [format "| %s | %.2f | %.2f | %.1f | %.0f | %.0f | %.0f | %.3f | %.0f |" $name [expr {$c_x * 1e15}] [expr {$r_on / 1e3}] $gm_over_id \
         [expr {$t_bus * 1e9}] [expr {$t_buffer * 1e9}] [expr {($t_bus + $t_buffer) * 1e9}] [expr {$least * 1e6}] [expr {$area * 1e12}]]
 }
 lappend lines "" "The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 16 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch."

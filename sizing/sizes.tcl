@@ -56,7 +56,7 @@ tgate_n {
     w 0.6
     l 0.45
     nf 1
-    dummy_w 0.3
+    dummy_w 0.22
 }
 
 tgate_p {
@@ -64,13 +64,13 @@ tgate_p {
     w 0.6
     l 0.4
     nf 1
-    dummy_w 0.3
+    dummy_w 0.17
 }
 
 cap_unit {
     model cap_cmim
-    w 4.0
-    l 4.0
+    w 4.03
+    l 4.03
     nf 1
 }
 

@@ -44,6 +44,9 @@ proc coitile::sizing::spice::run {deck netlists corner params run_dir} {
     file mkdir $run_dir
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     file copy -force $kit [file join $run_dir .spiceinit]
+    set handle [open [file join $run_dir .spiceinit] a]
+    puts $handle "set num_threads=1"
+    close $handle
     file copy -force $deck [file join $run_dir [file tail $deck]]
 
     set lines [list ".lib cornerMOShv.lib mos_[dict get $corner process]"]

@@ -90,12 +90,12 @@ The rule holds at every corner and input level.
 
 ## Settling
 
-The column-bus model is the Elmore sum of the ladder in "Analog readout circuits for a filterless color CMOS image sensor", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer adds its slew over the 1.5 V step and 4.96 linear time constants into 120 fF plus its own input capacitance from equation (D.11) of Appendix D (12.0 fF for the pair device). The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. Segment values are the hand estimates of sizing/analysis.tcl.
+The column-bus model is the Elmore sum of the ladder in "Analog readout circuits for a filterless color CMOS image sensor", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer adds its slew over the 1.5 V step and 4.96 linear time constants into 120 fF plus its own input capacitance from equation (D.11) of Appendix D (12.0 fF for the pair device). The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance.
 
-| Corner | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at 1 uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |
-|---|---|---|---|---|---|---|---|
-| tt | 7.22 | 15.2 | 21 | 284 | 305 | 0.290 | 432 |
-| ss_hot | 10.70 | 12.9 | 31 | 300 | 330 | 0.309 | 391 |
-| ff_cold | 4.49 | 18.6 | 14 | 268 | 282 | 0.272 | 476 |
+| Corner | C_X (fF) | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at 1 uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.87 | 7.22 | 15.2 | 23 | 284 | 307 | 0.291 | 431 |
+| ss_hot | 1.89 | 10.70 | 12.9 | 34 | 300 | 333 | 0.310 | 390 |
+| ff_cold | 1.84 | 4.49 | 18.6 | 15 | 268 | 283 | 0.272 | 476 |
 
 The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 16 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch.
