@@ -47,9 +47,13 @@ names the part of the project that will bring each test.
      - The gain_error, offset and offset_each rows are taken on the held
        output. The sample switch is charge-balanced for a pedestal of 5 mV
        or less.
-     - Not built yet. The pedestal will be checked at schematic level with the
-       ``tgate`` cell ("Remaining leaf cells"), and the hold benches come
-       later with the slice benches.
+     - The ``tgate`` cell carries antiphase dummies on B, 0.22 um (NMOS)
+       and 0.17 um (PMOS) wide after a sweep. ``sizing/pedestal.tcl``
+       (doc/pedestal.md, built by ``make``) gives at most 3.0 mV at 0.5,
+       1.25 and 2.0 V at the three corners on the schematic with the
+       cap_array and the buffer, and fails the build above 5 mV. The
+       2 mV stretch row is missed. The hold benches on the extracted slice
+       are not built yet.
    * - R3
      - high
      - With four 13.1 fF units and one dropped, noise at ss 85 C is 488 uV
@@ -57,9 +61,11 @@ names the part of the project that will bring each test.
        then depends on 15 fF of parasitics and trnoise scatter.
      - Two units of 25 fF. The fault case becomes about 511 uV at tt and
        547 to 561 uV at ss 85 C, with at least 250 held samples.
-     - Not built yet. The units come with the ``cap_array`` cell ("Remaining
-       leaf cells"). The structure check counting units and the noise fault
-       entry come later with the noise bench.
+     - ``cap_array`` holds two 4.03 um cap_cmim units, 51.4 fF on TOP at
+       typical after extraction (doc/cap_array.md). ``tools/structure.py``
+       counts the units, and the layout-only fault entries
+       cap_unit_dropped_layout (LVS) and cap_unit_dropped_structure are
+       caught. The noise fault entry waits for the noise bench.
    * - R4
      - high
      - One tiler procedure wrote both the slice layout and its schematic, so
@@ -87,9 +93,10 @@ names the part of the project that will bring each test.
        -8.3 mV (probe), and neither offset row fails.
      - The offset budget is corrected in the architecture. The widened
        device becomes a listed miss with its measured figure.
-     - Not built yet. The fixed-seed 40-sample run with and without the
-       patch, and the layout-only variant caught by LVS and the structure
-       check, come later.
+     - The layout-only variant is caught by LVS (pair_widened_layout, W 8.2
+       against 8.0 um) and by the structure check (pair_widened_structure).
+       The fixed-seed 40-sample run with and without the patch waits for the
+       offset bench.
    * - R7
      - medium
      - With the sample switch open, .noise floats the held node to 0.43 to
@@ -107,8 +114,10 @@ names the part of the project that will bring each test.
      - A transmission-gate row select in ``bus_segment``, as in the pixel of
        "Analog readout circuits for a filterless color CMOS image sensor"
        (section 2.2.2, Figure C.1).
-     - Not built yet. The gate comes with ``bus_segment`` ("Remaining leaf
-       cells"), and the crossing run comes later.
+     - ``bus_segment`` holds the minimum hv transmission gate and is clean
+       in DRC, LVS and extraction (1.87 fF of COL load an off segment at
+       tt, doc/bus_segment.md). The crossing run waits for the settling
+       bench.
 
 Second review
 -------------
@@ -158,6 +167,8 @@ shortest run that shows it, where a part exists to run it on.
    * - 5
      - Charge balancing depends on SMP and SMPB switching together, and
        nothing bounds their skew.
-     - The balanced switch is not drawn yet. Not run.
+     - Schematic tgate at tt and 1.25 V: -24.8 mV with CKB rising 2 ns
+       before CK falls, against -2.8 mV aligned, worse than no dummies at
+       all. The case held.
      - SMPB is made from SMP in edge_left and driven from there. Row
        pedestal_driven, pending until the drivers exist.

@@ -13,9 +13,11 @@ The strip takes one sample clock. SMPB is made from SMP in edge_left, and both
 phases are driven from there into every slice of the strip, so the skew between
 them is set by one pair of matched drivers and not by the customer's wiring.
 Charge balancing of the sample switch relies on the dummies switching in step
-with the main devices. When SMPB rises 2 ns before SMP falls, the main NMOS
-injection is no longer cancelled and the pedestal returns to the unbalanced
-15 mV.
+with the main devices. In the schematic pedestal bench (doc/pedestal.md) at tt
+and 1.25 V, SMPB rising 2 ns before SMP falls gives -24.8 mV against -2.8 mV
+with aligned edges. Scratch probes gave -5.7 mV for a 0.25 ns lead, and about
+-1 mV for SMPB lagging by 0.5 to 2 ns, so the drivers must never let SMPB lead
+and may let it lag slightly.
 
 | Port | Direction | Description |
 |---|---|---|
