@@ -13,9 +13,13 @@ SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_r
 GDS := $(LEAVES:%=build/gds/%.gds)
 SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
-.PHONY: all mag test tapcheck structure lock signoff clean
+.PHONY: all mag test tapcheck structure symcheck footprint lock signoff clean
 
-all: $(GDS) $(SCHEMATICS) doc/sizing.md doc/pedestal.md
+TILES := column_slice column_strip16
+LEF := $(TILES:%=build/lef/%.lef)
+TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
+
+all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) doc/sizing.md doc/pedestal.md
 
 # LAYOUT
 # mag/ holds the drawn cells under version control; `make mag` redraws them
@@ -27,10 +31,40 @@ build/gds/%.gds: mag/%.mag | build/gds
 	COITILE_MAG=$(CURDIR)/mag COITILE_CELL=$* COITILE_GDS=$(CURDIR)/$@ $(MAGIC) tcl/gds.tcl > build/gds/$*.log 2>&1
 	test -s $@
 
+build/lef/%.lef: mag/%.mag | build/lef
+	COITILE_MAG=$(CURDIR)/mag COITILE_CELL=$* COITILE_LEF=$(CURDIR)/$@ $(MAGIC) tcl/lef.tcl > build/lef/$*.log 2>&1
+	test -s $@
+
 build/mag/.drawn: $(DRAW_SOURCES) | build
 	rm -rf build/mag
 	COITILE_CELLS="$(LEAVES)" COITILE_OUT=$(CURDIR)/build/mag $(MAGIC) tcl/draw.tcl > build/draw.log 2>&1 || (cat build/draw.log; exit 1)
 	touch $@
+
+# XSCHEM
+# xschem runs with a HOME of its own, because a run where HOME has no .xschem
+# folder can exit 1 without a netlist. The kit's xschemrc appends
+# XSCHEM_USER_LIBRARY_PATH to the symbol path, which is how xschem/ is found.
+XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
+XSCHEM_LEAVES := tgate tail_source input_pair load_mirror cap_array edge_left edge_right
+XSCHEM := HOME=$(CURDIR)/build/xschem_home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+    xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
+    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1'
+
+# xschem exits 10 on a missing symbol and still writes a partial netlist, so
+# the netlist is checked before it takes its final name.
+build/xschem/%.spice: $(XSCHEM_SOURCES) | build/xschem build/xschem_home/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem -N $*.new xschem/$*.sch > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; grep -s 'IS MISSING' build/xschem/$*.new; exit 1; }
+	grep -q '^\.subckt $* ' build/xschem/$*.new
+	! grep -q 'IS MISSING' build/xschem/$*.new
+	mv build/xschem/$*.new $@
+
+# Leaf symbols list their pins in the order of the leaf netlist's .subckt line
+symcheck: $(XSCHEM_LEAVES:%=build/schematic/%.spice)
+	for cell in $(XSCHEM_LEAVES); do \
+	    sym=$$(sed -n 's/^B 5 .*name=\([^ }]*\).*/\1/p' xschem/$$cell.sym | tr '\n' ' '); \
+	    net=$$(awk '/^\.subckt/ { $$1 = ""; $$2 = ""; print; exit }' build/schematic/$$cell.spice); \
+	    [ "$$(echo $$sym)" = "$$(echo $$net)" ] || { echo "xschem/$$cell.sym pins ($$sym) differ from build/schematic/$$cell.spice ($$net)"; exit 1; }; \
+	done
 
 # SCHEMATICS
 build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
@@ -50,11 +84,11 @@ doc/pedestal.md: sizing/pedestal.tcl sizing/spice.tcl benches/pedestal_tgate.sp 
 	rm -rf build/pedestal
 	tclsh sizing/pedestal.tcl $@ build/pedestal
 
-build build/gds build/schematic:
+build build/gds build/schematic build/lef build/xschem build/xschem_home/.xschem:
 	mkdir -p $@
 
 # CHECKS
-test: all build/mag/.drawn tapcheck structure
+test: all build/mag/.drawn tapcheck structure symcheck
 	tclsh tests/all.tcl
 	for cell in $(LEAVES); do \
 	    for file in mag/$$cell.mag $$(cd mag && ls $${cell}_*.mag 2>/dev/null | sed 's|^|mag/|'); do \
@@ -66,7 +100,7 @@ test: all build/mag/.drawn tapcheck structure
 # Guard rings, pair dummies, pair symmetry and capacitor units, on the GDS of
 # mag/. A sign-off fault that patches tcl/ redraws mag/ with `make mag` first.
 PYTHON_EXE ?= python3
-STRUCTURE_CELLS := $(filter input_pair load_mirror cap_array,$(LEAVES))
+STRUCTURE_CELLS := $(filter input_pair load_mirror cap_array column_slice,$(LEAVES))
 structure: $(STRUCTURE_CELLS:%=build/gds/%.gds)
 	$(PYTHON_EXE) tools/structure.py build/gds $(STRUCTURE_CELLS)
 
@@ -77,6 +111,11 @@ tapcheck: $(DEVICELESS:%=build/schematic/%.spice)
 	    signoff extract signoff/slice.toml $$cell > build/tapcheck_$$cell.log 2>&1 || { cat build/tapcheck_$$cell.log; exit 1; }; \
 	    tclsh tools/tapcheck.tcl build/extracted/$$cell.spice build/schematic/$$cell.spice || exit 1; \
 	done
+
+# The tiler's box of the slice against signoff's width and area figures; it
+# reads the report of the last sign-off run.
+footprint:
+	tclsh tools/footprint.tcl mag/column_slice.mag build/signoff/slice/report.json column_slice
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

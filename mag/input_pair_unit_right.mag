@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797999301
+timestamp 1798003119
 << checkpaint >>
 rect -2392 -2343 2392 2324
 << nwell >>

@@ -103,6 +103,31 @@ test cap-array-three {a synthetic array of three units fails the capacitor check
 } -result {1 {{cap_array capacitor}}}
 
 # INPUTS
+# SLICE WELLS
+proc slice_gap {case gap} {
+    set folder [file join $::work $case]
+    file mkdir $folder
+    exec $::python [file join $::root tools plant.py] [file join $::built column_slice.gds] \
+        [file join $folder column_slice.gds] column_slice well-gap $gap 2>@1
+    return $folder
+}
+
+test clean-slice {the built slice passes the well check} -body {
+    structure $built column_slice
+} -result {0 {}}
+
+test well-gap-1.79 {wells on CS and VDD 1.79 um apart fail} -body {
+    structure [slice_gap gap179 1.79] column_slice
+} -result {1 {{column_slice wells}}}
+
+test well-gap-1.80 {wells on CS and VDD 1.80 um apart pass} -body {
+    structure [slice_gap gap180 1.80] column_slice
+} -result {0 {}}
+
+test well-gap-0.9 {the well spacing fault of the floor plan fails} -body {
+    structure [slice_gap gap090 0.9] column_slice
+} -result {1 {{column_slice wells}}}
+
 test missing-gds {a missing GDS fails and names the file} -body {
     file mkdir [file join $work missing]
     list {*}[structure [file join $work missing] input_pair] [regexp {missing/input_pair.gds is missing} $output]
@@ -126,7 +151,7 @@ test unbuilt-cells {without a cell list every listed cell is checked and an unbu
     file mkdir [file join $work only_pair]
     file copy -force [file join $built input_pair.gds] [file join $work only_pair input_pair.gds]
     structure [file join $work only_pair]
-} -result {1 {{cap_array gds} {load_mirror gds}}}
+} -result {1 {{cap_array gds} {column_slice gds} {load_mirror gds}}}
 
 test unlisted-cell {a cell with no listed checks fails} -body {
     structure $built tgate

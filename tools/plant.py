@@ -4,7 +4,7 @@ import klayout.db as db
 
 USAGE = """usage: plant.py SOURCE TARGET CELL FAULT [ARGUMENTS]
        plant.py --synthetic TARGET CELL UNITS
-faults: ring-gap, ring-contacts, dummy, widen COLUMN FRACTION, drop-mim"""
+faults: ring-gap, ring-contacts, dummy, widen COLUMN FRACTION, drop-mim, well-gap GAP_UM"""
 
 LAYERS = {
     "Activ": (1, 0),
@@ -12,6 +12,7 @@ LAYERS = {
     "Cont": (6, 0),
     "Metal1": (8, 0),
     "MIM": (36, 0),
+    "NWell": (31, 0),
 }
 
 
@@ -96,6 +97,20 @@ class Planter:
         self.replace("MIM", self.region("MIM").merged() - db.Region(units[0]))
 
 
+    # The largest well (the input pair's) grows upward until it stands gap_um
+    # below the next well above it.
+    def well_gap(self, gap_um):
+        wells = sorted(self.region("NWell").merged().each(), key=lambda polygon: -polygon.area())
+        pair = wells[0].bbox()
+        above = [polygon.bbox() for polygon in wells[1:]
+                 if polygon.bbox().bottom >= pair.top and polygon.bbox().left < pair.right and polygon.bbox().right > pair.left]
+        if not above:
+            raise SystemExit("plant: no well above the largest one")
+        ceiling = min(box.bottom for box in above)
+        top = ceiling - round(gap_um / self.layout.dbu)
+        self.replace("NWell", self.region("NWell") + db.Region(db.Box(pair.left, pair.top - 1, pair.right, top)))
+
+
 def synthetic(target, name, units):
     layout = db.Layout()
     layout.dbu = 0.001
@@ -127,6 +142,7 @@ def main(arguments):
         "dummy": planter.dummy,
         "widen": lambda: planter.widen(extra[0], float(extra[1])),
         "drop-mim": planter.drop_mim,
+        "well-gap": lambda: planter.well_gap(float(extra[0])),
     }
     if fault not in faults:
         print(USAGE, file=sys.stderr)

@@ -10,6 +10,7 @@ CELLS = {
     "input_pair": {"ring": "n", "dummies": ("CS", 4), "pair": ("INP", "INN")},
     "load_mirror": {"ring": "p"},
     "cap_array": {"capacitor": 2},
+    "column_slice": {"wells": 1.80},
 }
 
 # LAYERS
@@ -27,6 +28,9 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "MIM": (36, 0),
+    "NWell": (31, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
 }
 
 SIDES = ("left", "right", "bottom", "top")
@@ -258,6 +262,58 @@ def check_capacitor(cell, count, findings):
     return count_of(units, "MIM unit")
 
 
+# WELL SPACING
+# NW.b1 of the kit's deck finds well nets with transistor channels as
+# conductors, so wells tied to CS and to VDD come out as one net there. Here
+# channels are cut: N+ active in a well ties it, and the rest of the active
+# only reaches its contacts.
+def check_wells(cell, space_um, findings):
+    iterator = db.RecursiveShapeIterator(cell.layout, cell.cell, [])
+    extractor = db.LayoutToNetlist(iterator)
+    well = cell.region("NWell").merged()
+    channel = cell.region("GatPoly")
+    active = cell.region("Activ") - channel
+    tie = (active & well) - cell.region("pSD")
+    layers = {"well": well, "tie": tie, "diffusion": active - tie}
+    for name, region in layers.items():
+        extractor.register(region, name)
+    for name in ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"):
+        layers[name] = extractor.make_layer(cell.layer(name), name)
+    chain = ["Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4"]
+    for name in layers:
+        extractor.connect(layers[name])
+    extractor.connect(layers["well"], layers["tie"])
+    extractor.connect(layers["tie"], layers["Cont"])
+    extractor.connect(layers["diffusion"], layers["Cont"])
+    for lower, upper in zip(chain, chain[1:]):
+        extractor.connect(layers[lower], layers[upper])
+    extractor.extract_netlist()
+
+    wells = list(well.each())
+    nets = []
+    for polygon in wells:
+        inside = db.Region(polygon) & tie
+        if inside.is_empty():
+            findings.append(("wells", f"n-well at {cell.point(polygon.bbox().center())} has no N+ tie"))
+            return None
+        net = extractor.probe_net(layers["tie"], next(inside.each()).bbox().center())
+        nets.append(net.cluster_id if net is not None else None)
+    space = round(space_um / cell.dbu)
+    close = 0
+    for first in range(len(wells)):
+        for second in range(first + 1, len(wells)):
+            if nets[first] == nets[second]:
+                continue
+            near = db.Region(wells[first]).separation_check(db.Region(wells[second]), space)
+            if near.count() > 0:
+                close += 1
+                findings.append(("wells", f"n-wells on different nets {cell.um(min(edge.distance() for edge in near.each()))} um apart "
+                                 f"at {cell.point(wells[first].bbox().center())} and {cell.point(wells[second].bbox().center())}, under {space_um:.2f} um"))
+    if close:
+        return None
+    return f"{count_of(len(wells), 'n-well')} on {len(set(nets))} nets, at least {space_um:.2f} um apart across nets"
+
+
 def load(path, name):
     """The named top cell, flattened, or a finding."""
     if not os.path.isfile(path):
@@ -294,6 +350,8 @@ def check(folder, name):
         runs.append(("pair", lambda: check_pair(cell, checks["pair"], findings)))
     if "capacitor" in checks:
         runs.append(("capacitor", lambda: check_capacitor(cell, checks["capacitor"], findings)))
+    if "wells" in checks:
+        runs.append(("wells", lambda: check_wells(cell, checks["wells"], findings)))
 
     for label, run in runs:
         before = len(findings)

@@ -144,10 +144,13 @@ proc coitile::input_pair_draw {{params {}}} {
                 }
             }
         }
+        # The left INN line runs the full height, so that the feedback can
+        # reach it from the load below as well as from above.
         foreach net {A B} x_line [list $x_a $x_b] {
             set y_join [dict get $gate_joins $net]
             set y_top [expr {$side eq "left" ? $cell_y2 : $y_join + $line_half}]
-            paint_box metal2 [expr {$x_line - $line_half}] [expr {$y_last - $line_half}] [expr {$x_line + $line_half}] $y_top
+            set y_low [expr {$side eq "left" && $net eq "B" ? $cell_y1 : $y_last - $line_half}]
+            paint_box metal2 [expr {$x_line - $line_half}] $y_low [expr {$x_line + $line_half}] $y_top
             via2 $x_line $y_join
         }
     }
@@ -163,5 +166,6 @@ proc coitile::input_pair_draw {{params {}}} {
     label_box CS metal2 [expr {$x_mid - $line_half}] [expr {$cell_y2 - $edge}] [expr {$x_mid + $line_half}] $cell_y2
     label_box DP metal2 [expr {$x_left - $drain_off - $line_half}] $cell_y1 [expr {$x_left - $drain_off + $line_half}] [expr {$cell_y1 + $edge}]
     label_box DN metal2 [expr {$x_left + $drain_off - $line_half}] $cell_y1 [expr {$x_left + $drain_off + $line_half}] [expr {$cell_y1 + $edge}]
+    label_box INN metal2 [expr {$x_left - $gate_out - $line_half}] $cell_y1 [expr {$x_left - $gate_out + $line_half}] [expr {$cell_y1 + $edge}]
     return [list $cell_x1 $cell_y1 $cell_x2 $cell_y2]
 }

@@ -107,3 +107,8 @@ proc coitile::place_cell {name x y} {
     box values 0 0 0 0
     getcell $name child 0 0 parent ${x}um ${y}um
 }
+
+proc coitile::port_y {name port} {
+    lassign [port_box $name $port] x1 y1 x2 y2
+    return [expr {($y1 + $y2) / 2.0}]
+}

@@ -16,6 +16,7 @@ namespace eval coitile {
         well_tie_hv    0.62 \
         well_pdiff_hv  0.62 \
         well_space     1.80 \
+        well_tap_hv    0.62 \
     ]
 }
 
@@ -49,4 +50,25 @@ proc coitile::via1 {xc yc} {
 proc coitile::via2 {xc yc} {
     set half [expr {[rule via] / 2.0}]
     paint_box via2 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
+# VIA STACKS
+# Metal n sits on layer metal$n; via$n joins metal$n and metal$n+1. Pads of
+# 0.38 um meet the minimum area of Metal2 to Metal5.
+proc coitile::stack {xc yc from to {first_pad {}}} {
+    for {set level $from} {$level < $to} {incr level} {
+        set pad [expr {$level == 1 ? 0.15 : 0.19}]
+        if {$level == $from && $first_pad ne ""} {set pad $first_pad}
+        paint_box metal$level [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
+        set half [expr {$level == 5 ? 0.31 : [rule via] / 2.0}]
+        paint_box via$level [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+    }
+    set pad [expr {$to == 6 ? 0.82 : ($to == 1 ? 0.15 : 0.19)}]
+    paint_box metal$to [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
+}
+
+# Wire of width 0.3 um between two points on one metal, as an L when they differ in both
+proc coitile::wire {layer x1 y1 x2 y2 {half 0.15}} {
+    paint_box $layer [expr {min($x1, $x2) - $half}] [expr {$y1 - $half}] [expr {max($x1, $x2) + $half}] [expr {$y1 + $half}]
+    paint_box $layer [expr {$x2 - $half}] [expr {min($y1, $y2) - $half}] [expr {$x2 + $half}] [expr {max($y1, $y2) + $half}]
 }

@@ -1,0 +1,52 @@
+proc coitile::column_slice_uses {} {
+    return {tgate tail_source input_pair load_mirror cap_array column_slice_wiring}
+}
+
+proc coitile::column_slice_defaults {} {
+    return [dict create label 0.3]
+}
+
+# Places the leaves and the wiring at the offsets of the floor plan and labels
+# the ports. It draws no wire of its own beyond the metal under each label.
+proc coitile::column_slice_draw {{params {}}} {
+    set p [dict merge [column_slice_defaults] $params]
+    dict with p {}
+    set plan [slice_plan]
+    set pitch [dict get $plan pitch]
+    set top [dict get $plan height]
+
+    # PLACEMENT
+    foreach {instance cell} {
+        read tgate  load load_mirror  pair input_pair  tail tail_source  sample tgate
+        band1 cap_array  band2 cap_array  hold cap_array
+    } {
+        place_cell $cell {*}[dict get $plan $instance]
+    }
+    place_cell column_slice_wiring 0 0
+
+    # PORTS
+    set wiring [column_slice_wiring_defaults]
+    set sample_y [lindex [dict get $plan sample] 1]
+    set read_y [lindex [dict get $plan read] 1]
+    set rails [dict create \
+        VDD  [expr {$sample_y + [lindex [port_box tgate VDD] 1] + 0.15}] \
+        VSS  [expr {$sample_y + [lindex [port_box tgate VSS] 1] + 0.15}] \
+        OUT  [expr {$read_y + [lindex [port_box tgate B] 1] + 0.15}]]
+    dict set rails SMPB [expr {[dict get $rails VDD] - 0.61}]
+    dict set rails SMP [expr {[dict get $rails VSS] + 0.62}]
+    dict set rails VBP [expr {[dict get $plan tail_top] - 0.31}]
+    dict for {name y} $rails {
+        paint_box metal4 0 [expr {$y - 0.15}] $label [expr {$y + 0.15}]
+        label_box $name metal4 0 [expr {$y - 0.15}] $label [expr {$y + 0.15}]
+    }
+    set col_x [dict get $wiring col_x]
+    paint_box metal3 [expr {$col_x - 0.15}] [expr {$top - $label}] [expr {$col_x + 0.15}] $top
+    label_box COL metal3 [expr {$col_x - 0.15}] [expr {$top - $label}] [expr {$col_x + 0.15}] $top
+    set rdb_x [dict get $wiring rdb_x]
+    paint_box metal3 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] $label
+    label_box RDB metal3 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] $label
+    set rd_x [expr {[lindex [dict get $plan read] 0] + [lindex [port_box tgate CK] 2] + 0.4}]
+    paint_box metal2 $rd_x 0 [expr {$rd_x + $label}] $label
+    label_box RD metal2 $rd_x 0 [expr {$rd_x + $label}] $label
+    return [list 0 0 $pitch $top]
+}

@@ -1,0 +1,70 @@
+proc coitile::column_strip16_wiring_uses {} {
+    return {column_slice edge_left edge_right}
+}
+
+proc coitile::column_strip16_wiring_defaults {} {
+    return [dict create columns 16 edge_gap 0.80]
+}
+
+# STRIP PLAN
+# Offsets of the edge cells beside a row of slices. The bias cell stands with
+# its top at the slice top, the end cell with its well tie on the lower VDD rail.
+proc coitile::strip_plan {{params {}}} {
+    set p [dict merge [column_strip16_wiring_defaults] $params]
+    dict with p {}
+    set slice [cell_box column_slice]
+    set pitch [expr {[lindex $slice 2] - [lindex $slice 0]}]
+    set left [cell_box edge_left]
+    set right [cell_box edge_right]
+    set rails [slice_rails]
+    set left_x [expr {-$edge_gap - [lindex $left 2]}]
+    set left_y [expr {[lindex $slice 3] - [lindex $left 3]}]
+    set right_x [expr {$columns * $pitch + $edge_gap - [lindex $right 0]}]
+    set right_y [expr {[dict get $rails VDD_LOW] - [port_y edge_right VDD]}]
+    return [dict create columns $columns pitch $pitch left [list $left_x $left_y] right [list $right_x $right_y] \
+        x1 [expr {$left_x + [lindex $left 0]}] x2 [expr {$right_x + [lindex $right 2]}] \
+        y1 [expr {min([lindex $slice 1], $right_y + [lindex $right 1])}] y2 [lindex $slice 3]]
+}
+
+# The edge cells reach the slice rails on Metal4. VBP, VDD and VSS of the bias
+# cell come up through via stacks, and the end cell's taps likewise.
+proc coitile::column_strip16_wiring_draw {{params {}}} {
+    set plan [strip_plan $params]
+    set rails [slice_rails]
+    lassign [dict get $plan left] left_x left_y
+    lassign [dict get $plan right] right_x right_y
+
+    # BIAS CELL
+    lassign [port_box edge_left VBP] x1 y1 x2 y2
+    set vbp_x [expr {$left_x + ($x1 + $x2) / 2.0}]
+    set vbp_y [expr {$left_y + ($y1 + $y2) / 2.0}]
+    stack $vbp_x $vbp_y 2 4
+    wire metal4 $vbp_x $vbp_y $vbp_x [dict get $rails VBP]
+    wire metal4 $vbp_x [dict get $rails VBP] 0 [dict get $rails VBP]
+
+    lassign [port_box edge_left VDD] x1 y1 x2 y2
+    set vdd_x [expr {$left_x + ($x1 + $x2) / 2.0}]
+    set vdd_y [expr {$left_y + ($y1 + $y2) / 2.0}]
+    stack $vdd_x $vdd_y 1 4
+    wire metal4 $vdd_x $vdd_y $vdd_x [dict get $rails VDD]
+    wire metal4 $vdd_x [dict get $rails VDD] 0 [dict get $rails VDD]
+
+    lassign [port_box edge_left VSS] x1 y1 x2 y2
+    set vss_x [expr {$left_x + ($x1 + $x2) / 2.0}]
+    set vss_y [expr {$left_y + ($y1 + $y2) / 2.0}]
+    stack $vss_x $vss_y 1 4
+    wire metal4 $vss_x $vss_y $vss_x [dict get $rails VSS]
+    wire metal4 $vss_x [dict get $rails VSS] 0 [dict get $rails VSS]
+
+    # END CELL
+    set end [expr {[dict get $plan columns] * [dict get $plan pitch]}]
+    set tap_vdd [expr {$right_x + 0.5}]
+    set tap_vss [expr {$right_x + 1.5}]
+    stack $tap_vdd [dict get $rails VDD_LOW] 1 4
+    paint_box metal4 $end [expr {[dict get $rails VDD_LOW] - 0.15}] $tap_vdd [expr {[dict get $rails VDD_LOW] + 0.15}]
+    set vss_tap_y [expr {$right_y + [port_y edge_right VSS]}]
+    stack $tap_vss $vss_tap_y 1 3
+    paint_box metal3 [expr {$tap_vss - 0.15}] $vss_tap_y [expr {$tap_vss + 0.15}] [dict get $rails VSS]
+    stack $tap_vss [dict get $rails VSS] 3 4
+    paint_box metal4 $end [expr {[dict get $rails VSS] - 0.15}] $tap_vss [expr {[dict get $rails VSS] + 0.15}]
+}

@@ -1,0 +1,31 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+spice_primitive=true
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=INP dir=in}
+T {INP} -55 -26 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=INN dir=in}
+T {INN} -55 14 0 0 0.2 0.2 {}
+L 4 -20 60 -20 40 {}
+B 5 -22.5 57.5 -17.5 62.5 {name=DP dir=inout}
+T {DP} -20 28 0 0 0.2 0.2 {hcenter=true}
+L 4 20 60 20 40 {}
+B 5 17.5 57.5 22.5 62.5 {name=DN dir=inout}
+T {DN} 20 28 0 0 0.2 0.2 {hcenter=true}
+L 4 0 -60 0 -40 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=CS dir=inout}
+T {CS} 0 -36 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -14 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 2 0 0 0.25 0.25 {hcenter=true}

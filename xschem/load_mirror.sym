@@ -1,0 +1,25 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+spice_primitive=true
+format="@name @pinlist @symname"
+template="name=X1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -40 60 -40 {}
+L 4 60 -40 60 40 {}
+L 4 60 40 -60 40 {}
+L 4 -60 40 -60 -40 {}
+L 4 -20 -60 -20 -40 {}
+B 5 -22.5 -62.5 -17.5 -57.5 {name=D1 dir=inout}
+T {D1} -20 -36 0 0 0.2 0.2 {hcenter=true}
+L 4 20 -60 20 -40 {}
+B 5 17.5 -62.5 22.5 -57.5 {name=D2 dir=inout}
+T {D2} 20 -36 0 0 0.2 0.2 {hcenter=true}
+L 4 0 60 0 40 {}
+B 5 -2.5 57.5 2.5 62.5 {name=VSS dir=inout}
+T {VSS} 0 28 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -14 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 2 0 0 0.25 0.25 {hcenter=true}
