@@ -73,9 +73,10 @@ names the part of the project that will bring each test.
      - Schematics are drawn apart, with no shared code. Leaf netlists come
        from the Tcl netlist writer in ``sizing/``, and the slice and strip
        from xschem.
-     - The port-swap fault entry comes with the tiler ("Tiler") and is not
-       built yet. For ``input_pair`` the split is in place, with layout from
-       ``tcl/input_pair.tcl`` and schematic from ``sizing/netlist.tcl``.
+     - Leaf schematics come from ``sizing/netlist.tcl`` and the slice and
+       strip from xschem (``xschem/``), apart from the tiler. The fault entry
+       ports_swapped mirrors the input pair in the tiler's placement only,
+       and signoff's LVS of column_slice catches it.
    * - R5
      - high
      - A 1280-device transient took 41.5 s for ten 10 ns cycles (probe). The
