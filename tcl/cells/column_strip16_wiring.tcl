@@ -35,26 +35,14 @@ proc coitile::column_strip16_wiring_draw {{params {}}} {
     lassign [dict get $plan right] right_x right_y
 
     # BIAS CELL
-    lassign [port_box edge_left VBP] x1 y1 x2 y2
-    set vbp_x [expr {$left_x + ($x1 + $x2) / 2.0}]
-    set vbp_y [expr {$left_y + ($y1 + $y2) / 2.0}]
-    stack $vbp_x $vbp_y 2 4
-    wire metal4 $vbp_x $vbp_y $vbp_x [dict get $rails VBP]
-    wire metal4 $vbp_x [dict get $rails VBP] 0 [dict get $rails VBP]
-
-    lassign [port_box edge_left VDD] x1 y1 x2 y2
-    set vdd_x [expr {$left_x + ($x1 + $x2) / 2.0}]
-    set vdd_y [expr {$left_y + ($y1 + $y2) / 2.0}]
-    stack $vdd_x $vdd_y 1 4
-    wire metal4 $vdd_x $vdd_y $vdd_x [dict get $rails VDD]
-    wire metal4 $vdd_x [dict get $rails VDD] 0 [dict get $rails VDD]
-
-    lassign [port_box edge_left VSS] x1 y1 x2 y2
-    set vss_x [expr {$left_x + ($x1 + $x2) / 2.0}]
-    set vss_y [expr {$left_y + ($y1 + $y2) / 2.0}]
-    stack $vss_x $vss_y 1 4
-    wire metal4 $vss_x $vss_y $vss_x [dict get $rails VSS]
-    wire metal4 $vss_x [dict get $rails VSS] 0 [dict get $rails VSS]
+    foreach {port from rail} {VBP 2 VBP VDD 1 VDD VSS 1 VSS} {
+        lassign [port_box edge_left $port] x1 y1 x2 y2
+        set x [expr {$left_x + ($x1 + $x2) / 2.0}]
+        set y [expr {$left_y + ($y1 + $y2) / 2.0}]
+        stack $x $y $from 4
+        wire metal4 $x $y $x [dict get $rails $rail]
+        wire metal4 $x [dict get $rails $rail] 0 [dict get $rails $rail]
+    }
 
     # END CELL
     set end [expr {[dict get $plan columns] * [dict get $plan pitch]}]

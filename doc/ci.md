@@ -1,7 +1,8 @@
 # CI
 
-`.ci/run` installs what is missing, then runs `make`, `make test` and
-`signoff run signoff/slice.toml` whole, and prints signoff/pending. It exits
+`.ci/run` installs what is missing, then runs `make`, `make test`,
+`signoff run signoff/slice.toml` whole and `make footprint`, and prints
+signoff/pending. It exits
 non-zero when any step fails or the sign-off ends in FAIL or ERROR.
 
 ## Measured time
@@ -10,6 +11,7 @@ non-zero when any step fails or the sign-off ends in FAIL or ERROR.
 |---|---|---|---|
 | 2026-12-23 | this machine, 8 cores, clean clone, empty HOME | input_pair drawn, every other cell pending | 11 s |
 | 2026-12-23 | the same | every leaf drawn, sizing and pedestal reports, structure check, six fault entries | 120 s |
+| 2026-12-23 | the same | slice and strip tiled, xschem netlists, LEF, thirteen fault entries, footprint check | 170 s |
 
 The budget is 60 minutes on a machine that may have only 2 cores. Every run
 uses one ngspice thread, so the slice benches scale with the corner and sample
