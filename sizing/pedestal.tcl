@@ -310,8 +310,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "usage: pedestal.tcl OUT.md RUN_FOLDER"
         exit 2
     }
-    if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
-    set failures [coitile::pedestal::main {*}$argv]
+        set failures [coitile::pedestal::main {*}$argv]
     foreach failure $failures {puts stderr "pedestal: $failure"}
     if {[llength $failures] > 0} {exit 1}
 }

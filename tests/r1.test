@@ -4,7 +4,6 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root sizing]
 package require coitile::sizing
-if {![info exists env(PDK_ROOT)]} {set env(PDK_ROOT) /opt/pdk}
 
 # Review finding R1: the margin rule on the first plan's cascoded tail and on
 # the single 4/4 tail with the 2/8 load, at both ends of the input range, at
