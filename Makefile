@@ -13,13 +13,15 @@ SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_r
 GDS := $(LEAVES:%=build/gds/%.gds)
 SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
-.PHONY: all mag test tapcheck structure symcheck footprint lock signoff clean
+.PHONY: all mag docs test tapcheck structure symcheck footprint lock signoff clean
 
 TILES := column_slice column_strip16
 LEF := $(TILES:%=build/lef/%.lef)
 TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
 
-all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) doc/sizing.md doc/pedestal.md
+REPORTS := sizing pedestal
+
+all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) $(REPORTS:%=build/doc/%.md)
 
 # LAYOUT
 # mag/ holds the drawn cells under version control; `make mag` redraws them
@@ -71,24 +73,34 @@ build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
 	tclsh sizing/write_netlist.tcl $* sizing/sizes.tcl $@
 
 # HAND ANALYSIS
-# doc/sizing.md is committed; it is rebuilt whenever the sizing table, the
-# analysis or the decks change.
-doc/sizing.md: $(SIZING_SOURCES) $(SCHEMATICS) benches/segment_load.sp mag/bus_segment.mag
-	rm -rf build/sizing
+# The hand analysis reads the segment load from the extracted bus_segment.
+build/extracted/bus_segment.spice: mag/bus_segment.mag build/schematic/bus_segment.spice | build
 	signoff extract signoff/slice.toml bus_segment > build/extract_bus_segment.log 2>&1 || { cat build/extract_bus_segment.log; exit 1; }
+	test -s $@
+
+build/doc/sizing.md: $(SIZING_SOURCES) $(SCHEMATICS) benches/segment_load.sp build/extracted/bus_segment.spice | build/doc
+	rm -rf build/sizing
 	tclsh sizing/report.tcl $@ build/sizing
 
 # The pedestal script exits non-zero when a pedestal passes 5 mV or the hand
 # estimate misses by a factor of 2.
-doc/pedestal.md: sizing/pedestal.tcl sizing/spice.tcl benches/pedestal_tgate.sp sizing/sizes.tcl $(SCHEMATICS)
+build/doc/pedestal.md: sizing/pedestal.tcl sizing/spice.tcl benches/pedestal_tgate.sp sizing/sizes.tcl $(SCHEMATICS) | build/doc
 	rm -rf build/pedestal
 	tclsh sizing/pedestal.tcl $@ build/pedestal
 
-build build/gds build/schematic build/lef build/xschem build/xschem_home/.xschem:
+# The committed reports in doc/ are copies of the ones built here. `make docs`
+# refreshes them, and `make test` fails when a committed one is stale.
+docs: $(REPORTS:%=build/doc/%.md)
+	for report in $(REPORTS); do cp build/doc/$$report.md doc/$$report.md; done
+
+build build/gds build/schematic build/lef build/xschem build/xschem_home/.xschem build/doc:
 	mkdir -p $@
 
 # CHECKS
 test: all build/mag/.drawn tapcheck structure symcheck
+	for report in $(REPORTS); do \
+	    cmp -s doc/$$report.md build/doc/$$report.md || { echo "doc/$$report.md differs from build/doc/$$report.md: run make docs"; exit 1; }; \
+	done
 	tclsh tests/all.tcl
 	for cell in $(LEAVES); do \
 	    for file in mag/$$cell.mag $$(cd mag && ls $${cell}_*.mag 2>/dev/null | sed 's|^|mag/|'); do \

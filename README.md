@@ -18,8 +18,10 @@ that LVS compares two independent descriptions.
     make          # every layout, netlist and report from source into build/
     make test     # the project's own tests
 
-`make mag` redraws the committed cells in mag/ from tcl/, and `make signoff` runs
-the sign-off. `make lock` copies the locked limits into signoff/.
+`make mag` redraws the committed cells in mag/ from tcl/, `make docs` refreshes
+the committed reports doc/sizing.md and doc/pedestal.md from build/doc/, and
+`make signoff` runs the sign-off. `make lock` copies the locked limits into
+signoff/. `make test` fails when a committed cell or report is stale.
 
 ## Tools
 
