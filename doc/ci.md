@@ -12,6 +12,7 @@ non-zero when any step fails or the sign-off ends in FAIL or ERROR.
 | 2026-12-23 | this machine, 8 cores, clean clone, empty HOME | input_pair drawn, every other cell pending | 11 s |
 | 2026-12-23 | the same | every leaf drawn, sizing and pedestal reports, structure check, six fault entries | 120 s |
 | 2026-12-23 | the same | slice and strip tiled, xschem netlists, LEF, thirteen fault entries, footprint check | 170 s |
+| 2026-12-23 | this machine with the run pinned to 2 cores (taskset -c 0,1), clean clone, empty HOME | the same, with the report checks and second simulations | 197 s |
 
 The budget is 60 minutes on a machine that may have only 2 cores. Every run
 uses one ngspice thread, so the slice benches scale with the corner and sample
