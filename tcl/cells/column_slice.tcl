@@ -26,15 +26,7 @@ proc coitile::column_slice_draw {{params {}}} {
 
     # PORTS
     set wiring [column_slice_wiring_defaults]
-    set sample_y [lindex [dict get $plan sample] 1]
-    set read_y [lindex [dict get $plan read] 1]
-    set rails [dict create \
-        VDD  [expr {$sample_y + [lindex [port_box tgate VDD] 1] + 0.15}] \
-        VSS  [expr {$sample_y + [lindex [port_box tgate VSS] 1] + 0.15}] \
-        OUT  [expr {$read_y + [lindex [port_box tgate B] 1] + 0.15}]]
-    dict set rails SMPB [expr {[dict get $rails VDD] - 0.61}]
-    dict set rails SMP [expr {[dict get $rails VSS] + 0.62}]
-    dict set rails VBP [expr {[dict get $plan tail_top] - 0.31}]
+    set rails [dict remove [dict get $plan rails] VDD_LOW]
     dict for {name y} $rails {
         paint_box metal4 0 [expr {$y - 0.15}] $label [expr {$y + 0.15}]
         label_box $name metal4 0 [expr {$y - 0.15}] $label [expr {$y + 0.15}]

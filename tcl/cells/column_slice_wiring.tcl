@@ -35,13 +35,15 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     set gap_y [dict get $plan gap_y]
 
     # RAILS
-    set y_vdd [lindex $at(sample_vdd) 1]
-    set y_vss [lindex $at(sample_vss) 1]
-    set y_smpb [expr {$y_vdd - 0.61}]
-    set y_smp [expr {$y_vss + 0.62}]
-    set y_vbp [expr {[dict get $plan tail_top] - 0.31}]
-    set y_vdd_low [lindex $at(read_vdd) 1]
-    set y_out [lindex $at(read_b) 1]
+    dict with plan rails {
+        set y_vdd $VDD
+        set y_vss $VSS
+        set y_smpb $SMPB
+        set y_smp $SMP
+        set y_vbp $VBP
+        set y_vdd_low $VDD_LOW
+        set y_out $OUT
+    }
     foreach y [list $y_vdd $y_vss $y_smpb $y_smp $y_vbp $y_vdd_low $y_out] {
         paint_box metal4 0 [expr {$y - 0.15}] $pitch [expr {$y + 0.15}]
     }

@@ -27,16 +27,7 @@ proc coitile::mos_unit {name model w l contact} {
 
 # Gate centre of a unit cell in its own coordinates (um)
 proc coitile::gate_centre {name model} {
-    set parent [current_cell]
-    load $name
-    select top cell
-    set type [expr {[string match *pmos $model] ? "hvpmos" : "hvnmos"}]
-    select area $type
-    units microns
-    lassign [select bbox] x1 y1 x2 y2
-    select clear
-    load $parent
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    return [dict get [unit_geometry $name $model] centre]
 }
 
 # Place a unit so that its gate centre lands on (x, y), turned clockwise by angle

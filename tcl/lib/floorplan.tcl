@@ -41,6 +41,18 @@ proc coitile::slice_plan {} {
     dict set plan sample [list $sample_x $sample_y]
     dict set plan height [expr {$sample_y + [lindex $gate 3]}]
 
+    # RAILS
+    # VDD and VSS at the sample switch's taps, the clocks beside them, VBP
+    # just inside the tail's top, OUT at B of the read switch, and a second
+    # VDD rail at the read switch's tap.
+    set read_y [lindex [dict get $plan read] 1]
+    set vdd_y [expr {$sample_y + [port_y tgate VDD]}]
+    set vss_y [expr {$sample_y + [port_y tgate VSS]}]
+    dict set plan rails [dict create \
+        VDD $vdd_y  VSS $vss_y  SMPB [expr {$vdd_y - 0.61}]  SMP [expr {$vss_y + 0.62}] \
+        VBP [expr {$tail_top - 0.31}]  OUT [expr {$read_y + [port_y tgate B]}] \
+        VDD_LOW [expr {$read_y + [port_y tgate VDD]}]]
+
     # CAPACITORS
     # Sampling array at the top of the pair, the two band-limiting arrays
     # below it, all over the pair and against the right edge, so that the
@@ -48,7 +60,6 @@ proc coitile::slice_plan {} {
     set cap_height [expr {[lindex $cap 3] - [lindex $cap 1]}]
     set hold_y [expr {$pair_top - 0.17 - $cap_height}]
     set cap_x [expr {$pitch - 0.24 - [lindex $cap 2]}]
-    dict set plan cap_x $cap_x
     dict set plan hold [list $cap_x $hold_y]
     set band2_y [expr {$hold_y - 0.77 - $cap_height}]
     dict set plan band2 [list $cap_x $band2_y]
@@ -75,14 +86,7 @@ proc coitile::slice_port {plan instance cell port} {
         [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
-# Heights of the slice rails on Metal4, read from the ports of the drawn slice
+# Heights of the slice rails on Metal4
 proc coitile::slice_rails {} {
-    set rails {}
-    foreach name {VDD VSS SMP SMPB VBP OUT} {
-        dict set rails $name [port_y column_slice $name]
-    }
-    set plan [slice_plan]
-    set read_y [lindex [dict get $plan read] 1]
-    dict set rails VDD_LOW [expr {$read_y + [port_y tgate VDD]}]
-    return $rails
+    return [dict get [slice_plan] rails]
 }

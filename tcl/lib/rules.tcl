@@ -3,15 +3,9 @@ namespace eval coitile {
         contact        0.16 \
         contact_space  0.18 \
         diff_contact   0.07 \
-        metal1_width   0.16 \
-        metal1_space   0.18 \
         metal1_via     0.05 \
         via            0.20 \
-        via_space      0.22 \
         metal_width    0.20 \
-        metal_space    0.21 \
-        metal_via      0.05 \
-        diff_space     0.21 \
         gate_contact   0.19 \
         well_tie_hv    0.62 \
         well_pdiff_hv  0.62 \
