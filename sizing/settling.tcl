@@ -33,12 +33,31 @@ proc coitile::sizing::settling::bus_time {p} {
     return [expr {$settle_factor * [bus_tau $p]}]
 }
 
-# Slew over the step, then linear settling of the follower into its load
+# Slew, then linear settling to within band of the step. Slewing ends where
+# the linear slope falls to the slew rate, at an error of slew x tau from the
+# final value, so the linear part starts from there and not from the whole step.
+proc coitile::sizing::settling::slew_linear_time {step slew tau {band 0.007}} {
+    foreach {name value} [list step $step slew $slew tau $tau band $band] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "settling: $name is '$value', not a positive number"
+        }
+    }
+    set error_left [expr {$band * $step}]
+    set v_linear [expr {$slew * $tau}]
+    if {$v_linear >= $step} {
+        return [expr {$tau * log($step / $error_left)}]
+    }
+    if {$v_linear <= $error_left} {
+        return [expr {($step - $error_left) / $slew}]
+    }
+    return [expr {($step - $v_linear) / $slew + $tau * log($v_linear / $error_left)}]
+}
+
+# The follower into its load, with gm of one pair device at half the tail
 proc coitile::sizing::settling::buffer_time {i_tail c_load step gm_over_id} {
-    variable settle_factor
     if {$i_tail <= 0 || $gm_over_id <= 0} {error "buffer model: tail current and gm/ID must be positive"}
     set gm [expr {$gm_over_id * $i_tail / 2.0}]
-    return [expr {$step * $c_load / $i_tail + $settle_factor * $c_load / $gm}]
+    return [slew_linear_time $step [expr {$i_tail / $c_load}] [expr {$c_load / $gm}]]
 }
 
 # Input capacitance of the buffer, equation (D.11) of Appendix D
@@ -46,14 +65,15 @@ proc coitile::sizing::settling::input_cap {w l cox lov} {
     return [expr {$w * $cox * ($lov + 2.0 * $l / 15.0)}]
 }
 
-# Least tail current that settles the bus and the buffer within the budget
+# Least tail current that settles the bus and the buffer within the budget.
+# The buffer time goes as 1/I, because slew x tau = 2/(gm/ID) does not depend
+# on the current.
 proc coitile::sizing::settling::least_tail {budget t_bus c_load step gm_over_id} {
-    variable settle_factor
     set left [expr {$budget - $t_bus}]
     if {$left <= 0} {
         error "the bus alone takes [format %.3g $t_bus] s of the [format %.3g $budget] s budget"
     }
-    return [expr {$c_load * ($step + 2.0 * $settle_factor / $gm_over_id) / $left}]
+    return [expr {[buffer_time 1.0 $c_load $step $gm_over_id] / $left}]
 }
 
 # Settling of bus and buffer with a pair device of width w (m) on both nodes.

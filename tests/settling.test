@@ -26,10 +26,24 @@ test spice-ladder {three segments against an ngspice transient, within 20%} -bod
     expr {$error < 0.20 ? "within" : "off by [format %.0f [expr {100 * $error}]]%"}
 } -result within
 
-test slew-and-linear {buffer time is slew plus 4.96 time constants} -body {
-    # 1.5 V x 120 fF / 1 uA = 180 ns, gm = 15 x 0.5 uA, 4.96 x 120 fF / 7.5 uS = 79.36 ns
+test slew-and-linear {buffer time is slew to slew x tau, then linear settling} -body {
+    # slew 1 uA / 120 fF = 8.333 V/us, gm = 15 x 0.5 uA, tau = 120 fF / 7.5 uS = 16 ns,
+    # slew x tau = 0.1333 V: (1.5 - 0.1333) V / 8.333 V/us = 164.0 ns, and
+    # 16 ns x ln(0.1333 / 0.0105) = 40.66 ns
     format %.5g [coitile::sizing::settling::buffer_time 1e-6 120e-15 1.5 15]
-} -result 2.5936e-07
+} -result 2.0466e-07
+
+test linear-only {a step under slew x tau settles in ln(1 / 0.007) = 4.96 time constants} -body {
+    format %.4g [coitile::sizing::settling::slew_linear_time 0.1 1e6 1e-6]
+} -result 4.962e-06
+
+test slew-garbled {a slew rate that is not a number fails} -body {
+    coitile::sizing::settling::slew_linear_time 1.5 fast 40e-9
+} -returnCodes error -match glob -result "*slew is 'fast'*"
+
+test slew-zero {a zero time constant fails} -body {
+    coitile::sizing::settling::slew_linear_time 1.5 3e6 0
+} -returnCodes error -match glob -result "*tau is '0'*"
 
 test least-tail {the least tail current settles exactly on the budget} -body {
     set least [coitile::sizing::settling::least_tail 1e-6 20e-9 120e-15 1.5 15]

@@ -1,0 +1,19 @@
+slice supply current averaged over a held period
+.include column_bus.inc
+.include slice_fixture.inc
+
+* One sample of 1.25 V, then 2 us of hold with RD closed
+vsmp smp 0 pwl(0 {vdd} 1000n {vdd} 1001n 0)
+vsmpb smpb 0 pwl(0 0 1000n 0 1001n {vdd})
+vrd rd 0 {vdd}
+vrdb rdb 0 0
+vpix pix 0 1.25
+
+.control
+tran 5n 4000n
+let supply = -i(vdd)
+meas tran idd_avg avg supply from=2000n to=4000n
+let idd_avg_ua = idd_avg * 1e6
+print idd_avg_ua
+.endc
+.end
