@@ -13,7 +13,7 @@ SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_r
 GDS := $(LEAVES:%=build/gds/%.gds)
 SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
-.PHONY: all mag docs test tapcheck structure symcheck footprint lock signoff clean
+.PHONY: all mag netlists benches docs confirm test tapcheck structure symcheck footprint lock signoff clean
 
 TILES := column_slice column_strip16
 LEF := $(TILES:%=build/lef/%.lef)
@@ -21,7 +21,7 @@ TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
 
 REPORTS := sizing pedestal
 
-all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) $(REPORTS:%=build/doc/%.md)
+all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) $(REPORTS:%=build/doc/%.md) build/benches/column_bus.inc
 
 # LAYOUT
 # mag/ holds the drawn cells under version control; `make mag` redraws them
@@ -69,8 +69,19 @@ symcheck: $(XSCHEM_LEAVES:%=build/schematic/%.spice)
 	done
 
 # SCHEMATICS
+netlists: $(SCHEMATICS) $(TILE_SCHEMATICS)
+
 build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
 	tclsh sizing/write_netlist.tcl $* sizing/sizes.tcl $@
+
+# BENCHES
+# The 240-segment column bus of the slice benches is generated. signoff reads
+# the committed copy; `make benches` refreshes it and `make test` compares.
+build/benches/column_bus.inc: benches/column_bus.tcl | build/benches
+	tclsh benches/column_bus.tcl $@
+
+benches: build/benches/column_bus.inc
+	cp $< benches/column_bus.inc
 
 # HAND ANALYSIS
 # The hand analysis reads the segment load from the extracted bus_segment.
@@ -93,7 +104,7 @@ build/doc/pedestal.md: sizing/pedestal.tcl sizing/spice.tcl benches/pedestal_tga
 docs: $(REPORTS:%=build/doc/%.md)
 	for report in $(REPORTS); do cp build/doc/$$report.md doc/$$report.md; done
 
-build build/gds build/schematic build/lef build/xschem build/xschem_home/.xschem build/doc:
+build build/benches build/gds build/schematic build/lef build/xschem build/xschem_home/.xschem build/doc:
 	mkdir -p $@
 
 # CHECKS
@@ -101,6 +112,7 @@ test: all build/mag/.drawn tapcheck structure symcheck
 	for report in $(REPORTS); do \
 	    cmp -s doc/$$report.md build/doc/$$report.md || { echo "doc/$$report.md differs from build/doc/$$report.md: run make docs"; exit 1; }; \
 	done
+	cmp -s benches/column_bus.inc build/benches/column_bus.inc || { echo "benches/column_bus.inc differs from its generator: run make benches"; exit 1; }
 	tclsh tests/all.tcl
 	for cell in $(LEAVES); do \
 	    for file in mag/$$cell.mag $$(cd mag && ls $${cell}_*.mag 2>/dev/null | sed 's|^|mag/|'); do \
@@ -128,6 +140,11 @@ tapcheck: $(DEVICELESS:%=build/schematic/%.spice)
 # reads the report of the last sign-off run.
 footprint:
 	tclsh tools/footprint.tcl mag/column_slice.mag build/signoff/slice/report.json column_slice
+
+# The confirming figures against the primary ones, on the report of the last
+# sign-off run and the hand analysis of build/sizing
+confirm:
+	tclsh tools/confirm.tcl build/signoff/slice build/sizing/model.tcl signoff/slice.limits.toml
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1798003119
+timestamp 1798010141
 << checkpaint >>
 rect -1090 1374 1966 2030
 rect -1371 -564 1966 1374
@@ -23,14 +23,14 @@ rect 204 -312 234 309
 rect 204 -332 209 -312
 rect 229 -332 234 -312
 rect 204 -337 234 -332
-use cascode_mirror  cascode_mirror_0
-timestamp 1798003119
-transform 1 0 438 0 1 733
-box -528 -297 528 297
-use tail_source  tail_source_0
-timestamp 1798003119
+use bias_diode  bias_diode_0
+timestamp 1798010140
 transform 1 0 0 0 1 0
 box -371 -337 371 374
+use cascode_mirror  cascode_mirror_0
+timestamp 1798010140
+transform 1 0 438 0 1 733
+box -528 -297 528 297
 << labels >>
 rlabel metal2 -15 1000 15 1030 0 IBIAS
 port 1 nsew

@@ -42,6 +42,48 @@ foreach corner $corners {
 }
 set verdict [coitile::sizing::bias::check $runs]
 
+# CROSSINGS
+# Each input level of a crossing runs once, and the end runs serve both the
+# table and the range search.
+set crossing_runs {}
+proc crossing_run {corner vin} {
+    global root run_root netlists crossing_runs
+    set name [dict get $corner name]
+    set key [format %s_%.3f $name $vin]
+    if {![dict exists $crossing_runs $key]} {
+        set log [coitile::sizing::spice::run [file join $root benches buffer_op.sp] $netlists $corner [list vin $vin] \
+            [file join $run_root crossing $key]]
+        set run [dict create label "$name $vin V" vdd [dict get $corner vdd] path $log]
+        dict set crossing_runs $key [coitile::sizing::bias::check [list $run]]
+    }
+    return [dict get $crossing_runs $key]
+}
+
+proc crossing_holds {corner vin} {
+    return [dict get [crossing_run $corner $vin] pass]
+}
+
+# Verdict and least VDS margin of one run, and the overdrive when that is
+# what fails
+proc rule_cell {verdict} {
+    lassign [dict get $verdict least_margin] spare label device
+    set text [format "%s, %s %.0f mV" [expr {[dict get $verdict pass] ? "pass" : "fail"}] $device [expr {1000 * $spare}]]
+    info default coitile::sizing::bias::check low_pct low_pct
+    info default coitile::sizing::bias::check high_pct high_pct
+    lassign [dict get $verdict lowest_overdrive] percent label device
+    if {$percent < $low_pct} {append text [format ", overdrive %.2f%% (%s)" $percent $device]}
+    lassign [dict get $verdict highest_overdrive] percent label device
+    if {$percent > $high_pct} {append text [format ", overdrive %.2f%% (%s)" $percent $device]}
+    return $text
+}
+
+set crossings {}
+foreach corner [coitile::sizing::spice::crossings [file join $root sizing analysis.tcl]] {
+    set ends [dict create 0.5 [crossing_run $corner 0.5] 2.0 [crossing_run $corner 2.0]]
+    set range [coitile::sizing::bias::holding_range [list crossing_holds $corner] 0.5 2.0 1.25 0.010]
+    lappend crossings [dict create corner $corner ends $ends range $range]
+}
+
 # SWITCH RESISTANCE
 set switch_n [dict get $table sample_switch_n]
 set switch_p [dict get $table sample_switch_p]
@@ -88,12 +130,12 @@ foreach corner $corners {
 # SETTLING MODEL
 set bus [dict get $analysis bus]
 set buffer [dict get $analysis buffer]
-set c_load [expr {[dict get $buffer c_out] + [dict get $buffer c_wiring]}]
+set c_load [expr {[dict get $buffer c_out] + [dict get $buffer c_wiring] + [dict get $buffer c_band]}]
 set pair [dict get $table input_pair]
 set w_pair [expr {[dict get $pair w] * 1e-6}]
 set l_pair [expr {[dict get $pair l] * 1e-6}]
 set c_in [coitile::sizing::settling::input_cap $w_pair $l_pair [dict get $buffer cox] [dict get $buffer lov]]
-set i_tail 1e-6
+set i_tail [coitile::sizing::bias::tail_current $table [dict get $buffer ibias]]
 set settling {}
 foreach corner $corners {
     set name [dict get $corner name]
@@ -122,7 +164,11 @@ foreach cell {input_pair load_mirror tail_source cascode_mirror bias_diode sampl
     lappend lines "| $cell | [dict get $size model] | [dict get $size w]/[dict get $size l] | [dict get $size nf] |"
 }
 set cascode [dict get $table cascode_mirror]
-lappend lines "" "The cascode devices of cascode_mirror are [dict get $cascode cascode_w]/[dict get $cascode cascode_l] um." ""
+lappend lines "" "The cascode devices of cascode_mirror are [dict get $cascode cascode_w]/[dict get $cascode cascode_l] um."
+set tail [dict get $table tail_source]
+set diode [dict get $table bias_diode]
+lappend lines [format "The hand tail current is %.2f uA. The edge cell's cascoded NMOS mirror turns IBIAS (%.2f uA) round 1:1 into bias_diode (%s/%s um), which tail_source (%s/%s um) copies." \
+    [expr {$i_tail * 1e6}] [expr {[dict get $buffer ibias] * 1e6}] [dict get $diode w] [dict get $diode l] [dict get $tail w] [dict get $tail l]] ""
 
 lappend lines "## Bias margin rule" ""
 lappend lines "Every current-source device must have an overdrive of 5 to 10% of VDD, and every device a VDS at least 50 mV above VDSAT. The figures come from the operating points of benches/buffer_op.sp on the schematic buffer and edge bias, one ngspice run for each corner and input level (folders build/sizing/op/CORNER_VIN)." ""
@@ -148,9 +194,24 @@ if {[dict get $verdict pass]} {
     foreach violation [dict get $verdict violations] {lappend lines "- $violation"}
 }
 
+lappend lines "" "## Bias margin rule at the crossings" ""
+lappend lines "The specification covers -40 to 85 C and 3.3 V +-10%, which the three corners above do not span. The same bench and rule are therefore run at the crossings below, at 0.5 and 2.0 V input (folders build/sizing/crossing/NAME_VIN). The process selects the MOS section of the kit's library, and the capacitors stay at typical because passives do not enter an operating point. Each rule cell gives the verdict and the device with the least VDS margin. Where the rule fails, the range over which it holds is found by bisection from 1.25 V, upward and downward to 10 mV." ""
+lappend lines "| Crossing | Process | Temperature (C) | VDD (V) | Rule at 0.5 V | Rule at 2.0 V | Rule holds (V) |" "|---|---|---|---|---|---|---|"
+foreach crossing $crossings {
+    set corner [dict get $crossing corner]
+    set range [dict get $crossing range]
+    if {[dict get $range low] eq ""} {
+        set holds "none, fails at 1.25 V"
+    } else {
+        set holds [format "%.2f to %.2f" [dict get $range low] [dict get $range high]]
+    }
+    lappend lines [format "| %s | %s | %s | %s | %s | %s | %s |" [dict get $corner name] [dict get $corner process] [dict get $corner temp] [dict get $corner vdd] \
+        [rule_cell [dict get $crossing ends 0.5]] [rule_cell [dict get $crossing ends 2.0]] $holds]
+}
+
 lappend lines "" "## Settling" ""
-lappend lines "The column-bus model is the Elmore sum of the ladder in \"Analog readout circuits for a filterless color CMOS image sensor\", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer adds its slew over the 1.5 V step and 4.96 linear time constants into [format %.0f [expr {$c_load * 1e15}]] fF plus its own input capacitance from equation (D.11) of Appendix D ([format %.1f [expr {$c_in * 1e15}]] fF for the pair device). The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance." ""
-lappend lines "| Corner | C_X (fF) | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at 1 uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |" "|---|---|---|---|---|---|---|---|---|"
+lappend lines "The column-bus model is the Elmore sum of the ladder in \"Analog readout circuits for a filterless color CMOS image sensor\", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer slews over the 1.5 V step until the error is down to slew rate times time constant, then settles linearly to 0.7%. Its load is [format %.0f [expr {$c_load * 1e15}]] fF, the [format %.0f [expr {[dict get $buffer c_out] * 1e15}]] fF standard load, [format %.0f [expr {[dict get $buffer c_wiring] * 1e15}]] fF of output wiring and the [format %.0f [expr {[dict get $buffer c_band] * 1e15}]] fF of the slice's two band-limiting cap_array instances, plus its own input capacitance from equation (D.11) of Appendix D ([format %.1f [expr {$c_in * 1e15}]] fF for the pair device). The tail current is the hand value above. The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance." ""
+lappend lines "| Corner | C_X (fF) | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at [format %.2g [expr {$i_tail * 1e6}]] uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |" "|---|---|---|---|---|---|---|---|---|"
 dict for {name row} $settling {
     dict with row {}
     lappend lines [format "| %s | %.2f | %.2f | %.1f | %.0f | %.0f | %.0f | %.3f | %.0f |" $name [expr {$c_x * 1e15}] [expr {$r_on / 1e3}] $gm_over_id \
@@ -160,4 +221,19 @@ lappend lines "" "The least tail current is what the 1 us budget alone asks for.
 
 set handle [open $out_path w]
 puts $handle [join $lines \n]
+close $handle
+
+# MODEL FILE
+set settling_ns {}
+dict for {name row} $settling {
+    dict set settling_ns $name [format %.1f [expr {([dict get $row t_bus] + [dict get $row t_buffer]) * 1e9}]]
+}
+set ranges {}
+foreach crossing $crossings {
+    dict set ranges [dict get $crossing corner name] [dict get $crossing range]
+}
+set handle [open [file join $run_root model.tcl] w]
+puts $handle [list settling_ns $settling_ns]
+puts $handle [list tail_ua [format %.3f [expr {$i_tail * 1e6}]]]
+puts $handle [list crossings $ranges]
 close $handle

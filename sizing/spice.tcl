@@ -3,6 +3,7 @@ package provide coitile::sizing::spice 1.0
 
 namespace eval coitile::sizing::spice {
     variable cap_libs {typ cap_typ wcs cap_wcs bcs cap_bcs}
+    variable processes {tt ss ff sf fs}
 }
 
 # Corners of a locked limits file: the [[corner]] tables only
@@ -33,6 +34,45 @@ proc coitile::sizing::spice::corners {limits_path} {
     if {[dict size $current] > 0} {lappend corners $current}
     if {[llength $corners] == 0} {
         error "limits file $limits_path has no corner"
+    }
+    return $corners
+}
+
+# Crossings of the hand-analysis inputs, as corners for run. They name no cap
+# section, so the capacitors stay typical, which is enough for an operating
+# point.
+proc coitile::sizing::spice::crossings {analysis_path} {
+    variable processes
+    if {![file exists $analysis_path]} {
+        error "analysis file $analysis_path not found"
+    }
+    set handle [open $analysis_path]
+    set text [regsub -all -line {;?#.*$} [read $handle] ""]
+    close $handle
+    if {[catch {dict get $text crossings} table] || [catch {dict size $table} count] || $count == 0} {
+        error "analysis file $analysis_path has no crossings"
+    }
+    set corners {}
+    dict for {name values} $table {
+        if {[catch {dict size $values}]} {
+            error "crossing $name is not a list of keys and values"
+        }
+        foreach key {process temp vdd} {
+            if {![dict exists $values $key]} {
+                error "crossing $name has no $key"
+            }
+        }
+        dict with values {}
+        if {$process ni $processes} {
+            error "crossing $name has process '$process', not one of $processes"
+        }
+        if {![string is double -strict $temp]} {
+            error "crossing $name has temp '$temp', not a number"
+        }
+        if {![string is double -strict $vdd] || $vdd <= 0} {
+            error "crossing $name has vdd '$vdd', not a positive number"
+        }
+        lappend corners [dict create name $name process $process temp $temp vdd $vdd]
     }
     return $corners
 }

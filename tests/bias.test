@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] sizing]
 package require coitile::sizing::bias
+package require coitile::netlist
 
 set scratch [makeDirectory bias_cases]
 
@@ -100,6 +101,58 @@ test text-value {a value that is no number fails} -body {
     close $handle
     coitile::sizing::bias::read_op [file join $scratch text.txt]
 } -returnCodes error -match glob -result "*not a number*"
+
+# HAND TAIL CURRENT
+proc mirror_table {tail diode {cascode {2.0 4.0}}} {
+    lassign $tail tail_w tail_l
+    lassign $diode diode_w diode_l
+    lassign $cascode cascode_w cascode_l
+    return [dict create \
+        tail_source [dict create model sg13_hv_pmos w $tail_w l $tail_l nf 1] \
+        bias_diode [dict create model sg13_hv_pmos w $diode_w l $diode_l nf 1] \
+        cascode_mirror [dict create model sg13_hv_nmos w 2.0 l 4.0 nf 1 cascode_w $cascode_w cascode_l $cascode_l]]
+}
+
+test tail-narrower {a 2/4 tail on a 4/4 diode carries half of IBIAS} -body {
+    format %.4g [coitile::sizing::bias::tail_current [mirror_table {2.0 4.0} {4.0 4.0}] 1e-6]
+} -result 5e-07
+
+test tail-wider {a 4/4 tail on a 2/4 diode carries twice IBIAS} -body {
+    format %.4g [coitile::sizing::bias::tail_current [mirror_table {4.0 4.0} {2.0 4.0}] 1e-6]
+} -result 2e-06
+
+test tail-longer {the ratio takes the lengths too} -body {
+    format %.4g [coitile::sizing::bias::tail_current [mirror_table {4.0 8.0} {4.0 4.0}] 1e-6]
+} -result 5e-07
+
+test tail-design {the design table gives IBIAS} -body {
+    set table [coitile::netlist::read_table [file join [file dirname $here] sizing sizes.tcl]]
+    format %.4g [coitile::sizing::bias::tail_current $table 1e-6]
+} -result 1e-06
+
+test tail-missing {a table without tail_source fails} -body {
+    coitile::sizing::bias::tail_current [dict remove [mirror_table {2.0 4.0} {4.0 4.0}] tail_source] 1e-6
+} -returnCodes error -match glob -result "*no tail_source"
+
+test tail-garbled-width {a width that is no number fails} -body {
+    set table [mirror_table {2.0 4.0} {4.0 4.0}]
+    dict set table bias_diode w 4.0u
+    coitile::sizing::bias::tail_current $table 1e-6
+} -returnCodes error -match glob -result "*bias_diode has w '4.0u'*"
+
+test tail-no-cascode-length {a mirror without its cascode length fails} -body {
+    set table [mirror_table {2.0 4.0} {4.0 4.0}]
+    dict unset table cascode_mirror cascode_l
+    coitile::sizing::bias::tail_current $table 1e-6
+} -returnCodes error -match glob -result "*cascode_mirror has no cascode_l"
+
+test mirror-differs {edge mirror devices of unequal size fail} -body {
+    coitile::sizing::bias::tail_current [mirror_table {4.0 4.0} {4.0 4.0} {3.0 4.0}] 1e-6
+} -returnCodes error -match glob -result "edge mirror devices differ*"
+
+test ibias-garbled {an IBIAS that is no number fails} -body {
+    coitile::sizing::bias::tail_current [mirror_table {4.0 4.0} {4.0 4.0}] 1uA
+} -returnCodes error -match glob -result "IBIAS is '1uA'*"
 
 removeDirectory bias_cases
 cleanupTests

@@ -9,7 +9,8 @@ package require coitile::sizing
 # the single 4/4 tail with the 2/8 load, at both ends of the input range, at
 # the three binding corners and at ff, 85 C and 2.97 V.
 set corners [coitile::sizing::spice::corners [file join $root signoff slice.limits.toml]]
-lappend corners {name ff_hot_low process ff vdd 2.97 temp 85 res bcs cap bcs}
+set crossings [coitile::sizing::spice::crossings [file join $root sizing analysis.tcl]]
+lappend corners [lsearch -inline -exact -index 1 $crossings ff_hot_low]
 set design [lmap cell {input_pair load_mirror tail_source cascode_mirror edge_left column_buffer} {
     file join $root build schematic $cell.spice
 }]

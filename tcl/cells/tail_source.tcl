@@ -1,5 +1,5 @@
-proc coitile::tail_source_defaults {} {
-    set size [sizing tail_source]
+proc coitile::tail_source_defaults {{entry tail_source}} {
+    set size [sizing $entry]
     return [dict create model [dict get $size model] w [dict get $size w] l [dict get $size l] \
         ring 0.30 ring_gap 0.45]
 }
@@ -11,7 +11,7 @@ proc coitile::tail_source_draw {{params {}}} {
     dict with p {}
 
     # DEVICE
-    set unit [mos_unit tail_source_unit $model $w $l top]
+    set unit [mos_unit [current_cell]_unit $model $w $l top]
     set shape [unit_geometry $unit $model]
     place_unit $unit [dict get $shape centre] 0 0 0
 

@@ -14,6 +14,7 @@ The sizes below are those of the sizing table, which the layout procedures and t
 | sample_switch_p | sg13_hv_pmos | 0.6/0.4 | 1 |
 
 The cascode devices of cascode_mirror are 2.0/4.0 um.
+The hand tail current is 1.00 uA. The edge cell's cascoded NMOS mirror turns IBIAS (1.00 uA) round 1:1 into bias_diode (4.0/4.0 um), which tail_source (4.0/4.0 um) copies.
 
 ## Bias margin rule
 
@@ -88,14 +89,25 @@ Least VDS margin 241 mV (xbuf.xpair.xa, ss_hot 0.5 V).
 
 The rule holds at every corner and input level.
 
+## Bias margin rule at the crossings
+
+The specification covers -40 to 85 C and 3.3 V +-10%, which the three corners above do not span. The same bench and rule are therefore run at the crossings below, at 0.5 and 2.0 V input (folders build/sizing/crossing/NAME_VIN). The process selects the MOS section of the kit's library, and the capacitors stay at typical because passives do not enter an operating point. Each rule cell gives the verdict and the device with the least VDS margin. Where the rule fails, the range over which it holds is found by bisection from 1.25 V, upward and downward to 10 mV.
+
+| Crossing | Process | Temperature (C) | VDD (V) | Rule at 0.5 V | Rule at 2.0 V | Rule holds (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | -40 | 3.3 | pass, xbuf.xload.xo 308 mV | pass, xbuf.xtail.xt 298 mV | 0.50 to 2.00 |
+| ss_cold_low | ss | -40 | 2.97 | pass, xbuf.xload.xo 308 mV | fail, xbuf.xtail.xt -30 mV | 0.50 to 1.91 |
+| ff_hot | ff | 85 | 3.3 | pass, xbuf.xpair.xa 240 mV | pass, xbuf.xpair.xb 436 mV | 0.50 to 2.00 |
+| ff_hot_low | ff | 85 | 2.97 | pass, xbuf.xpair.xa 240 mV | pass, xbuf.xtail.xt 160 mV | 0.50 to 2.00 |
+
 ## Settling
 
-The column-bus model is the Elmore sum of the ladder in "Analog readout circuits for a filterless color CMOS image sensor", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer adds its slew over the 1.5 V step and 4.96 linear time constants into 120 fF plus its own input capacitance from equation (D.11) of Appendix D (12.0 fF for the pair device). The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance.
+The column-bus model is the Elmore sum of the ladder in "Analog readout circuits for a filterless color CMOS image sensor", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer slews over the 1.5 V step until the error is down to slew rate times time constant, then settles linearly to 0.7%. Its load is 220 fF, the 100 fF standard load, 20 fF of output wiring and the 100 fF of the slice's two band-limiting cap_array instances, plus its own input capacitance from equation (D.11) of Appendix D (12.0 fF for the pair device). The tail current is the hand value above. The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance.
 
 | Corner | C_X (fF) | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at 1 uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.87 | 7.22 | 15.2 | 23 | 284 | 307 | 0.291 | 431 |
-| ss_hot | 1.89 | 10.70 | 12.9 | 34 | 300 | 333 | 0.310 | 390 |
-| ff_cold | 1.84 | 4.49 | 18.6 | 15 | 268 | 283 | 0.272 | 476 |
+| tt | 1.87 | 7.22 | 15.2 | 23 | 395 | 417 | 0.404 | 453 |
+| ss_hot | 1.89 | 10.70 | 12.9 | 34 | 409 | 442 | 0.423 | 413 |
+| ff_cold | 1.84 | 4.49 | 18.6 | 15 | 381 | 396 | 0.387 | 493 |
 
 The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 16 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch.
