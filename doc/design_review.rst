@@ -9,10 +9,11 @@ Numbers marked (probe) come from the reviewers' short ngspice runs of one
 device or small circuit on the kit's models, with ideal sources and no
 extraction. The other numbers are hand calculations.
 
-The repository holds the skeleton, the sizing table (``sizing/sizes.tcl``)
-and the ``input_pair`` cell, which is clean in DRC, LVS and extraction under
-``signoff run signoff/slice.toml``. Nothing else is built, so the last column
-names the part of the project that will bring each test.
+Every leaf, the tiled slice and the strip are clean in DRC, LVS and
+extraction under ``signoff run signoff/slice.toml``, and the settling,
+supply, gain and pedestal benches run on the extracted slice. The last
+column gives the test of each finding, or the part of the project that will
+bring it.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +53,10 @@ names the part of the project that will bring each test.
        (doc/pedestal.md, built by ``make``) gives at most 3.0 mV at 0.5,
        1.25 and 2.0 V at the three corners on the schematic with the
        cap_array and the buffer, and fails the build above 5 mV. The
-       2 mV stretch row is missed. The hold benches on the extracted slice
-       are not built yet.
+       2 mV stretch row is missed. On the extracted slice the pedestal
+       bench gives 4.1 to 4.7 mV, under 5 mV, and the held gain error is
+       0.40 to 0.54% (doc/column_slice.md). The offset benches are not built
+       yet.
    * - R3
      - high
      - With four 13.1 fF units and one dropped, noise at ss 85 C is 488 uV
@@ -117,8 +120,8 @@ names the part of the project that will bring each test.
        (section 2.2.2, Figure C.1).
      - ``bus_segment`` holds the minimum hv transmission gate and is clean
        in DRC, LVS and extraction (1.87 fF of COL load an off segment at
-       tt, doc/bus_segment.md). The crossing run waits for the settling
-       bench.
+       tt, doc/bus_segment.md). Through 240 extracted segments the settling
+       bench gives 470 ns at ss, -40 C and 2.97 V (settling_ss_cold_low).
 
 Second review
 -------------
@@ -147,10 +150,11 @@ shortest run that shows it, where a part exists to run it on.
    * - 2
      - The benches keep RD closed while sampling, so coupling from OUT and
        RD onto the held node in a strip is never exercised.
-     - Needs the tiled slice. Not run.
-     - Gain, offset and droop benches sample with RD open and OUT preset to
-       the opposite end. Rows gain_error_late_read and offset_late_read,
-       pending.
+     - Needs the tiled slice. Not run as a probe.
+     - The late-read rows sample with RD open and OUT preset to the
+       opposite end. gain_error_late_read is measured (0.41 to 0.54%, within
+       0.01 percentage point of gain_error). offset_late_read waits for the
+       offset bench.
    * - 3
      - A checkerboard pattern passes a decoder that ignores A1 to A3, and
        read-after-write order misses later corruption.
@@ -164,7 +168,8 @@ shortest run that shows it, where a part exists to run it on.
        1.25 V and fails at 2.0 V (tail VDS 0.15 V, VDSAT 0.18 V). The case
        held.
      - Crossings run the settling and gain-error benches over 0.5 to 2.0 V.
-       Crossing rows at ss, -40 C, 2.97 V and ff, 85 C, 2.97 V, pending.
+       The four crossing rows pass. The margin rule is listed for
+       ss_cold_low (R11 below).
    * - 5
      - Charge balancing depends on SMP and SMPB switching together, and
        nothing bounds their skew.
@@ -173,3 +178,81 @@ shortest run that shows it, where a part exists to run it on.
        all. The case held.
      - SMPB is made from SMP in edge_left and driven from there. Row
        pedestal_driven, pending until the drivers exist.
+
+Second round
+------------
+
+The second round reviewed the bench rules, the strip clocking, the area plan,
+the line buffer and the CI budget after the slice was drawn. Its probes ran on
+the netlists that ``signoff extract`` writes for column_slice, edge_left,
+bus_segment and tgate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test and status
+   * - R9
+     - Biasing the floating held node through a noiseless 1 Tohm lets 0.34 pA
+       of leakage at 85 C move it to 1.59 V, and its shot noise lifts the
+       buffer's .noise from 344 to 639 uV at ss and 85 C (probe).
+     - A noiseless 10 Gohm. The bench prints the resistor and the held
+       node's operating point, and a shift over 10 mV voids the run.
+     - Comes with the noise bench. The bench rule in doc/column_slice.md
+       names 10 Gohm. The noise_floating row of signoff/slice.toml still
+       names 1 Tohm and is pending.
+   * - R10
+     - The extracted slice couples COL to the held node by 0.15 fF, so a
+       sample reads 3.7 mV apart between a bus moving up and one moving
+       down, and the gain error gains about -0.49% (probe).
+     - Gain, offset and droop benches move COL to the other end after SMP
+       falls. The pedestal is taken with COL held, and the coupling is its
+       own figure, which the gain confirmation adds.
+     - The gain bench moves COL 100 ns after SMP falls and the pedestal
+       bench holds it. The coupling bench gives 0.0023 to 0.0028 V/V over
+       the corners, the expected ratio of 0.15 fF to about 57 fF on the
+       held node, and tools/confirm.tcl adds it to the gain confirmation.
+   * - R11
+     - At ss, -40 C and 2.97 V the tail leaves saturation above about 1.92 V
+       input, while the track-mode gain error stays near 0.12% (probe), so
+       the crossing's rows pass with the bias rule broken.
+     - The margin rule runs at every crossing, and a crossing where it
+       fails while the rows pass stays listed with the input range that
+       it reaches.
+     - The hand analysis runs the rule at four crossings (doc/sizing.md).
+       At ss_cold_low it holds from 0.50 to 1.91 V, while
+       settling_ss_cold_low and gain_error_ss_cold_low pass, so the
+       crossing is listed in signoff/pending as
+       crossings:margin:ss_cold_low. The other three crossings pass.
+   * - R12
+     - At 2.0 V a 1 ns lag of SMPB gives +4.5 mV at tt and +8.0 mV at ff and
+       -40 C, and a 0.5 ns lead gives -13.9 mV at 0.5 V (probe).
+     - SMPB rises 0 to 0.5 ns after SMP falls at every corner, from drivers
+       sized for that window.
+     - Comes with the strip drivers in edge_left. Row pedestal_driven,
+       pending.
+   * - R13
+     - The kit's deck traces n-well nets through transistor channels, so a
+       1.0 um gap between the pair's well (CS) and the tail's well (VDD)
+       passes NW.b1 in signoff's DRC.
+     - The entry stays a 'tool:' row with the structure check standing in,
+       and a second entry cuts the gap under the 0.62 um of NW.b.
+     - well_spacing_cut stays a 'tool:' row, and
+       well_spacing_cut_structure is caught by tools/structure.py. The new
+       entry well_spacing_under_nwb (0.5 um) is caught by drc:column_slice.
+   * - R14
+     - With the band-limiting arrays the dropped sampling unit leaves noise
+       about 20 uV over the limit at ss and 85 C and under it at tt, and
+       unseeded trnoise scatters the figure by about 4.5%.
+     - A seeded trrandom source and enough held samples for under 2%
+       scatter. The faulted figure is measured on the drawn slice.
+     - Comes with the noise bench and the cap_unit_dropped entry.
+   * - R15
+     - The pattern row, its fault and the supply ends with the slice's
+       Monte Carlo and noise runs pass 60 minutes of CI.
+     - The budget is counted in runs with measured times in doc/ci.md.
+     - Comes with the line buffer. doc/ci.md holds the time of each CI run
+       so far, now with the slice benches.

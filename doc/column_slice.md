@@ -5,7 +5,9 @@ buffers the held level with the five-transistor hv amplifier in unity feedback,
 and drives the shared output bus through the read switch. Two more 50 fF arrays
 at the buffer output limit its noise bandwidth (second-review case 1 below).
 Every leaf is drawn, the slice and the 16-column strip are tiled and clean in
-DRC, LVS and extraction, and the benches are not built yet.
+DRC, LVS and extraction, and the settling, supply, gain and pedestal rows are
+measured on the extracted slice. The offset, noise and droop benches are not
+built yet.
 
 ## Floor plan
 
@@ -101,30 +103,141 @@ the pedestal_driven row stays pending.
 | IBIAS | input | 1 uA reference current into edge_left |
 | VDD, VSS | supply | 3.3 V and ground |
 
+## Benches
+
+Every bench is a [[bench]] entry of signoff/slice.toml and runs on the
+netlists that signoff extracts. They share one fixture
+(benches/slice_fixture.inc), which follows the standard bench conditions of
+the plan:
+
+- The slice, edge_left and the pixel array each have their own 3.3 V source,
+  so that the current of the slice's VDD source is the slice's alone.
+  IBIAS is an ideal 1 uA into the extracted edge_left.
+- COL is the near end of 240 extracted bus_segment cells
+  (benches/column_bus.inc, written by benches/column_bus.tcl). A 5.3 ohm
+  resistor joins neighbouring segments, because the extracted segment has no
+  wire resistance. The far segment's row select is on and passes the pixel,
+  an ideal source with 1 ns edges. The other 239 row selects are off, with
+  their pixels at 1.25 V.
+- OUT carries 100 fF. SMP, SMPB, RD and RDB are ideal 3.3 V sources with 1 ns
+  edges, and SMPB switches at the same instant as SMP.
+
+| Bench | What it does | Figures |
+|---|---|---|
+| settling | tracks a 0.5 to 2.0 V pixel step and back, RD closed | settling.t99_ns, the later edge's last exit from 0.7% of 1.5 V about its final value |
+| supply | operating point at 1.25 V, with a second slice whose tail gate sits at VDD | supply.idd_ua, supply.itail_ua (the first less the second slice's leakage) |
+| gain | samples 0.5 and 2.0 V with RD closed, then again with RD open and OUT preset to the other end; COL moves to the other end 100 ns after SMP falls | gain.error_pct, gain.late_read_error_pct |
+| pedestal | samples 0.5 and 2.0 V with COL held, and compares OUT 1 us after SMP falls with OUT 10 ns before | pedestal.max_mv, pedestal.slope_pct |
+| coupling | a 1.5 V COL step 500 ns after SMP falls, up after a 0.5 V sample and down after a 2.0 V one | coupling.per_v, the mean of both |
+| supply_tran | averages the supply current over 2 us of hold | supply_tran.idd_avg_ua |
+| linear | 20 mV pixel steps about 1.25 V | linear.tau_ns, the time to 63.2%, worse edge |
+| slew | the full-range step, slope between 20% and 80% | slew.v_per_us, lower edge |
+| gain_track | .dc of the pixel at 0.5 and 2.0 V in track mode | gain_track.signed_error_pct |
+
+The second supply operating point needs its output held at 1.25 V. With no
+tail current the buffer output floats, ngspice's operating point then falls
+back on a transient, and the charging currents of the floating nodes read
+0.37 uA as leakage at tt.
+
+## Confirmations
+
+The last five benches confirm the primary ones, and tools/confirm.tcl
+(`make confirm`, run by CI after the sign-off) compares them at every corner
+from build/signoff/slice/report.json, the spec/values.csv beside it and the
+hand analysis in build/sizing/model.tcl. It exits non-zero on a disagreement
+or on any missing figure or corner.
+
+| Pair | Confirming figure | Tolerance |
+|---|---|---|
+| settling | (1.5 V - SR tau) / SR + tau ln(SR tau / 10.5 mV), with SR from slew and tau from linear | 20% |
+| supply_current | supply_tran.idd_avg_ua | 5% |
+| tail_current | the hand value, IBIAS times the tail's W/L over the bias diode's (doc/sizing.md) | 10% |
+| gain_error | track-mode gain error plus the pedestal slope less 2 x 100% x coupling | 0.1 percentage point |
+| settling at tt | the hand settling model of doc/sizing.md | 20% |
+
+The plan combined the two settling figures as 1.5 V / SR + 4.96 tau. That sum
+counts the linear part twice, because the slew time already covers the whole
+step. At tt it gives 628 ns against 464 ns from the settling bench, 35% over,
+so the tool takes the linear settling from the error at which slewing ends,
+SR tau, instead. The hand model in sizing/settling.tcl uses the same form.
+
+## Measured figures
+
+From `signoff run signoff/slice.toml` in `.ci/run` on a clean clone of
+commit 45cda98, pinned to two cores (build/signoff/slice/spec/values.csv). Crossings run the settling and
+gain benches over the whole 0.5 to 2.0 V range.
+
+| Row | Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| settling | Settling (ns) | 1000 max | 464 | 497 | 433 |
+| supply_current | Supply current (uA) | 2.0 max | 1.001 | 1.001 | 1.002 |
+| tail_current | Tail current (uA) | 0.5 to 2.0 | 1.001 | 1.001 | 1.002 |
+| gain_error | Gain error (%) | 1.0 max | 0.45 | 0.40 | 0.54 |
+| gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.46 | 0.41 | 0.54 |
+| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 4.59 | 4.71 | 4.09 |
+| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.186 | +0.209 | +0.137 |
+| coupling | COL coupling (V/V) | 0.005 max | 0.0025 | 0.0023 | 0.0028 |
+| supply_current_held | Supply current over a hold (uA) | 2.0 max | 1.001 | 1.001 | 1.002 |
+| settling_linear | Linear time constant (ns) | 201 max | 41.1 | 49.8 | 32.9 |
+| settling_slew | Slew rate (V/us) | 1.5 min | 3.53 | 3.39 | 3.68 |
+| gain_error_track | Track-mode gain error (%) | -1.0 to 1.0 | -0.130 | -0.140 | -0.118 |
+
+| Crossing | Row | Limit | Figure |
+|---|---|---|---|
+| ss, -40 C, 2.97 V | settling_ss_cold_low | 1000 ns max | 470 ns |
+| ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.38% |
+| ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 465 ns |
+| ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.42% |
+
+The pedestal misses the 2 mV stretch row at every corner and is worst at
+0.5 V. The dummies were sized on the schematic bench of doc/pedestal.md, with
+an ideal source on A, where the worst case was 3.0 mV and 0.5 V gave +0.4 mV
+at tt. The extracted slice sees the column bus on A and 0.24 fF from SMP and
+0.21 fF from SMPB to the held node in its wiring. We have not separated the
+shares of the two. The COL coupling of
+0.0023 to 0.0028 V/V agrees with the 0.15 fF that the plan's probe found
+from COL to the held node against about 57 fF on the node. It costs about
+0.5% of the 1% gain error, so the gain rows keep about half their limit.
+
+## Crossings
+
+The bias margin rule (doc/sizing.md) runs on operating points of the
+schematic buffer at four crossings, at 0.5 and 2.0 V input, and at ss_cold_low
+it is searched from 1.25 V for the range over which it holds.
+
+| Crossing | Process | Temperature (C) | VDD (V) | Rule at 0.5 V | Rule at 2.0 V | Rule holds (V) |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | -40 | 3.3 | pass | pass | 0.50 to 2.00 |
+| ss_cold_low | ss | -40 | 2.97 | pass | fail, tail VDS 0.150 V against VDSAT 0.179 V | 0.50 to 1.91 |
+| ff_hot | ff | 85 | 3.3 | pass | pass | 0.50 to 2.00 |
+| ff_hot_low | ff | 85 | 2.97 | pass | pass | 0.50 to 2.00 |
+
+At ss, -40 C and 2.97 V the tail leaves saturation above 1.91 V input, while
+the settling and gain rows there still pass (the track-mode gain barely
+moves). The crossing therefore stays open in signoff/pending under
+crossings:margin:ss_cold_low, with 0.50 to 1.91 V as the range it reaches.
+
 ## Bench rules
 
 - The noise bench takes the buffer's .noise with the held node floating in
-  band, biased through a noiseless 1 Tohm resistor, not clamped by a source.
-  The 8/2 pair gate couples the held node to the common source, which follows
-  the output, so a clamped node hides part of the buffer noise. A schematic
-  probe at ss and 85 C (buffer of doc/sizing.md, 50 fF held node, 100 fF load)
-  gave 371 uV clamped and 464 uV floating, which with 301 uV of kT/C is about
-  553 uV against the 500 uV row. With 200 fF at the output the same probe gave
-  334 uV floating, about 450 uV in total, so the band-limiting MIM at the buffer
-  output is sized from the floating figure.
-- The gain, offset and droop benches sample with RD open and OUT preset to the
-  opposite end of the range, then close RD, let OUT settle and measure. Every
-  slice of a strip samples this way. OUT and RD wiring cross the slice under
-  the MIM, and 0.6 fF from OUT to the held node moves a sample by 16 mV.
+  band, biased through a noiseless 10 Gohm resistor from 1.25 V, not clamped
+  by a source. The 8/2 pair gate couples the held node to the common source,
+  which follows the output, so a clamped node hides part of the buffer noise.
+  A schematic probe at ss and 85 C (buffer of doc/sizing.md, 50 fF held node,
+  100 fF load) gave 371 uV clamped and 464 uV floating, which with 301 uV of
+  kT/C is about 553 uV against the 500 uV row. With 200 fF at the output the
+  same probe gave 334 uV floating, about 450 uV in total, so the band-limiting
+  MIM at the buffer output is sized from the floating figure. A larger
+  resistor lets the held node's leakage move it, so the bench prints the
+  node's operating point and a shift over 10 mV voids the run.
+- The gain, offset and droop benches move COL to the other end of the range
+  after SMP falls, as the next row of pixels does. The pedestal bench holds
+  COL, so that it sees the switch charge alone.
+- The primary gain and offset rows sample with RD closed. Their late-read rows
+  sample with RD open and OUT preset to the other end, then close RD and let
+  OUT settle, as every later column of a strip does.
 - The slice benches drive SMP and SMPB from the extracted drivers of edge_left
   loaded by 16 columns, once those drivers exist.
-- The crossings are run with the gain-error and settling benches over the
-  whole 0.5 to 2.0 V range, not with the shortest bench. A schematic probe at
-  ss, -40 C and 2.97 V passes at 1.25 V input (0.90 V across the tail) and
-  leaves the tail 0.15 V at 2.0 V input, below its 0.18 V VDSAT, so the
-  operating-point bench alone would have hidden the failure. The margin rule
-  holds there up to about 1.92 V input.
 
-These cases are rows of signoff/slice.toml (noise_floating,
-gain_error_late_read, offset_late_read, pedestal_driven and the crossing rows)
-and stand in signoff/pending until their benches exist.
+noise_floating, offset_late_read and pedestal_driven are rows of
+signoff/slice.toml and stand in signoff/pending until their benches exist.
