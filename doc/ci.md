@@ -18,5 +18,5 @@ sign-off ends in FAIL or ERROR.
 The budget is 60 minutes on a machine that may have only 2 cores. Every run
 uses one ngspice thread, so the slice benches scale with the corner and sample
 counts rather than with the core count. A transient of the slice with its
-240-segment bus takes about 10 to 40 s, depending on its length (4 to 12 us
+240-segment bus takes about 6 to 15 s on one thread, for 4 to 12 us
 at a 5 ns print step).
