@@ -1,6 +1,8 @@
 held output change per volt of COL with the sample switch open
 .include column_bus.inc
 .include slice_fixture.inc
+.include bus_fixture.inc
+vcol bus col 0
 
 * Samples of 0.5 V and 2.0 V. After each, the pixel moves 1.5 V to the other
 * end while SMP is low.

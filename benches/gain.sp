@@ -1,6 +1,8 @@
 end-point gain error of the held output, read early and late
 .include column_bus.inc
 .include slice_fixture.inc
+.include bus_fixture.inc
+vcol bus col 0
 
 * Four samples, 3 us apart: 0.5 V and 2.0 V with RD closed while sampling,
 * then 0.5 V and 2.0 V with RD open and OUT preset to the other end. SMP falls

@@ -1,6 +1,8 @@
 linear time constant of bus and buffer from a small pixel step
 .include column_bus.inc
 .include slice_fixture.inc
+.include bus_fixture.inc
+vcol bus col 0
 
 * 20 mV steps up and down about 1.25 V. The time constant is the time to 63.2%
 * of the step, the worse of the two.

@@ -1,6 +1,8 @@
 settling of a full-range pixel step through the column bus
 .include column_bus.inc
 .include slice_fixture.inc
+.include bus_fixture.inc
+vcol bus col 0
 
 * The slice tracks with RD closed. The pixel steps 0.5 to 2.0 V at 100 ns
 * and back at 2100 ns.

@@ -1,6 +1,8 @@
 slew rate of the slice output on a full-range pixel step
 .include column_bus.inc
 .include slice_fixture.inc
+.include bus_fixture.inc
+vcol bus col 0
 
 * The slew rate is taken between 20% and 80% of the 1.5 V step, the lower of
 * the two edges.

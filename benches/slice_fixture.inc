@@ -1,9 +1,11 @@
 * Standard fixture of the slice benches. The deck that includes it drives
-* pix (the far pixel), smp, smpb, rd and rdb.
+* smp, smpb, rd, rdb and the slice's COL (col), through the column bus of
+* bus_fixture.inc or directly.
 
 * SUPPLIES AND BIAS
 * The slice, the edge cell and the pixel array each have a supply source, so
-* that i(vdd) is the slice's current alone.
+* that i(vdd) is the slice's current alone. vddp feeds the row selects of the
+* column bus.
 vdd vdd 0 {vdd}
 vdde vdde 0 {vdd}
 vddp vddp 0 {vdd}
@@ -11,8 +13,6 @@ vss vss 0 0
 ibias vdde ibias dc 1u
 xedge ibias vbp vdde vss edge_left
 
-* COLUMN BUS AND SLICE
-vdark dark 0 1.25
-xbus col pix dark vddp vss column_bus
+* SLICE
 xslice col out smp smpb rd rdb vbp vdd vss column_slice
 cout out 0 100f

@@ -1,6 +1,8 @@
 slice supply and tail current at 1.25 V input
 .include column_bus.inc
 .include slice_fixture.inc
+.include bus_fixture.inc
+vcol bus col 0
 
 vsmp smp 0 {vdd}
 vsmpb smpb 0 0

@@ -1,6 +1,8 @@
 slice supply current averaged over a held period
 .include column_bus.inc
 .include slice_fixture.inc
+.include bus_fixture.inc
+vcol bus col 0
 
 * One sample of 1.25 V, then 2 us of hold with RD closed
 vsmp smp 0 pwl(0 {vdd} 1000n {vdd} 1001n 0)

@@ -7,20 +7,30 @@ package require coitile::sizing::settling
 
 namespace eval coitile::confirm {
     variable step 1.5   ;# V, the settling bench's pixel step
+    variable sampled tt ;# the only corner with mismatch samples
 
     # PAIRS
     # name, unit, corners, tolerance, signoff figure, confirming figure.
+    # Corners are all, one corner, or samples (every mismatch sample at the
+    # sampled corner). A factor tolerance bounds the ratio both ways.
     # The held sample at 0.5 V rises by 1.5 V x coupling when COL steps up
     # after sampling and the one at 2.0 V falls by as much, so coupling takes
     # 2 x coupling off the gain, which is 200 x coupling in %.
+    # The offset sample is held at 1.25 V and COL then rises by 0.75 V, which
+    # adds 750 x coupling in mV to the track offset and the pedestal.
     variable pairs {
-        settling       ns all relative 0.20 {[row settling ns]}
+        settling           ns       all     relative 0.20 {[row settling ns]}
             {[slew_linear_ns [row settling_slew V/us] [row settling_linear ns]]}
-        supply_current uA all relative 0.05 {[row supply_current uA]} {[row supply_current_held uA]}
-        tail_current   uA all relative 0.10 {[row tail_current uA]} {[model tail_ua]}
-        gain_error     %  all absolute 0.1  {[row gain_error %]}
+        supply_current     uA       all     relative 0.05 {[row supply_current uA]} {[row supply_current_held uA]}
+        tail_current       uA       all     relative 0.10 {[row tail_current uA]} {[model tail_ua]}
+        gain_error         %        all     absolute 0.1  {[row gain_error %]}
             {abs([row gain_error_track %] + [row pedestal_slope %] - 200.0 * [row coupling V/V])}
-        settling_model ns tt  relative 0.20 {[row settling ns]} {[model settling_ns tt]}
+        settling_model     ns       tt      relative 0.20 {[row settling ns]} {[model settling_ns tt]}
+        offset_each_sample mV       samples absolute 1.0  {[sample offset_sample mV]}
+            {[sample offset_track mV] + [row pedestal_mid mV] + 750.0 * [row coupling V/V]}
+        noise_confirm      {uV rms} all     relative 0.10 {[row noise_static {uV rms}]} {[row noise_random {uV rms}]}
+        noise_repeat       {uV rms} tt      relative 1e-6 {[row noise {uV rms}]} {[row noise_repeat {uV rms}]}
+        droop              mV       all     factor   2.0  {[row droop mV]} {[row droop_hold mV]}
     }
 }
 
@@ -51,6 +61,23 @@ proc coitile::confirm::read_report {path} {
     return $data
 }
 
+# Fields as Python's csv module writes them, quoted where they hold a comma
+# or a quote. Anything else is refused rather than guessed at.
+proc coitile::confirm::fields {line} {
+    set fields {}
+    set rest $line
+    while 1 {
+        if {[regexp {^"((?:[^"]|"")*)"(,|$)(.*)$} $rest - quoted end rest]} {
+            lappend fields [string map {{""} {"}} $quoted]
+        } elseif {[regexp {^([^",]*)(,|$)(.*)$} $rest - plain end rest]} {
+            lappend fields $plain
+        } else {
+            error "unbalanced quotes"
+        }
+        if {$end eq ""} {return $fields}
+    }
+}
+
 proc coitile::confirm::read_values {path} {
     set lines [split [slurp $path] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
@@ -61,7 +88,9 @@ proc coitile::confirm::read_values {path} {
     foreach line [lrange $lines 1 end] {
         incr number
         if {$line eq ""} continue
-        set fields [split $line ,]
+        if {[catch {fields $line} fields]} {
+            error "$path line $number has $fields: '$line'"
+        }
         if {[llength $fields] != 5} {
             error "$path line $number has [llength $fields] fields, not 5: '$line'"
         }
@@ -69,6 +98,9 @@ proc coitile::confirm::read_values {path} {
         if {![number $value]} {
             error "$path line $number: value '$value' of $row is not a number"
         }
+        # A statistic such as "tt, 3sigma of 40 samples" stands for two values
+        # under one place, and no pair reads it.
+        if {[string first , $where] >= 0} continue
         if {[dict exists $values $row $where]} {
             error "$path line $number repeats $row at $where"
         }
@@ -90,13 +122,22 @@ proc coitile::confirm::evaluate {formula context} {
     return [expr $formula]
 }
 
-proc coitile::confirm::row {name unit} {
-    upvar 1 context context
+proc coitile::confirm::lookup {context name where unit} {
     dict with context {}
-    if {![dict exists $values $name $corner]} {error "$values_path has no row $name"}
-    lassign [dict get $values $name $corner] value given
+    if {![dict exists $values $name $where]} {error "$values_path has no row $name"}
+    lassign [dict get $values $name $where] value given
     if {$given ne $unit} {error "$values_path gives $name in $given, not $unit"}
     return $value
+}
+
+proc coitile::confirm::row {name unit} {
+    upvar 1 context context
+    return [lookup $context $name [dict get $context corner] $unit]
+}
+
+proc coitile::confirm::sample {name unit} {
+    upvar 1 context context
+    return [lookup $context $name "[dict get $context corner] sample [dict get $context sample]" $unit]
 }
 
 proc coitile::confirm::model {args} {
@@ -114,6 +155,45 @@ proc coitile::confirm::slew_linear_ns {slew tau} {
 }
 
 # COMPARISON
+# The places a pair is compared at, as label and context. The sample rows
+# of a pair give its seeds, and a seed missing from one of them is caught
+# with the other gaps.
+proc coitile::confirm::places {name at formulas corners contexts limits} {
+    variable sampled
+    if {$at eq "all"} {
+        return [concat {*}[lmap corner $corners {list $corner [dict get $contexts $corner]}]]
+    }
+    set corner [expr {$at eq "samples" ? $sampled : $at}]
+    if {$corner ni $corners} {error "$name is confirmed at $corner, which $limits does not list"}
+    set context [dict get $contexts $corner]
+    if {$at ne "samples"} {return [list $corner $context]}
+
+    set values [dict get $context values]
+    set path [dict get $context values_path]
+    set rows {}
+    foreach {- row} [regexp -all -inline {\[sample (\S+)} $formulas] {dict set rows $row {}}
+    set prefix "$corner sample "
+    set seeds {}
+    foreach row [dict keys $rows] {
+        if {![dict exists $values $row]} continue
+        foreach where [dict keys [dict get $values $row]] {
+            set seed [string range $where [string length $prefix] end]
+            if {[string first $prefix $where] != 0 || ![regexp {^[0-9]+$} $seed]} {
+                error "$path gives $row at '$where', which is no sample at $corner"
+            }
+            dict set seeds $seed {}
+        }
+    }
+    if {[dict size $seeds] == 0} {
+        error "$path has no sample of [join [dict keys $rows] { or }] at $corner"
+    }
+    set found {}
+    foreach seed [lsort -dictionary [dict keys $seeds]] {
+        lappend found $prefix$seed [dict replace $context sample $seed]
+    }
+    return $found
+}
+
 proc coitile::confirm::compare {run model_path limits} {
     variable pairs
     read_report [file join $run report.json]
@@ -140,19 +220,20 @@ proc coitile::confirm::compare {run model_path limits} {
         }
         if {!$found} {lappend problems "$values_path has nothing at corner $corner"}
     }
+    set plan {}
     set missing {}
     foreach {name unit at kind tolerance primary confirm} $pairs {
-        if {$at eq "all"} {
-            set at $corners
-        } elseif {$at ni $corners} {
-            lappend problems "$name is confirmed at $at, which $limits does not list"
+        if {[catch {places $name $at "$primary $confirm" $corners $contexts $limits} found]} {
+            lappend problems $found
             continue
         }
-        foreach corner $at {
-            foreach {- call} [regexp -all -inline {\[((?:row|model) [^\]]*)\]} "$primary $confirm"] {
-                if {[catch {evaluate "\[$call\]" [dict get $contexts $corner]} message]} {
-                    if {![dict exists $missing $message] || $corner ni [dict get $missing $message]} {
-                        dict lappend missing $message $corner
+        dict set plan $name $found
+        foreach {label context} $found {
+            foreach {- call} [regexp -all -inline {\[((?:row|sample|model) [^\]]*)\]} "$primary $confirm"] {
+                if {[catch {evaluate "\[$call\]" $context} message]} {
+                    set where [expr {[string match "sample *" $call] ? $label : [dict get $context corner]}]
+                    if {![dict exists $missing $message] || $where ni [dict get $missing $message]} {
+                        dict lappend missing $message $where
                     }
                 }
             }
@@ -166,39 +247,91 @@ proc coitile::confirm::compare {run model_path limits} {
     # Pairs
     set results {}
     foreach {name unit at kind tolerance primary confirm} $pairs {
-        foreach corner [expr {$at eq "all" ? $corners : [list $at]}] {
-            set context [dict get $contexts $corner]
+        foreach {label context} [dict get $plan $name] {
             if {[catch {
                 set first [evaluate $primary $context]
                 set second [evaluate $confirm $context]
             } message]} {
-                error "$name at $corner: $message"
+                error "$name at $label: $message"
             }
-            set difference [expr {abs($first - $second)}]
-            if {$kind eq "relative"} {
-                if {$first == 0} {error "$name at $corner is 0, so no relative difference can be taken"}
-                set difference [expr {$difference / abs($first)}]
+            switch -- $kind {
+                absolute {
+                    set difference [expr {abs($first - $second)}]
+                }
+                relative {
+                    if {$first == 0} {error "$name at $label is 0, so no relative difference can be taken"}
+                    set difference [expr {abs($first - $second) / abs(double($first))}]
+                }
+                factor {
+                    if {$first <= 0 || $second <= 0} {
+                        error "$name at $label is $first against $second, so no factor can be taken"
+                    }
+                    set difference [expr {max(double($second) / $first, double($first) / $second)}]
+                }
+                default {
+                    error "$name has the tolerance kind $kind, not absolute, relative or factor"
+                }
             }
-            lappend results [dict create pair $name corner $corner unit $unit \
+            set result [dict create pair $name corner $label unit $unit \
                 primary $first confirm $second kind $kind tolerance $tolerance \
                 difference $difference verdict [expr {$difference <= $tolerance ? "PASS" : "FAIL"}]]
+            if {[dict exists $context sample]} {dict set result sample [dict get $context sample]}
+            lappend results $result
         }
     }
     return $results
 }
 
+# REPORT
 proc coitile::confirm::line {result} {
     dict with result {}
-    if {$kind eq "relative"} {
-        set spread [format %.3g%% [expr {100.0 * $difference}]]
-        set allowed [format %g%% [expr {100.0 * $tolerance}]]
-    } else {
-        set points [expr {$unit eq "%" ? "pp" : $unit}]
-        set spread [format "%.3g %s" $difference $points]
-        set allowed [format "%g %s" $tolerance $points]
+    set digits 6
+    switch -- $kind {
+        relative {
+            set spread [format %.3g%% [expr {100.0 * $difference}]]
+            set allowed [format %g%% [expr {100.0 * $tolerance}]]
+            set digits [expr {max(6, int(ceil(-log10($tolerance))) + 2)}]
+        }
+        factor {
+            set spread [format x%.3g $difference]
+            set allowed [format x%g $tolerance]
+        }
+        default {
+            set points [expr {$unit eq "%" ? "pp" : $unit}]
+            set spread [format "%.3g %s" $difference $points]
+            set allowed [format "%g %s" $tolerance $points]
+        }
     }
-    return [format "%-15s %-8s %10.6g %-2s against %10.6g %-2s  difference %-9s tolerance %-6s %s" \
-        $pair $corner $primary $unit $confirm $unit $spread $allowed $verdict]
+    return [format "%-18s %-12s %10.*g %-6s against %10.*g %-6s  difference %-9s tolerance %-8s %s" \
+        $pair $corner $digits $primary $unit $digits $confirm $unit $spread $allowed $verdict]
+}
+
+# A pair over samples shows only its disagreeing samples and its worst one,
+# so the 40 samples of a run do not bury the other pairs.
+proc coitile::confirm::lines {results} {
+    set worst {}
+    set counts {}
+    foreach result $results {
+        if {![dict exists $result sample]} continue
+        set pair [dict get $result pair]
+        dict incr counts $pair
+        if {![dict exists $worst $pair] || [dict get $result difference] > [dict get $worst $pair difference]} {
+            dict set worst $pair $result
+        }
+    }
+
+    set lines {}
+    foreach result $results {
+        set pair [dict get $result pair]
+        if {![dict exists $result sample]} {
+            lappend lines [line $result]
+        } elseif {[dict get $result corner] eq [dict get $worst $pair corner]} {
+            lappend lines "[line $result]  worst of [dict get $counts $pair] samples"
+        } elseif {[dict get $result verdict] ne "PASS"} {
+            lappend lines [line $result]
+        }
+    }
+    return $lines
 }
 
 # MAIN
@@ -211,14 +344,14 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         foreach message [split $results \n] {puts stderr "confirm: $message"}
         exit 1
     }
+    foreach text [coitile::confirm::lines $results] {puts $text}
     set failed 0
     foreach result $results {
-        puts [coitile::confirm::line $result]
         if {[dict get $result verdict] ne "PASS"} {incr failed}
     }
     if {$failed > 0} {
-        puts stderr "confirm: $failed of [llength $results] pairs disagree"
+        puts stderr "confirm: $failed of [llength $results] comparisons disagree"
         exit 1
     }
-    puts "confirm: all [llength $results] pairs agree"
+    puts "confirm: all [llength $results] comparisons agree"
 }
