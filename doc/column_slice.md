@@ -6,8 +6,8 @@ and drives the shared output bus through the read switch. Two more 50 fF arrays
 at the buffer output limit its noise bandwidth (second-review case 1 below).
 Every leaf is drawn, the slice and the 16-column strip are tiled and clean in
 DRC, LVS and extraction, and the settling, supply, gain and pedestal rows are
-measured on the extracted slice. The offset, noise and droop benches are not
-built yet.
+measured on the extracted slice, as are offset over 40 mismatch samples,
+noise and droop.
 
 ## Floor plan
 
@@ -133,6 +133,13 @@ the plan:
 | linear | 20 mV pixel steps about 1.25 V | linear.tau_ns, the time to 63.2%, worse edge |
 | slew | the full-range step, slope between 20% and 80% | slew.v_per_us, lower edge |
 | gain_track | .dc of the pixel at 0.5 and 2.0 V in track mode | gain_track.signed_error_pct |
+| offset | samples 1.25 V with RD closed, COL moving up (vos_mv) and then down after SMP falls, and twice more with RD open and OUT preset to 0.5 and 2.0 V | offset.vos_mv, offset.vos_abs_mv (worse direction), offset.late_read_mv |
+| offset_track | operating point in track mode at 1.25 V, on the same seeds | offset_track.vos_mv |
+| noise | the sampled kT/C from 400 samples with a seeded random source in series with COL, times the hold gain, added in power to the buffer's .noise at OUT from 1 Hz to 1 GHz with the held node floating | noise.total_uv |
+| noise_rc | the tgate on into the cap_array, .noise against the same random source, 1000 samples | noise_rc.ac_uv, noise_rc.tran_uv |
+| noise_again | the noise bench once more at tt | noise_again.total_uv |
+| droop | holds 0.5 V and 2.0 V for 100 us with COL at the other end | droop.mv_100us |
+| droop_hold | holds the held node at 0.5 V and 2.0 V from a source, current and 10 kHz capacitance | droop_hold.estimate_mv |
 
 The second supply operating point needs its output held at 1.25 V. With no
 tail current the buffer output floats, ngspice's operating point then falls
@@ -141,7 +148,7 @@ back on a transient, and the charging currents of the floating nodes read
 
 ## Confirmations
 
-The last five benches confirm the primary ones, and tools/confirm.tcl
+The benches after gain confirm the primary ones, and tools/confirm.tcl
 (`make confirm`, run by CI after the sign-off) compares them at every corner
 from build/signoff/slice/report.json, the spec/values.csv beside it and the
 hand analysis in build/sizing/model.tcl. It exits non-zero on a disagreement
@@ -154,6 +161,10 @@ or on any missing figure or corner.
 | tail_current | the hand value, IBIAS times the tail's W/L over the bias diode's (doc/sizing.md) | 10% |
 | gain_error | track-mode gain error plus the pedestal slope less 2 x 100% x coupling | 0.1 percentage point |
 | settling at tt | the hand settling model of doc/sizing.md | 20% |
+| offset_sample, each of the 40 samples | offset_track on the same seed plus pedestal_mid plus 0.75 V times the coupling | 1 mV |
+| noise_static (.noise of the static switch and array) | noise_random (the random source on the same case) | 10% |
+| noise at tt | noise_repeat, a second run | equal |
+| droop | droop_hold | factor of 2 |
 
 The plan combined the two settling figures as 1.5 V / SR + 4.96 tau. That sum
 counts the linear part twice, because the slew time already covers the whole
