@@ -11,7 +11,8 @@ extraction. The other numbers are hand calculations.
 
 Every leaf, the tiled slice and the strip are clean in DRC, LVS and
 extraction under ``signoff run signoff/slice.toml``, and the settling,
-supply, gain and pedestal benches run on the extracted slice. The last
+supply, gain, pedestal, offset, noise and droop benches run on the
+extracted slice. The last
 column gives the test of each finding, or the part of the project that will
 bring it.
 
@@ -54,9 +55,9 @@ bring it.
        1.25 and 2.0 V at the three corners on the schematic with the
        cap_array and the buffer, and fails the build above 5 mV. The
        2 mV stretch row is missed. On the extracted slice the pedestal
-       bench gives 4.1 to 4.7 mV, under 5 mV, and the held gain error is
-       0.40 to 0.54% (doc/column_slice.md). The offset benches are not built
-       yet.
+       bench gives 4.1 to 4.7 mV, under 5 mV, the held gain error is 0.40
+       to 0.54%, and 3 sigma of the held offset is 7.5 mV
+       (doc/column_slice.md).
    * - R3
      - high
      - With four 13.1 fF units and one dropped, noise at ss 85 C is 488 uV
@@ -68,7 +69,7 @@ bring it.
        typical after extraction (doc/cap_array.md). ``tools/structure.py``
        counts the units, and the layout-only fault entries
        cap_unit_dropped_layout (LVS) and cap_unit_dropped_structure are
-       caught. The noise fault entry waits for the noise bench.
+       caught. The noise fault entry cap_unit_dropped is caught (R14 below).
    * - R4
      - high
      - One tiler procedure wrote both the slice layout and its schematic, so
@@ -97,10 +98,14 @@ bring it.
        -8.3 mV (probe), and neither offset row fails.
      - The offset budget is corrected in the architecture. The widened
        device becomes a listed miss with its measured figure.
-     - The layout-only variant is caught by LVS (pair_widened_layout, W 8.2
-       against 8.0 um) and by the structure check (pair_widened_structure).
-       The fixed-seed 40-sample run with and without the patch waits for the
-       offset bench.
+     - The offset bench on the extracted slice gives sigma 2.50 mV over the
+       40 fixed-seed samples at tt, 3 sigma 7.5 mV about a mean of
+       -3.3 mV, and 12.0 mV in the worst sample. With device A drawn
+       8.8 um in layout and schematic (pair_widened) the worst sample is
+       18.45 mV, so offset_each does not fail, and the entry is a listed
+       miss in signoff/pending. The layout-only variant is caught by LVS
+       (pair_widened_layout) and by the structure check
+       (pair_widened_structure).
    * - R7
      - medium
      - With the sample switch open, .noise floats the held node to 0.43 to
@@ -108,9 +113,15 @@ bring it.
        A droop confirmation from that point reads zero leakage.
      - The buffer's .noise is taken with its input held by a noiseless
        source at 1.25 V, and droop from the current of a source holding the
-       node.
-     - Held-input and track-mode .noise must agree within 10% at ss 85 C.
-       Not built yet. It comes later with the noise and droop benches.
+       node. The second round (R9) replaced the held input with a floating
+       one on a noiseless 10 Gohm.
+     - The noise bench biases the held node through 10 Gohm, and the node
+       sits within 0.05 to 4 mV of 1.25 V. The droop confirmation holds the
+       node at 0.5 and 2.0 V from a source and agrees with the droop bench
+       within a factor of 1.02 to 1.13 (tools/confirm.tcl). The clamped
+       node gives 286 uV of buffer noise at ss and 85 C against 344 uV
+       floating (benches/noise_feedback.sp), so the held-input figure of
+       this fix was low.
    * - R8
      - medium
      - At ss, -40 C and 2.97 V an NMOS-only row select has 1.4 Mohm at
@@ -145,16 +156,16 @@ shortest run that shows it, where a part exists to run it on.
        kT/C, so the case held.
      - The noise bench floats the node in band, and the band-limiting
        output MIM is sized from that figure (334 uV with 200 fF at the
-       output in the same probe). Row noise_floating, pending until the
-       noise bench exists.
+       output in the same probe). On the extracted slice the buffer gives
+       344 uV at ss and 85 C. The row noise_floating is folded into noise.
    * - 2
      - The benches keep RD closed while sampling, so coupling from OUT and
        RD onto the held node in a strip is never exercised.
      - Needs the tiled slice. Not run as a probe.
      - The late-read rows sample with RD open and OUT preset to the
        opposite end. gain_error_late_read is measured (0.41 to 0.54%, within
-       0.01 percentage point of gain_error). offset_late_read waits for the
-       offset bench.
+       0.01 percentage point of gain_error), and offset_late_read is 6.8
+       to 7.6 mV.
    * - 3
      - A checkerboard pattern passes a decoder that ignores A1 to A3, and
        read-after-write order misses later corruption.
@@ -201,9 +212,12 @@ bus_segment and tgate.
        buffer's .noise from 344 to 639 uV at ss and 85 C (probe).
      - A noiseless 10 Gohm. The bench prints the resistor and the held
        node's operating point, and a shift over 10 mV voids the run.
-     - Comes with the noise bench. The bench rule in doc/column_slice.md
-       names 10 Gohm. The noise_floating row of signoff/slice.toml still
-       names 1 Tohm and is pending.
+     - The noise bench prints hold_gohm, hold_v and hold_shift_mv and
+       leaves out its figure when the shift passes 10 mV. The shift is
+       0.05 mV at tt and about 4 mV at 85 C, and the buffer gives 344 uV at
+       ss and 85 C, as the probe did. With the floating node inside the
+       noise row, noise_floating measured the same figure, so the two rows
+       are folded into noise.
    * - R10
      - The extracted slice couples COL to the held node by 0.15 fF, so a
        sample reads 3.7 mV apart between a bus moving up and one moving
@@ -211,8 +225,9 @@ bus_segment and tgate.
      - Gain, offset and droop benches move COL to the other end after SMP
        falls. The pedestal is taken with COL held, and the coupling is its
        own figure, which the gain confirmation adds.
-     - The gain bench moves COL 100 ns after SMP falls and the pedestal
-       bench holds it. The coupling bench gives 0.0023 to 0.0028 V/V over
+     - The gain, offset and droop benches move COL 100 ns after SMP falls
+       and the pedestal bench holds it. The per-sample offset confirmation
+       adds the coupling too. The coupling bench gives 0.0023 to 0.0028 V/V over
        the corners, the expected ratio of 0.15 fF to about 57 fF on the
        held node, and tools/confirm.tcl adds it to the gain confirmation.
    * - R11
@@ -249,7 +264,15 @@ bus_segment and tgate.
        unseeded trnoise scatters the figure by about 4.5%.
      - A seeded trrandom source and enough held samples for under 2%
        scatter. The faulted figure is measured on the drawn slice.
-     - Comes with the noise bench and the cap_unit_dropped entry.
+     - The noise bench takes 400 held samples from a seeded trrandom
+       source, which puts the total within about 1.6% (one sigma), and a
+       second run at tt (noise_repeat) gives the same figure to every digit.
+       With one unit of the sampling array dropped in layout and schematic
+       (cap_unit_dropped) noise reads 541, 581 and 493 uV at tt, ss_hot and
+       ff_cold, so spec:noise fails and the fault is caught. It is further
+       over the limit than the plan's estimate, because the hold gain of the
+       pair's gate capacitance rises from 1.41 to 1.49 with both units to
+       1.70 to 1.83 with one.
    * - R15
      - The pattern row, its fault and the supply ends with the slice's
        Monte Carlo and noise runs pass 60 minutes of CI.

@@ -175,8 +175,9 @@ SR tau, instead. The hand model in sizing/settling.tcl uses the same form.
 ## Measured figures
 
 From `signoff run signoff/slice.toml` in `.ci/run` on a clean clone of
-commit 45cda98, pinned to two cores (build/signoff/slice/spec/values.csv). Crossings run the settling and
-gain benches over the whole 0.5 to 2.0 V range.
+commit 5ddabbd, pinned to two cores (build/signoff/slice/spec/values.csv).
+Crossings run the settling, gain and noise benches over the whole 0.5 to
+2.0 V range.
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -185,13 +186,20 @@ gain benches over the whole 0.5 to 2.0 V range.
 | tail_current | Tail current (uA) | 0.5 to 2.0 | 1.001 | 1.001 | 1.002 |
 | gain_error | Gain error (%) | 1.0 max | 0.45 | 0.40 | 0.54 |
 | gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.46 | 0.41 | 0.54 |
+| offset_late_read | Offset, late read (mV) | 20 max | 7.55 | 6.83 | 7.10 |
+| noise | Noise (uV rms) | 500 max | 425 | 459 | 383 |
 | pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 4.59 | 4.71 | 4.09 |
+| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -4.61 | -4.41 | -4.44 |
+| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.039 | 0.814 | 0.089 |
 | pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.186 | +0.209 | +0.137 |
 | coupling | COL coupling (V/V) | 0.005 max | 0.0025 | 0.0023 | 0.0028 |
 | supply_current_held | Supply current over a hold (uA) | 2.0 max | 1.001 | 1.001 | 1.002 |
 | settling_linear | Linear time constant (ns) | 201 max | 41.1 | 49.8 | 32.9 |
 | settling_slew | Slew rate (V/us) | 1.5 min | 3.53 | 3.39 | 3.68 |
 | gain_error_track | Track-mode gain error (%) | -1.0 to 1.0 | -0.130 | -0.140 | -0.118 |
+| noise_static | Switch into array, .noise (uV rms) | 500 max (stretch) | 280 | 293 | 258 |
+| noise_random | Switch into array, random source (uV rms) | 500 max (stretch) | 275 | 283 | 253 |
+| droop_hold | Droop from the holding current (mV) | 1.0 max (stretch) | 0.044 | 0.828 | 0.087 |
 
 | Crossing | Row | Limit | Figure |
 |---|---|---|---|
@@ -199,6 +207,7 @@ gain benches over the whole 0.5 to 2.0 V range.
 | ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.38% |
 | ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 465 ns |
 | ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.42% |
+| ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low | 500 uV max | 496.9 uV |
 
 The pedestal misses the 2 mV stretch row at every corner and is worst at
 0.5 V. The dummies were sized on the schematic bench of doc/pedestal.md, with
@@ -209,6 +218,119 @@ shares of the two. The COL coupling of
 0.0023 to 0.0028 V/V agrees with the 0.15 fF that the plan's probe found
 from COL to the held node against about 57 fF on the node. It costs about
 0.5% of the 1% gain error, so the gain rows keep about half their limit.
+
+## Offset
+
+The offset rows come from 40 mismatch samples at tt, with signoff's fixed
+seeds. Each sample of the offset bench holds 1.25 V and then moves COL, so
+the held output carries the pair and load mismatch, the pedestal and the COL
+coupling. Over the 40 samples the held output less input
+(COL moving up) has a mean of -3.34 mV and a sigma of 2.49 mV, so the offset row
+reads 4.1 mV for the mean plus 3 sigma and -10.8 mV for the mean less 3 sigma,
+against 20 mV. With COL moving down the held output sits 1.5 V times the
+coupling lower, and offset_each, the worse of the two directions in each
+sample, reaches 12.00 mV in its worst sample. The track-mode offset on the
+same seeds has a mean of -0.62 mV and a sigma of 2.52 mV, so the pedestal and the
+coupling move the mean by about -2.7 mV and leave the spread alone.
+
+The per-sample confirmation adds the track-mode offset on the same seed, the
+pedestal at 1.25 V and 0.75 V of COL step times the coupling. It agrees
+within 0.47 mV in every sample, against a tolerance of 1 mV.
+
+## Noise
+
+The noise figure is the sampled kT/C and the buffer's own noise, added in
+power. Both halves need care on this slice.
+
+- The kT/C source is a seeded trrandom source in series with COL, with a
+  sigma of sqrt(2kT R / 0.04 ns) from the switch on-resistance that an
+  operating point finds at each corner (4.19 kohm at tt). It repeats from run
+  to run, which noise_repeat checks. On the static case of the switch into
+  the sampling array it agrees with .noise within 1.9 to 3.5% at the three corners.
+- The sampling edge of the noise transient is 20 ps. With the 1 ns edge of
+  the other benches the source keeps the noise of the fully-on switch while
+  the switch resistance rises, and at tt the held node then showed 177 uV
+  instead of 200 uV.
+- The held node is read 1.5 ns after the switch opens, before the buffer has
+  moved. The pair's gate capacitance to the common source takes part of the
+  sampled charge, and as the buffer then moves the common source after the
+  held node, that charge comes back onto the node, so a sampled deviation
+  grows on its way to the settled output. The bench measures this gain with
+  a 2 mV step 1 ns before one of two otherwise equal samples, and it is 1.41
+  to 1.49. The kT/C share is the held-node figure times this gain. At tt it is
+  289 uV, close to kT/C of the sampling array alone (280 uV from .noise of
+  the static case), because the gain makes up for the pair's gate
+  capacitance that the node sees at the sampling instant.
+- The buffer's .noise runs from 1 Hz to 1 GHz with the held node floating on
+  a noiseless 10 Gohm from 1.25 V, and the bench prints the node's operating
+  point. The shift from 1.25 V is 0.05 mV at tt and about 4 mV at 85 C, well
+  inside the 10 mV at which the run is voided.
+
+| Corner | R_on (kohm) | Held node (uV) | Hold gain | kT/C at OUT (uV) | Buffer (uV) | Total (uV) |
+|---|---|---|---|---|---|---|
+| tt | 4.19 | 200.1 | 1.445 | 289.1 | 310.9 | 424.6 |
+| ss_hot | 5.81 | 216.6 | 1.405 | 304.4 | 344.2 | 459.5 |
+| ff_cold | 2.82 | 178.1 | 1.493 | 265.8 | 276.2 | 383.4 |
+| ff, 85 C, 2.97 V | 5.68 | 227.4 | 1.485 | 337.6 | 364.5 | 496.9 |
+
+From the same run as the table above (build/signoff/slice/spec/noise/).
+
+The noise_floating row of the plan measured the same figure as noise once
+the buffer's .noise is taken with the floating node, so the two rows are one
+(doc/design_review.rst, R9).
+
+Noise is the row with the least margin. At the crossing ff, 85 C and 2.97 V
+with fast passives it is 496.9 uV against 500 uV. The crossing ss, 85 C and
+3.3 V with fast passives cannot be set as a row, because a row can move the
+temperature and supply of a corner but not its passives. It was run outside
+CI on commit 22c5aa8 with an extra corner in a scratch configuration:
+
+    # build/crossing/ss_fast.toml
+    include = "signoff/slice.toml"
+    name = "slice_ss_fast"
+    [[corner]]
+    name = "ss_hot_fast"
+    process = "ss"
+    vdd = 3.3
+    temp = 85
+    res = "bcs"
+    cap = "bcs"
+
+    signoff sim build/crossing/ss_fast.toml noise --corner ss_hot_fast
+
+It gives 495.2 uV (kT/C 335.1 uV, buffer 364.6 uV), and 497.8 uV at
+2.97 V, so both crossings meet the row by 2 to 5 uV. The bias margin rule
+holds at both, since ss at 85 C and 3.3 V is the ss_hot corner of the
+operating-point table in doc/sizing.md and ff at 85 C and 2.97 V is the
+ff_hot_low crossing.
+
+The buffer's share depends on the feedback from its output onto the floating
+held node. benches/noise_feedback.sp runs the buffer's .noise three ways at
+ss_hot (`signoff sim signoff/slice.toml noise_feedback --corner ss_hot`,
+commit 22c5aa8):
+
+| Held node | Buffer noise (uV) |
+|---|---|
+| floating, as extracted | 344.2 |
+| floating, with the 7.17 fF from the held node to the buffer output cancelled | 337.1 |
+| clamped to 1.25 V | 285.7 |
+
+The 7.17 fF of coupling, most of it the 6.3 fF between INP and INN inside
+input_pair, accounts for 7 uV of the 344 uV, or 4% of the noise power. All
+feedback together, which is mostly the pair's gate capacitance, accounts for
+31% of the power.
+
+## Droop
+
+The droop bench holds 0.5 V and 2.0 V for 100 us with COL at the other end
+and reads OUT at both ends of the hold. At 0.5 V the held node leaks up at
+every corner, toward COL 1.5 V above it. At 2.0 V it leaks up at ss_hot and
+slightly down at tt and ff_cold. The stretch row is met at every
+corner, by the least margin at ss_hot (0.81 mV against 1 mV). The confirming
+bench holds the node at the same levels from a source and divides its current
+times 100 us by the node's capacitance, which the same source gives at 10 kHz
+(55 to 66 fF over the corners, the array with the gate and wiring). The two agree
+within a factor of 1.02 to 1.13.
 
 ## Crossings
 
