@@ -14,7 +14,7 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | the same | slice and strip tiled, xschem netlists, LEF, thirteen fault entries, footprint check | 170 s |
 | 2026-12-23 | this machine with the run pinned to 2 cores (taskset -c 0,1), clean clone, empty HOME | the same, with the report checks and second simulations | 197 s |
 | 2026-12-23 | the same, commit 45cda98 | nine slice benches at three corners and the four crossing rows (31 ngspice runs, 208 s of the spec check), two tail faults and the NW.b fault (77 s of the faults check), confirmation tool | 376 s |
-| 2026-12-23 | the same, commit 5ddabbd | offset over 40 mismatch samples (two 40-sample rows of the offset bench and one of offset_track), noise with its 400-sample transient, droop, their confirming benches, the noise crossing, and the capacitor and pair faults: 964 s of the spec check and 858 s of the faults check, of which pair_widened repeats the 40 offset samples | 1897 s |
+| 2026-12-23 | the same, commit 5ddabbd | offset over 40 mismatch samples (three rows on the offset bench and one on offset_track), noise with its 400-sample transient, droop, their confirming benches, the noise crossing, and the capacitor and pair faults: 964 s of the spec check and 858 s of the faults check, of which pair_widened repeats the 40 offset samples | 1897 s |
 
 The budget is 60 minutes on a machine that may have only 2 cores. Every run
 uses one ngspice thread, so the slice benches scale with the corner and sample
