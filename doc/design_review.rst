@@ -215,7 +215,9 @@ bus_segment and tgate.
      - The noise bench prints hold_gohm, hold_v and hold_shift_mv and
        leaves out its figure when the shift passes 10 mV. The shift is
        0.05 mV at tt and about 4 mV at 85 C, and the buffer gives 344 uV at
-       ss and 85 C, as the probe did. With the floating node inside the
+       ss and 85 C, as the probe did. The fault entry noise_bias_1tohm
+       plants 1 Tohm, the node then moves 334 mV at ss_hot, and the run is
+       voided, so spec:noise fails. With the floating node inside the
        noise row, noise_floating measured the same figure, so the two rows
        are folded into noise.
    * - R10
