@@ -19,8 +19,10 @@ that LVS compares two independent descriptions.
     make test     # the project's own tests
 
 `make mag` redraws the committed cells in mag/ from tcl/, `make docs` refreshes
-the committed reports doc/sizing.md and doc/pedestal.md from build/doc/, and
-`make signoff` runs the sign-off. `make lock` copies the locked limits into
+the committed reports doc/sizing.md and doc/pedestal.md from build/doc/,
+`make benches` refreshes the generated bench files in benches/, and
+`make signoff` runs the sign-off. After a sign-off run, `make confirm` checks
+every figure of the slice against its confirming bench or the hand analysis. `make lock` copies the locked limits into
 signoff/. `make test` fails when a committed cell or report is stale.
 
 ## Tools
