@@ -8,7 +8,7 @@ vss vss 0 0
 vin inp 0 {vin}
 ibias vdd ibias dc 1u
 
-xedge ibias vbp vdd vss edge_left
+xedge ibias vbp vss smp_idle smpb_idle vdd vss edge_left
 xbuf inp out vbp vdd vss column_buffer
 
 .control

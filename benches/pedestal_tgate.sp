@@ -14,7 +14,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vin a 0 {vin}
 ibias vdd ibias dc 1u
-xedge ibias vbp vdd vss edge_left
+xedge ibias vbp vss smp_idle smpb_idle vdd vss edge_left
 
 * CLOCKS
 * CK falls at 100 ns. A positive skew moves the rising edge of CKB earlier by that much.

@@ -11,7 +11,9 @@ vdde vdde 0 {vdd}
 vddp vddp 0 {vdd}
 vss vss 0 0
 ibias vdde ibias dc 1u
-xedge ibias vbp vdde vss edge_left
+* The edge cell's clock drivers idle with their input low, because these
+* benches clock the slice from ideal sources (pedestal_driven does not).
+xedge ibias vbp vss smp_idle smpb_idle vdde vss edge_left
 
 * SLICE
 xslice col out smp smpb rd rdb vbp vdd vss column_slice

@@ -1,130 +1,160 @@
 magic
 tech ihp-sg13g2
-timestamp 1798003119
+magscale 1 2
+timestamp 1798021257
 << checkpaint >>
-rect -2355 4412 1015 5361
-rect 18411 4953 20449 4957
-rect -2359 2815 1015 4412
-rect 18200 2923 20449 4953
-rect 18411 2919 20449 2923
-rect -2359 2779 -27 2815
-rect -2359 2374 -321 2779
-rect 18415 1472 20445 2919
-rect 18311 1468 20445 1472
-rect 18200 1318 20445 1468
-rect 18200 -562 20449 1318
-rect 18311 -566 20449 -562
-rect 18411 -720 20449 -566
+rect -4710 8824 2030 10722
+rect 36822 9906 40898 9914
+rect -4718 5630 2030 8824
+rect 36400 5846 40898 9906
+rect 36822 5838 40898 5846
+rect -4718 4748 1431 5630
+rect -2789 3882 1431 4748
+rect 36830 2944 40890 5838
+rect 36622 2936 40890 2944
+rect 36400 2636 40890 2936
+rect 36400 -1124 40898 2636
+rect 36622 -1132 40898 -1124
+rect 36822 -1440 40898 -1132
 << metal1 >>
-rect -110 4136 -80 4141
-rect -110 4116 -105 4136
-rect -85 4116 -80 4136
-rect -110 4111 -80 4116
-rect -1355 3403 -1325 3408
-rect -1355 3383 -1350 3403
-rect -1330 3383 -1325 3403
-rect -1355 3378 -1325 3383
-rect 19315 463 19345 468
-rect 19315 443 19320 463
-rect 19340 443 19345 463
-rect 19315 438 19345 443
-rect 19415 309 19445 314
-rect 19415 289 19420 309
-rect 19440 289 19445 309
-rect 19415 284 19445 289
+rect -220 8272 -160 8282
+rect -220 8232 -210 8272
+rect -170 8232 -160 8272
+rect -220 8222 -160 8232
+rect -2710 6806 -2650 6816
+rect -2710 6766 -2700 6806
+rect -2660 6766 -2650 6806
+rect -2710 6756 -2650 6766
+rect 38630 926 38690 936
+rect 38630 886 38640 926
+rect 38680 886 38690 926
+rect 38630 876 38690 886
+rect 38830 618 38890 628
+rect 38830 578 38840 618
+rect 38880 578 38890 618
+rect 38830 568 38890 578
 << via1 >>
-rect -105 4116 -85 4136
-rect -1350 3383 -1330 3403
-rect 19320 443 19340 463
-rect 19420 289 19440 309
+rect -210 8232 -170 8272
+rect -2700 6766 -2660 6806
+rect 38640 886 38680 926
+rect 38840 578 38880 618
 << metal2 >>
-rect -114 4136 -76 4145
-rect -114 4116 -105 4136
-rect -85 4116 -76 4136
-rect -114 4107 -76 4116
-rect -1065 3808 -1027 3817
-rect -1065 3788 -1056 3808
-rect -1036 3788 -1027 3808
-rect -1065 3779 -1027 3788
-rect -1359 3403 -1321 3412
-rect -1359 3383 -1350 3403
-rect -1330 3383 -1321 3403
-rect -1359 3374 -1321 3383
-rect 19311 463 19349 472
-rect 19311 443 19320 463
-rect 19340 443 19349 463
-rect 19311 434 19349 443
-rect 19411 309 19449 318
-rect 19411 289 19420 309
-rect 19440 289 19449 309
-rect 19411 280 19449 289
+rect -228 8272 -152 8290
+rect -228 8232 -210 8272
+rect -170 8232 -152 8272
+rect -228 8214 -152 8232
+rect -2130 7616 -2054 7634
+rect -2130 7576 -2112 7616
+rect -2072 7576 -2054 7616
+rect -2130 7558 -2054 7576
+rect -2718 6806 -2642 6824
+rect -2718 6766 -2700 6806
+rect -2660 6766 -2642 6806
+rect -2718 6748 -2642 6766
+rect 38622 926 38698 944
+rect 38622 886 38640 926
+rect 38680 886 38698 926
+rect 38622 868 38698 886
+rect 38822 618 38898 636
+rect 38822 578 38840 618
+rect 38880 578 38898 618
+rect 38822 560 38898 578
 << via2 >>
-rect -105 4116 -85 4136
-rect -1056 3788 -1036 3808
-rect -1350 3383 -1330 3403
-rect 19320 443 19340 463
-rect 19420 289 19440 309
+rect -210 8232 -170 8272
+rect -2112 7576 -2072 7616
+rect -2700 6766 -2660 6806
+rect 38640 886 38680 926
+rect 38840 578 38880 618
 << metal3 >>
-rect -114 4136 -76 4145
-rect -114 4116 -105 4136
-rect -85 4116 -76 4136
-rect -114 4107 -76 4116
-rect 19411 3948 19449 3957
-rect 19411 3928 19420 3948
-rect 19440 3928 19449 3948
-rect 19411 3919 19449 3928
-rect -1065 3808 -1027 3817
-rect -1065 3788 -1056 3808
-rect -1036 3788 -1027 3808
-rect -1065 3779 -1027 3788
-rect -1359 3403 -1321 3412
-rect -1359 3383 -1350 3403
-rect -1330 3383 -1321 3403
-rect -1359 3374 -1321 3383
-rect 19311 463 19349 472
-rect 19311 443 19320 463
-rect 19340 443 19349 463
-rect 19311 434 19349 443
-rect 19415 318 19445 3919
-rect 19411 309 19449 318
-rect 19411 289 19420 309
-rect 19440 289 19449 309
-rect 19411 280 19449 289
+rect -797 8590 -721 8608
+rect -797 8550 -779 8590
+rect -739 8550 -721 8590
+rect -797 8532 -721 8550
+rect -2130 7616 -2054 7634
+rect -2130 7576 -2112 7616
+rect -2072 7576 -2054 7616
+rect -2130 7558 -2054 7576
+rect -2718 6806 -2642 6824
+rect -2718 6766 -2700 6806
+rect -2660 6766 -2642 6806
+rect -2718 6748 -2642 6766
+rect -789 5882 -729 8532
+rect -228 8272 -152 8290
+rect -228 8232 -210 8272
+rect -170 8232 -152 8272
+rect -228 8214 -152 8232
+rect -637 8020 -561 8038
+rect -637 7980 -619 8020
+rect -579 7980 -561 8020
+rect -637 7962 -561 7980
+rect -629 5882 -569 7962
+rect -220 7914 -160 8214
+rect -228 7896 -152 7914
+rect -228 7856 -210 7896
+rect -170 7856 -152 7896
+rect -228 7838 -152 7856
+rect 38822 7896 38898 7914
+rect 38822 7856 38840 7896
+rect 38880 7856 38898 7896
+rect 38822 7838 38898 7856
+rect 38622 926 38698 944
+rect 38622 886 38640 926
+rect 38680 886 38698 926
+rect 38622 868 38698 886
+rect 38830 636 38890 7838
+rect 38822 618 38898 636
+rect 38822 578 38840 618
+rect 38880 578 38898 618
+rect 38822 560 38898 578
 << via3 >>
-rect -105 4116 -85 4136
-rect 19420 3928 19440 3948
-rect -1056 3788 -1036 3808
-rect -1350 3383 -1330 3403
-rect 19320 443 19340 463
+rect -779 8550 -739 8590
+rect -2112 7576 -2072 7616
+rect -2700 6766 -2660 6806
+rect -619 7980 -579 8020
+rect -210 7856 -170 7896
+rect 38840 7856 38880 7896
+rect 38640 886 38680 926
 << metal4 >>
-rect -1355 4331 15 4361
-rect -1355 3412 -1325 4331
-rect -114 4136 -76 4145
-rect -114 4116 -105 4136
-rect -85 4116 -76 4136
-rect -114 4107 -76 4116
-rect -110 3953 -80 4107
-rect 19411 3953 19449 3957
-rect -110 3923 15 3953
-rect 19200 3948 19449 3953
-rect 19200 3928 19420 3948
-rect 19440 3928 19449 3948
-rect 19200 3923 19449 3928
-rect 19411 3919 19449 3923
-rect -1061 3817 15 3845
-rect -1065 3815 15 3817
-rect -1065 3808 -1027 3815
-rect -1065 3788 -1056 3808
-rect -1036 3788 -1027 3808
-rect -1065 3779 -1027 3788
-rect -1359 3403 -1321 3412
-rect -1359 3383 -1350 3403
-rect -1330 3383 -1321 3403
-rect -1359 3374 -1321 3383
-rect 19311 468 19349 472
-rect 19200 463 19349 468
-rect 19200 443 19320 463
-rect 19340 443 19349 463
-rect 19200 438 19349 443
-rect 19311 434 19349 438
+rect -2710 8662 30 8722
+rect -2710 6824 -2650 8662
+rect -797 8600 -721 8608
+rect -797 8590 30 8600
+rect -797 8550 -779 8590
+rect -739 8550 30 8590
+rect -797 8540 30 8550
+rect -797 8532 -721 8540
+rect -637 8030 -561 8038
+rect -637 8020 30 8030
+rect -637 7980 -619 8020
+rect -579 7980 30 8020
+rect -637 7970 30 7980
+rect -637 7962 -561 7970
+rect -228 7906 -152 7914
+rect 38822 7906 38898 7914
+rect -228 7896 30 7906
+rect -228 7856 -210 7896
+rect -170 7856 30 7896
+rect -228 7846 30 7856
+rect 38400 7896 38898 7906
+rect 38400 7856 38840 7896
+rect 38880 7856 38898 7896
+rect 38400 7846 38898 7856
+rect -228 7838 -152 7846
+rect 38822 7838 38898 7846
+rect -2122 7634 30 7690
+rect -2130 7630 30 7634
+rect -2130 7616 -2054 7630
+rect -2130 7576 -2112 7616
+rect -2072 7576 -2054 7616
+rect -2130 7558 -2054 7576
+rect -2718 6806 -2642 6824
+rect -2718 6766 -2700 6806
+rect -2660 6766 -2642 6806
+rect -2718 6748 -2642 6766
+rect 38622 936 38698 944
+rect 38400 926 38698 936
+rect 38400 886 38640 926
+rect 38680 886 38698 926
+rect 38400 876 38698 886
+rect 38622 868 38698 876
 << end >>

@@ -96,10 +96,22 @@ proc coitile::netlist::cascode_mirror {table} {
 
 proc coitile::netlist::edge_left {table} {
     set size [entry $table bias_diode]
-    return [list ".subckt edge_left IBIAS VBP VDD VSS" \
+    set lines [list ".subckt edge_left IBIAS VBP SMP SMP_OUT SMPB_OUT VDD VSS" \
         "XM IBIAS VBP VSS cascode_mirror" \
-        [device XP VBP VBP VDD VDD $size] \
-        ".ends"]
+        [device XP VBP VBP VDD VDD $size]]
+
+    # CLOCK DRIVERS
+    foreach {stage input output} {
+        input SMP INVERTED  delay INVERTED DELAYED  smpb DELAYED SMPB_OUT  smp PASSED SMP_OUT
+    } {
+        set name [string toupper $stage]
+        lappend lines [device XN$name $output $input VSS VSS [entry $table driver_${stage}_n]]
+        lappend lines [device XP$name $output $input VDD VDD [entry $table driver_${stage}_p]]
+    }
+    lappend lines [device XNPASS PASSED VDD INVERTED VSS [entry $table driver_pass_n]]
+    lappend lines [device XPPASS PASSED VSS INVERTED VDD [entry $table driver_pass_p]]
+    lappend lines ".ends"
+    return $lines
 }
 
 proc coitile::netlist::column_buffer {table} {

@@ -87,3 +87,76 @@ row_select_p {
     l 0.4
     nf 1
 }
+
+# Sample clock drivers in edge_left. SMPB passes the input, delay and smpb
+# inverters, SMP the input inverter, the pass gate and the smp inverter, and
+# the delay inverter's NMOS sets SMPB about 0.25 ns behind SMP.
+driver_input_n {
+    model sg13_hv_nmos
+    w 1.0
+    l 0.45
+    nf 1
+}
+
+driver_input_p {
+    model sg13_hv_pmos
+    w 2.0
+    l 0.4
+    nf 1
+}
+
+driver_delay_n {
+    model sg13_hv_nmos
+    w 0.5
+    l 0.45
+    nf 1
+}
+
+driver_delay_p {
+    model sg13_hv_pmos
+    w 1.0
+    l 0.4
+    nf 1
+}
+
+driver_smpb_n {
+    model sg13_hv_nmos
+    w 1.0
+    l 0.45
+    nf 1
+}
+
+driver_smpb_p {
+    model sg13_hv_pmos
+    w 2.0
+    l 0.4
+    nf 1
+}
+
+driver_pass_n {
+    model sg13_hv_nmos
+    w 1.0
+    l 0.45
+    nf 1
+}
+
+driver_pass_p {
+    model sg13_hv_pmos
+    w 0.5
+    l 0.4
+    nf 1
+}
+
+driver_smp_n {
+    model sg13_hv_nmos
+    w 1.5
+    l 0.45
+    nf 1
+}
+
+driver_smp_p {
+    model sg13_hv_pmos
+    w 2.0
+    l 0.4
+    nf 1
+}

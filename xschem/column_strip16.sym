@@ -20,9 +20,6 @@ T {OUT} 95 -6 0 1 0.2 0.2 {}
 L 4 -120 -40 -100 -40 {}
 B 5 -122.5 -42.5 -117.5 -37.5 {name=SMP dir=in}
 T {SMP} -95 -46 0 0 0.2 0.2 {}
-L 4 -120 -20 -100 -20 {}
-B 5 -122.5 -22.5 -117.5 -17.5 {name=SMPB dir=in}
-T {SMPB} -95 -26 0 0 0.2 0.2 {}
 L 4 -60 100 -60 80 {}
 B 5 -62.5 97.5 -57.5 102.5 {name=RD[15:0] dir=in}
 T {RD[15:0]} -60 68 0 0 0.2 0.2 {hcenter=true}

@@ -18,6 +18,15 @@ T {IBIAS} -55 14 0 0 0.2 0.2 {}
 L 4 80 20 60 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=VBP dir=out}
 T {VBP} 55 14 0 1 0.2 0.2 {}
+L 4 -80 -20 -60 -20 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=SMP dir=in}
+T {SMP} -55 -26 0 0 0.2 0.2 {}
+L 4 80 -20 60 -20 {}
+B 5 77.5 -22.5 82.5 -17.5 {name=SMP_OUT dir=out}
+T {SMP_OUT} 55 -26 0 1 0.2 0.2 {}
+L 4 80 0 60 0 {}
+B 5 77.5 -2.5 82.5 2.5 {name=SMPB_OUT dir=out}
+T {SMPB_OUT} 55 -6 0 1 0.2 0.2 {}
 L 4 0 -60 0 -40 {}
 B 5 -2.5 -62.5 2.5 -57.5 {name=VDD dir=inout}
 T {VDD} 0 -36 0 0 0.2 0.2 {hcenter=true}

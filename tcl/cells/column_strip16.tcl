@@ -7,7 +7,9 @@ proc coitile::column_strip16_defaults {} {
 }
 
 # Sixteen slices by abutment, the bias cell on the left and the end cell on
-# the right, with their wiring cell, and the strip's ports labelled
+# the right, with their wiring cell, and the strip's ports labelled. SMP is
+# the input of the clock drivers in the bias cell, and the SMP and SMPB rails
+# that they drive stay inside the strip.
 proc coitile::column_strip16_draw {{params {}}} {
     set p [dict merge [column_strip16_defaults] $params]
     dict with p {}
@@ -38,14 +40,16 @@ proc coitile::column_strip16_draw {{params {}}} {
             label_box "$name\[$column\]" $layer {*}$box
         }
     }
-    foreach name {OUT SMP SMPB VDD VSS} {
+    foreach name {OUT VDD VSS} {
         set y [dict get $rails $name]
         paint_box metal4 0 [expr {$y - 0.15}] $label [expr {$y + 0.15}]
         label_box $name metal4 0 [expr {$y - 0.15}] $label [expr {$y + 0.15}]
     }
     lassign [dict get $plan left] left_x left_y
-    lassign [port_box edge_left IBIAS] x1 y1 x2 y2
-    set box [list [expr {$left_x + $x1}] [expr {$left_y + $y1}] [expr {$left_x + $x2}] [expr {$left_y + $y2}]]
-    paint_box metal2 {*}$box
-    label_box IBIAS metal2 {*}$box
+    foreach name {IBIAS SMP} {
+        lassign [port_box edge_left $name] x1 y1 x2 y2
+        set box [list [expr {$left_x + $x1}] [expr {$left_y + $y1}] [expr {$left_x + $x2}] [expr {$left_y + $y2}]]
+        paint_box metal2 {*}$box
+        label_box $name metal2 {*}$box
+    }
 }

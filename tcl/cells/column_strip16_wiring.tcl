@@ -26,8 +26,10 @@ proc coitile::strip_plan {{params {}}} {
         y1 [expr {min([lindex $slice 1], $right_y + [lindex $right 1])}] y2 [lindex $slice 3]]
 }
 
-# The edge cells reach the slice rails on Metal4. VBP, VDD and VSS of the bias
-# cell come up through via stacks, and the end cell's taps likewise.
+# The edge cells reach the slice rails on Metal4. VBP and VDD of the bias
+# cell come up through via stacks, and the end cell's taps likewise. VSS and
+# the two clock outputs rise on Metal3 and turn onto Metal4 at their rails,
+# because a Metal4 riser would cross the SMP rail.
 proc coitile::column_strip16_wiring_draw {{params {}}} {
     set plan [strip_plan $params]
     set rails [slice_rails]
@@ -35,13 +37,25 @@ proc coitile::column_strip16_wiring_draw {{params {}}} {
     lassign [dict get $plan right] right_x right_y
 
     # BIAS CELL
-    foreach {port from rail} {VBP 2 VBP VDD 1 VDD VSS 1 VSS} {
+    foreach {port from rail} {VBP 2 VBP VDD 1 VDD} {
         lassign [port_box edge_left $port] x1 y1 x2 y2
         set x [expr {$left_x + ($x1 + $x2) / 2.0}]
         set y [expr {$left_y + ($y1 + $y2) / 2.0}]
         stack $x $y $from 4
         wire metal4 $x $y $x [dict get $rails $rail]
         wire metal4 $x [dict get $rails $rail] 0 [dict get $rails $rail]
+    }
+
+    # CLOCK DRIVERS AND VSS
+    foreach {port from rail} {VSS 1 VSS SMP_OUT 3 SMP SMPB_OUT 3 SMPB} {
+        lassign [port_box edge_left $port] x1 y1 x2 y2
+        set x [expr {$left_x + ($x1 + $x2) / 2.0}]
+        set y [expr {$left_y + ($y1 + $y2) / 2.0}]
+        set y_rail [dict get $rails $rail]
+        if {$from < 3} {stack $x $y $from 3}
+        wire metal3 $x $y $x $y_rail
+        stack $x $y_rail 3 4
+        wire metal4 $x $y_rail 0 $y_rail
     }
 
     # END CELL

@@ -1,13 +1,14 @@
 proc coitile::edge_left_uses {} {
-    return {bias_diode cascode_mirror}
+    return {bias_diode cascode_mirror clock_driver}
 }
 
 proc coitile::edge_left_defaults {} {
-    return [dict create label 0.3]
+    return [dict create label 0.3 driver_gap 2.0]
 }
 
 # The bias branch: the cascoded NMOS mirror turns IBIAS around and draws it
-# from a diode-connected copy of the column tail, which sets VBP.
+# from a diode-connected copy of the column tail, which sets VBP. The sample
+# clock drivers stand below it, on the same supplies.
 proc coitile::edge_left_draw {{params {}}} {
     set p [dict merge [edge_left_defaults] $params]
     dict with p {}
@@ -37,6 +38,36 @@ proc coitile::edge_left_draw {{params {}}} {
     paint_box metal3 [expr {$cs_x - 0.15}] [expr {$y_cs - 0.15}] [expr {$cs_x + 0.15}] [expr {$y_vbp + 0.15}]
     paint_box metal3 -0.15 [expr {$y_vbp - 0.15}] [expr {$cs_x + 0.15}] [expr {$y_vbp + 0.15}]
 
+    # CLOCK DRIVERS
+    # The drivers' left edge lines up with the diode's. SMPB_OUT is brought
+    # across the gap above them to the right, beside SMP_OUT, so that both can
+    # rise to their rails clear of the bias branch.
+    set driver [cell_box clock_driver]
+    set driver_x [expr {[lindex $tail 0] - [lindex $driver 0]}]
+    set driver_y [expr {$bottom_tail - $driver_gap - [lindex $driver 3]}]
+    place_cell clock_driver $driver_x $driver_y
+    set driver_top [expr {$driver_y + [lindex $driver 3]}]
+    set y_turn [expr {$driver_top + $driver_gap / 2.0}]
+    set smp_x [expr {$driver_x + [port_x clock_driver SMP_OUT]}]
+    set smpb_from [expr {$driver_x + [port_x clock_driver SMPB_OUT]}]
+    set smpb_x [expr {$smp_x - 0.8}]
+    wire metal3 $smpb_from $driver_top $smpb_from $y_turn
+    wire metal3 $smpb_from $y_turn $smpb_x $y_turn
+    paint_box metal3 [expr {$smp_x - 0.15}] [expr {$driver_top - 0.3}] [expr {$smp_x + 0.15}] [expr {$y_turn + 0.15}]
+
+    # DRIVER SUPPLIES
+    # VDD rises on Metal1 to the diode's ring, VSS runs up the right side to
+    # the mirror's ring.
+    lassign [port_box clock_driver VDD] x1 y1 x2 y2
+    set ring_x [expr {[lindex [port_box bias_diode VDD] 0] + 0.15}]
+    paint_box metal1 [expr {$ring_x - 0.15}] [expr {$driver_y + $y1}] [expr {$ring_x + 0.15}] [expr {$bottom_tail + [rule well_tie_hv] + 0.15}]
+    lassign [port_box clock_driver VSS] x1 y1 x2 y2
+    lassign [port_box cascode_mirror VSS] vss_x1 -> vss_x2
+    set vss_x1 [expr {$vss_x1 + $mirror_x}]
+    set vss_x2 [expr {$vss_x2 + $mirror_x}]
+    paint_box metal1 [expr {$driver_x + $x1}] [expr {$driver_y + $y1}] $vss_x2 [expr {$driver_y + $y2}]
+    paint_box metal1 $vss_x1 [expr {$driver_y + $y1}] $vss_x2 [expr {$bottom_mirror + 0.3}]
+
     # PORTS
     set in_x [expr {$mirror_x + [port_x cascode_mirror IN]}]
     set top [expr {$mirror_y + [lindex $mirror 3]}]
@@ -46,4 +77,8 @@ proc coitile::edge_left_draw {{params {}}} {
     label_box VDD metal1 {*}$ring
     lassign [port_box cascode_mirror VSS] x1 y1 x2 y2
     label_box VSS metal1 [expr {$x1 + $mirror_x}] [expr {$y1 + $mirror_y}] [expr {$x2 + $mirror_x}] [expr {$y2 + $mirror_y}]
+    set smp_in [expr {$driver_x + [port_x clock_driver SMP]}]
+    label_box SMP metal2 [expr {$smp_in - 0.15}] $driver_y [expr {$smp_in + 0.15}] [expr {$driver_y + $label}]
+    label_box SMP_OUT metal3 [expr {$smp_x - 0.15}] [expr {$y_turn - 0.15}] [expr {$smp_x + 0.15}] [expr {$y_turn + 0.15}]
+    label_box SMPB_OUT metal3 [expr {$smpb_x - 0.15}] [expr {$y_turn - 0.15}] [expr {$smpb_x + 0.15}] [expr {$y_turn + 0.15}]
 }
