@@ -1,17 +1,17 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798021257
+timestamp 1798022704
 << checkpaint >>
 rect -4834 10722 40400 10846
 rect -4834 3060 40898 10722
-rect -4834 1920 40960 3060
-rect -4718 -1432 40960 1920
+rect -4834 1428 40960 3060
+rect -4718 -1432 40960 1428
 rect -4718 -1440 40898 -1432
 rect -2000 -2000 40400 -1440
 << metal2 >>
 rect -2122 8786 -2062 8846
-rect -1547 3928 -1487 3988
+rect -1667 3428 -1607 3488
 rect 1534 0 1594 60
 rect 3934 0 3994 60
 rect 6334 0 6394 60
@@ -66,79 +66,79 @@ rect 0 8662 60 8722
 rect 0 7846 60 7906
 rect 0 468 60 528
 use column_slice  column_slice_0
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 0 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_1
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 2400 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_2
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 4800 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_3
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 7200 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_4
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 9600 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_5
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 12000 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_6
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 14400 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_7
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 16800 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_8
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 19200 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_9
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 21600 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_10
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 24000 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_11
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 26400 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_12
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 28800 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_13
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 31200 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_14
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 33600 0 1 0
 box 0 0 2400 8846
 use column_slice  column_slice_15
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 36000 0 1 0
 box 0 0 2400 8846
 use column_strip16_wiring  column_strip16_wiring_0
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 0 0 1 0
 box -2718 560 38898 8722
 use edge_left  edge_left_0
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 -2092 0 1 6786
-box -742 -2866 1932 2060
+box -742 -3358 1932 2060
 use edge_right  edge_right_0
-timestamp 1798021257
+timestamp 1798022704
 transform 1 0 38560 0 1 752
 box 0 -184 400 308
 << labels >>
@@ -246,6 +246,6 @@ rlabel metal4 0 7846 60 7906 0 VSS
 port 51 nsew
 rlabel metal2 -2122 8786 -2062 8846 0 IBIAS
 port 52 nsew
-rlabel metal2 -1547 3928 -1487 3988 0 SMP
+rlabel metal2 -1667 3428 -1607 3488 0 SMP
 port 53 nsew
 << end >>

@@ -1,15 +1,15 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798021257
+timestamp 1798022704
 << checkpaint >>
 rect -4710 8824 2030 10722
 rect 36822 9906 40898 9914
 rect -4718 5630 2030 8824
 rect 36400 5846 40898 9906
 rect 36822 5838 40898 5846
-rect -4718 4748 1431 5630
-rect -2789 3882 1431 4748
+rect -4718 4748 1551 5630
+rect -2989 3882 1551 4748
 rect 36830 2944 40890 5838
 rect 36622 2936 40890 2944
 rect 36400 2636 40890 2936
@@ -66,10 +66,14 @@ rect -2700 6766 -2660 6806
 rect 38640 886 38680 926
 rect 38840 578 38880 618
 << metal3 >>
-rect -797 8590 -721 8608
-rect -797 8550 -779 8590
-rect -739 8550 -721 8590
-rect -797 8532 -721 8550
+rect -517 8590 -441 8608
+rect -517 8550 -499 8590
+rect -459 8550 -441 8590
+rect -517 8532 -441 8550
+rect -997 8020 -921 8038
+rect -997 7980 -979 8020
+rect -939 7980 -921 8020
+rect -997 7962 -921 7980
 rect -2130 7616 -2054 7634
 rect -2130 7576 -2112 7616
 rect -2072 7576 -2054 7616
@@ -78,16 +82,12 @@ rect -2718 6806 -2642 6824
 rect -2718 6766 -2700 6806
 rect -2660 6766 -2642 6806
 rect -2718 6748 -2642 6766
-rect -789 5882 -729 8532
+rect -989 5882 -929 7962
+rect -509 5882 -449 8532
 rect -228 8272 -152 8290
 rect -228 8232 -210 8272
 rect -170 8232 -152 8272
 rect -228 8214 -152 8232
-rect -637 8020 -561 8038
-rect -637 7980 -619 8020
-rect -579 7980 -561 8020
-rect -637 7962 -561 7980
-rect -629 5882 -569 7962
 rect -220 7914 -160 8214
 rect -228 7896 -152 7914
 rect -228 7856 -210 7896
@@ -107,28 +107,28 @@ rect 38822 578 38840 618
 rect 38880 578 38898 618
 rect 38822 560 38898 578
 << via3 >>
-rect -779 8550 -739 8590
+rect -499 8550 -459 8590
+rect -979 7980 -939 8020
 rect -2112 7576 -2072 7616
 rect -2700 6766 -2660 6806
-rect -619 7980 -579 8020
 rect -210 7856 -170 7896
 rect 38840 7856 38880 7896
 rect 38640 886 38680 926
 << metal4 >>
 rect -2710 8662 30 8722
 rect -2710 6824 -2650 8662
-rect -797 8600 -721 8608
-rect -797 8590 30 8600
-rect -797 8550 -779 8590
-rect -739 8550 30 8590
-rect -797 8540 30 8550
-rect -797 8532 -721 8540
-rect -637 8030 -561 8038
-rect -637 8020 30 8030
-rect -637 7980 -619 8020
-rect -579 7980 30 8020
-rect -637 7970 30 7980
-rect -637 7962 -561 7970
+rect -517 8600 -441 8608
+rect -517 8590 30 8600
+rect -517 8550 -499 8590
+rect -459 8550 30 8590
+rect -517 8540 30 8550
+rect -517 8532 -441 8540
+rect -997 8030 -921 8038
+rect -997 8020 30 8030
+rect -997 7980 -979 8020
+rect -939 7980 30 8020
+rect -997 7970 30 7980
+rect -997 7962 -921 7970
 rect -228 7906 -152 7914
 rect 38822 7906 38898 7914
 rect -228 7896 30 7906

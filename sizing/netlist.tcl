@@ -101,15 +101,11 @@ proc coitile::netlist::edge_left {table} {
         [device XP VBP VBP VDD VDD $size]]
 
     # CLOCK DRIVERS
-    foreach {stage input output} {
-        input SMP INVERTED  delay INVERTED DELAYED  smpb DELAYED SMPB_OUT  smp PASSED SMP_OUT
-    } {
+    foreach {stage input output} {input SMP INVERTED  smp INVERTED SMP_OUT  smpb SMP_OUT SMPB_OUT} {
         set name [string toupper $stage]
         lappend lines [device XN$name $output $input VSS VSS [entry $table driver_${stage}_n]]
         lappend lines [device XP$name $output $input VDD VDD [entry $table driver_${stage}_p]]
     }
-    lappend lines [device XNPASS PASSED VDD INVERTED VSS [entry $table driver_pass_n]]
-    lappend lines [device XPPASS PASSED VSS INVERTED VDD [entry $table driver_pass_p]]
     lappend lines ".ends"
     return $lines
 }

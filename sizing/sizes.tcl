@@ -88,9 +88,9 @@ row_select_p {
     nf 1
 }
 
-# Sample clock drivers in edge_left. SMPB passes the input, delay and smpb
-# inverters, SMP the input inverter, the pass gate and the smp inverter, and
-# the delay inverter's NMOS sets SMPB about 0.25 ns behind SMP.
+# Sample clock drivers in edge_left. SMP passes the input and smp inverters,
+# and SMPB is the smpb inverter's output of the driven SMP rail, so that its
+# lag follows the rail's own edge at every corner.
 driver_input_n {
     model sg13_hv_nmos
     w 1.0
@@ -105,58 +105,30 @@ driver_input_p {
     nf 1
 }
 
-driver_delay_n {
-    model sg13_hv_nmos
-    w 0.5
-    l 0.45
-    nf 1
-}
-
-driver_delay_p {
-    model sg13_hv_pmos
-    w 1.0
-    l 0.4
-    nf 1
-}
-
-driver_smpb_n {
-    model sg13_hv_nmos
-    w 1.0
-    l 0.45
-    nf 1
-}
-
-driver_smpb_p {
-    model sg13_hv_pmos
-    w 2.0
-    l 0.4
-    nf 1
-}
-
-driver_pass_n {
-    model sg13_hv_nmos
-    w 1.0
-    l 0.45
-    nf 1
-}
-
-driver_pass_p {
-    model sg13_hv_pmos
-    w 0.5
-    l 0.4
-    nf 1
-}
-
 driver_smp_n {
     model sg13_hv_nmos
-    w 1.5
+    w 0.8
     l 0.45
     nf 1
 }
 
 driver_smp_p {
     model sg13_hv_pmos
-    w 2.0
+    w 1.2
+    l 0.4
+    nf 1
+}
+
+driver_smpb_n {
+    model sg13_hv_nmos
+    w 0.8
+    l 0.45
+    nf 1
+}
+
+driver_smpb_p {
+    model sg13_hv_pmos
+    w 5.0
     l 0.4
     nf 1
 }

@@ -1,25 +1,23 @@
 proc coitile::clock_driver_defaults {} {
     set stages {}
-    foreach stage {smpb delay input pass smp} {
+    foreach stage {input smp smpb} {
         foreach type {n p} {
             set size [sizing driver_${stage}_$type]
             dict set stages $stage $type [list [dict get $size model] [dict get $size w] [dict get $size l]]
         }
     }
-    return [dict create stages $stages pitch 2.4 tap 0.30 rail_gap 0.6 gap 3.0 tie 1.0]
+    return [dict create stages $stages pitch 2.4 tap 0.30 rail_gap 0.6 gap 3.0]
 }
 
-# Sample clock drivers of the strip, one column per stage. SMPB is driven
-# through the input, delay and smpb inverters, SMP through the input
-# inverter, the always-on pass gate and the smp inverter. NMOS stand in the
-# lower row with their gate contacts up, PMOS in the upper row with theirs
-# down, and the gap between the rows holds the gate lines and two Metal2
-# tracks.
+# Sample clock drivers of the strip, one inverter to a column: the input
+# inverter, the smp inverter that drives SMP, and the smpb inverter that
+# drives SMPB from SMP. NMOS stand in the lower row with their gate contacts
+# up, PMOS in the upper row with theirs down, and the gap between the rows
+# holds the gate lines and the links between the columns.
 proc coitile::clock_driver_draw {{params {}}} {
     set p [dict merge [clock_driver_defaults] $params]
     dict with p {}
-    set order {smpb delay input pass smp}
-    set drain_side {smpb -1 delay -1 input -1 pass 0 smp 1}
+    set order {input smp smpb}
 
     # UNITS
     set wide_n 0.0
@@ -48,8 +46,8 @@ proc coitile::clock_driver_draw {{params {}}} {
     set well_top [expr {$vdd_y + $tap + $well}]
     set x_left [expr {-$reach - $well}]
     set x_right [expr {([llength $order] - 1) * $pitch + $reach + $well}]
-    set low_track [expr {$n_top + 1.0}]
-    set high_track [expr {$n_top + 1.7}]
+    set link_y [expr {$n_top + 1.0}]
+    set out_y [expr {$n_top + 1.7}]
 
     # PLACEMENT
     set column 0
@@ -74,87 +72,52 @@ proc coitile::clock_driver_draw {{params {}}} {
     tap_strip n [expr {$x_left + $well}] $vdd_y [expr {$x_right - $well}] [expr {$vdd_y + $tap}] $x_left $x_right
     tap_strip p $x_left 0 $x_right $tap
 
-    # SOURCES
+    # SOURCES AND DRAINS
+    # Sources on the left run to the taps. The drains on the right meet on
+    # Metal2 across the gap.
     set bar [expr {[rule contact] / 2.0 + 0.05}]
     foreach stage $order {
-        set side [dict get $drain_side $stage]
-        if {$side == 0} continue
-        set x_n [expr {$x($stage) - $side * $offset($stage,n)}]
+        set x_n [expr {$x($stage) - $offset($stage,n)}]
         paint_box metal1 [expr {$x_n - $bar}] 0 [expr {$x_n + $bar}] $contact_high($stage,n)
-        set x_p [expr {$x($stage) - $side * $offset($stage,p)}]
+        set x_p [expr {$x($stage) - $offset($stage,p)}]
         paint_box metal1 [expr {$x_p - $bar}] $contact_low($stage,p) [expr {$x_p + $bar}] [expr {$vdd_y + $tap}]
-    }
 
-    # DRAINS
-    # The NMOS and PMOS terminal of one side meet on Metal2 across the gap.
-    foreach stage $order {
-        set side [dict get $drain_side $stage]
-        foreach s [expr {$side == 0 ? {-1 1} : $side}] {
-            set x_n [expr {$x($stage) + $s * $offset($stage,n)}]
-            set x_p [expr {$x($stage) + $s * $offset($stage,p)}]
-            set y_n [expr {$contact_high($stage,n) - [rule via] / 2.0 - 0.05}]
-            set y_p [expr {$contact_low($stage,p) + [rule via] / 2.0 + 0.05}]
-            via1 $x_n $y_n
-            via1 $x_p $y_p
-            wire metal2 $x_n $y_n $x_p $y_p
-            set terminal($stage,$s) $x_p
-        }
+        set x_n [expr {$x($stage) + $offset($stage,n)}]
+        set x_p [expr {$x($stage) + $offset($stage,p)}]
+        set y_n [expr {$contact_high($stage,n) - [rule via] / 2.0 - 0.05}]
+        set y_p [expr {$contact_low($stage,p) + [rule via] / 2.0 + 0.05}]
+        via1 $x_n $y_n
+        via1 $x_p $y_p
+        wire metal2 $x_n $y_n $x_p $y_p
+        set drain($stage) $x_p
     }
 
     # GATES
-    # Each inverter's gate line takes its input on a Metal1 stub away from
-    # its drain column.
-    set input_track {smpb low delay high input low smp high}
-    foreach stage {smpb delay input smp} {
-        set side [dict get $drain_side $stage]
+    # Each gate line takes its input on a Metal1 stub to the left, away from
+    # the drain column.
+    foreach stage $order {
         paint_box metal1 [expr {$x($stage) - 0.105}] $gate_y($stage,n) [expr {$x($stage) + 0.105}] $gate_y($stage,p)
-        set x_via [expr {$x($stage) - $side * 0.6}]
-        set y_via [set [dict get $input_track $stage]_track]
-        paint_box metal1 [expr {min($x($stage), $x_via)}] [expr {$y_via - 0.15}] [expr {max($x($stage), $x_via)}] [expr {$y_via + 0.15}]
-        pad1 $x_via $y_via
-        via1 $x_via $y_via
+        set x_via [expr {$x($stage) - 0.6}]
+        paint_box metal1 $x_via [expr {$link_y - 0.15}] $x($stage) [expr {$link_y + 0.15}]
+        pad1 $x_via $link_y
+        via1 $x_via $link_y
         set input($stage) $x_via
     }
 
-    # TRACKS
-    foreach {x1 x2 y_track} [list \
-            $terminal(delay,-1) $input(smpb) $low_track \
-            $input(delay) $terminal(pass,-1) $high_track \
-            $terminal(pass,1) $input(smp) $high_track] {
-        paint_box metal2 [expr {min($x1, $x2) - 0.15}] [expr {$y_track - 0.15}] [expr {max($x1, $x2) + 0.15}] [expr {$y_track + 0.15}]
+    # LINKS AND OUTPUTS
+    paint_box metal2 [expr {$input(input) - 0.15}] 0 [expr {$input(input) + 0.15}] [expr {$link_y + 0.15}]
+    foreach from {input smp} to {smp smpb} {
+        paint_box metal2 [expr {$drain($from) - 0.15}] [expr {$link_y - 0.15}] [expr {$input($to) + 0.15}] [expr {$link_y + 0.15}]
     }
-    paint_box metal2 [expr {$input(input) - 0.15}] 0 [expr {$input(input) + 0.15}] [expr {$low_track + 0.15}]
-
-    # PASS GATE TIES
-    # The PMOS gate is tied to VSS and the NMOS gate to VDD, each through a
-    # Metal3 line that leaves the gap sideways, clear of the terminal lines.
-    set x_pass $x(pass)
-    set y_tie_p [expr {$gate_y(pass,p) - 0.1}]
-    set y_tie_n [expr {$gate_y(pass,n) + 0.1}]
-    set x_tie_p [expr {$x_pass - $tie}]
-    set x_tie_n [expr {$x_pass + $tie}]
-    paint_box metal1 $x_tie_p [expr {$y_tie_p - 0.15}] $x_pass [expr {$y_tie_p + 0.15}]
-    stack $x_tie_p $y_tie_p 1 3
-    wire metal3 $x_tie_p $y_tie_p $x_tie_p [expr {$tap / 2.0}]
-    stack $x_tie_p [expr {$tap / 2.0}] 1 3
-    paint_box metal1 $x_pass [expr {$y_tie_n - 0.15}] $x_tie_n [expr {$y_tie_n + 0.15}]
-    stack $x_tie_n $y_tie_n 1 3
-    set y_vdd [expr {$vdd_y + $tap / 2.0}]
-    wire metal3 $x_tie_n $y_tie_n $x_tie_n $y_vdd
-    stack $x_tie_n $y_vdd 1 3
-
-    # OUTPUTS
-    foreach stage {smpb smp} {
-        set x_out $terminal($stage,[dict get $drain_side $stage])
-        stack $x_out $high_track 2 3
-        paint_box metal3 [expr {$x_out - 0.15}] $high_track [expr {$x_out + 0.15}] $well_top
-        set out($stage) $x_out
+    foreach stage {smp smpb} {
+        stack $drain($stage) $out_y 2 3
+        paint_box metal3 [expr {$drain($stage) - 0.15}] $out_y [expr {$drain($stage) + 0.15}] $well_top
     }
 
     # PORTS
     label_box SMP metal2 [expr {$input(input) - 0.15}] 0 [expr {$input(input) + 0.15}] 0.3
-    label_box SMPB_OUT metal3 [expr {$out(smpb) - 0.15}] [expr {$well_top - 0.3}] [expr {$out(smpb) + 0.15}] $well_top
-    label_box SMP_OUT metal3 [expr {$out(smp) - 0.15}] [expr {$well_top - 0.3}] [expr {$out(smp) + 0.15}] $well_top
+    label_box SMP_OUT metal3 [expr {$drain(smp) - 0.15}] [expr {$well_top - 0.3}] [expr {$drain(smp) + 0.15}] $well_top
+    label_box SMPB_OUT metal3 [expr {$drain(smpb) - 0.15}] [expr {$well_top - 0.3}] [expr {$drain(smpb) + 0.15}] $well_top
     label_box VDD metal1 $x_left $vdd_y [expr {$x_left + 0.3}] [expr {$vdd_y + $tap}]
     label_box VSS metal1 $x_left 0 [expr {$x_left + 0.3}] $tap
     return [list $x_left 0 $x_right $well_top]

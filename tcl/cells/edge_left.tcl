@@ -3,7 +3,7 @@ proc coitile::edge_left_uses {} {
 }
 
 proc coitile::edge_left_defaults {} {
-    return [dict create label 0.3 driver_gap 2.0]
+    return [dict create label 0.3 driver_gap 2.0 driver_right 0.8]
 }
 
 # The bias branch: the cascoded NMOS mirror turns IBIAS around and draws it
@@ -39,28 +39,25 @@ proc coitile::edge_left_draw {{params {}}} {
     paint_box metal3 -0.15 [expr {$y_vbp - 0.15}] [expr {$cs_x + 0.15}] [expr {$y_vbp + 0.15}]
 
     # CLOCK DRIVERS
-    # The drivers' left edge lines up with the diode's. SMPB_OUT is brought
-    # across the gap above them to the right, beside SMP_OUT, so that both can
-    # rise to their rails clear of the bias branch.
+    # The drivers stand right of the diode's Metal3, so that their outputs
+    # can rise to the rails clear of the bias branch.
     set driver [cell_box clock_driver]
-    set driver_x [expr {[lindex $tail 0] - [lindex $driver 0]}]
+    set driver_x [expr {[lindex $mirror 2] + $mirror_x - $driver_right - [lindex $driver 2]}]
     set driver_y [expr {$bottom_tail - $driver_gap - [lindex $driver 3]}]
     place_cell clock_driver $driver_x $driver_y
     set driver_top [expr {$driver_y + [lindex $driver 3]}]
-    set y_turn [expr {$driver_top + $driver_gap / 2.0}]
-    set smp_x [expr {$driver_x + [port_x clock_driver SMP_OUT]}]
-    set smpb_from [expr {$driver_x + [port_x clock_driver SMPB_OUT]}]
-    set smpb_x [expr {$smp_x - 0.8}]
-    wire metal3 $smpb_from $driver_top $smpb_from $y_turn
-    wire metal3 $smpb_from $y_turn $smpb_x $y_turn
-    paint_box metal3 [expr {$smp_x - 0.15}] [expr {$driver_top - 0.3}] [expr {$smp_x + 0.15}] [expr {$y_turn + 0.15}]
+    set y_out [expr {$driver_top + $driver_gap / 2.0}]
+    foreach port {SMP_OUT SMPB_OUT} {
+        set x_out($port) [expr {$driver_x + [port_x clock_driver $port]}]
+        paint_box metal3 [expr {$x_out($port) - 0.15}] [expr {$driver_top - 0.3}] [expr {$x_out($port) + 0.15}] [expr {$y_out + 0.15}]
+    }
 
     # DRIVER SUPPLIES
-    # VDD rises on Metal1 to the diode's ring, VSS runs up the right side to
-    # the mirror's ring.
+    # VDD rises on Metal1 to the bottom of the diode's ring, VSS runs up the
+    # right side to the mirror's ring.
     lassign [port_box clock_driver VDD] x1 y1 x2 y2
-    set ring_x [expr {[lindex [port_box bias_diode VDD] 0] + 0.15}]
-    paint_box metal1 [expr {$ring_x - 0.15}] [expr {$driver_y + $y1}] [expr {$ring_x + 0.15}] [expr {$bottom_tail + [rule well_tie_hv] + 0.15}]
+    set strap_x [expr {$driver_x + $x1 + 0.5}]
+    paint_box metal1 [expr {$strap_x - 0.15}] [expr {$driver_y + $y1}] [expr {$strap_x + 0.15}] [expr {$bottom_tail + [rule well_tie_hv] + 0.15}]
     lassign [port_box clock_driver VSS] x1 y1 x2 y2
     lassign [port_box cascode_mirror VSS] vss_x1 -> vss_x2
     set vss_x1 [expr {$vss_x1 + $mirror_x}]
@@ -79,6 +76,7 @@ proc coitile::edge_left_draw {{params {}}} {
     label_box VSS metal1 [expr {$x1 + $mirror_x}] [expr {$y1 + $mirror_y}] [expr {$x2 + $mirror_x}] [expr {$y2 + $mirror_y}]
     set smp_in [expr {$driver_x + [port_x clock_driver SMP]}]
     label_box SMP metal2 [expr {$smp_in - 0.15}] $driver_y [expr {$smp_in + 0.15}] [expr {$driver_y + $label}]
-    label_box SMP_OUT metal3 [expr {$smp_x - 0.15}] [expr {$y_turn - 0.15}] [expr {$smp_x + 0.15}] [expr {$y_turn + 0.15}]
-    label_box SMPB_OUT metal3 [expr {$smpb_x - 0.15}] [expr {$y_turn - 0.15}] [expr {$smpb_x + 0.15}] [expr {$y_turn + 0.15}]
+    foreach port {SMP_OUT SMPB_OUT} {
+        label_box $port metal3 [expr {$x_out($port) - 0.15}] [expr {$y_out - 0.15}] [expr {$x_out($port) + 0.15}] [expr {$y_out + 0.15}]
+    }
 }

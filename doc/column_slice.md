@@ -58,14 +58,29 @@ buffer output over the load) and comes down a via stack.
 
 ## Strip
 
-column_strip16 places 16 slices by abutment, edge_left (the bias branch) 0.8 um
-left of the first and edge_right (a well tie and a substrate tie) 0.8 um right
-of the last, with a wiring cell that brings VBP, VDD and VSS of the edge cells
-to the Metal4 rails. The strip's box is 208.97 by 44.23 um in the tiler's
-drawing, and signoff's area figure is 9311.2 um2, because the thick-oxide
-marker of the edge cells reaches past their drawn edges. Its ports are COL[15:0],
-RD[15:0] and RDB[15:0] at the bottom and top edges of each slice, and OUT,
-SMP, SMPB, IBIAS, VDD and VSS.
+column_strip16 places 16 slices by abutment, edge_left 0.8 um left of the
+first and edge_right (a well tie and a substrate tie) 0.8 um right of the
+last, with a wiring cell that brings VBP, VDD, VSS and the two clock phases
+of edge_left to the Metal4 rails. edge_left holds the bias branch at its top
+and the sample clock drivers below it. It is 13.37 by 27.09 um in the tiler's
+drawing (377.3 um2 by signoff's figure) and reaches from 17.14 um to the top
+of the strip. The strip's box is 208.97 by 44.23 um, and signoff's area
+figure is 9311.2 um2, because the thick-oxide marker of the edge cells
+reaches past their drawn edges.
+
+| Port | Direction | Place | Description |
+|---|---|---|---|
+| COL[15:0] | input | top edge of each slice | column buses |
+| OUT | output | Metal4 rail, left end | output bus |
+| SMP | input | edge_left, Metal2 at y = 17.14 um | sample clock, high while the slices track |
+| RD[15:0], RDB[15:0] | input | bottom edge of each slice | read select of each column and its complement |
+| IBIAS | input | edge_left, Metal2 at the top edge | 1 uA reference current |
+| VDD, VSS | supply | Metal4 rails, left end | 3.3 V and ground |
+
+The strip has no SMPB port. The drivers in edge_left make both phases from
+SMP and drive the SMP and SMPB rails of the slices, which are internal nets
+of the strip (SMP_RAIL and SMPB_RAIL in xschem/column_strip16.sch). The
+slice keeps SMP and SMPB as ports.
 
 The schematics of the slice and the strip are xschem drawings in xschem/,
 netlisted by `make` (build/xschem/) and compared by signoff's LVS with the
@@ -79,29 +94,61 @@ the sample switch. A narrower load mirror (its two 8 um gates along y) beside
 the read switch would save about 5 um of height, near 60 um2 a column. We
 have not drawn it.
 
-## Strip clock rule
+## Sample clock drivers
 
-The strip is to take one sample clock. SMPB is made from SMP in edge_left, and both
-phases are driven from there into every slice of the strip, so the skew between
-them is set by one pair of matched drivers and not by the customer's wiring.
-Charge balancing of the sample switch relies on the dummies switching in step
-with the main devices. In the schematic pedestal bench (doc/pedestal.md) at tt
-and 1.25 V, SMPB rising 2 ns before SMP falls gives -24.8 mV against -2.8 mV
-with aligned edges. Scratch probes gave -5.7 mV for a 0.25 ns lead, and about
--1 mV for SMPB lagging by 0.5 to 2 ns, so the drivers must never let SMPB lead
-and may let it lag slightly.
+Charge balancing of the sample switch relies on the dummies switching in
+step with the main devices, so the skew between SMP and SMPB is set inside
+the strip and not by the customer's wiring. At 0.5 V input the NMOS main
+device should be off before SMPB turns the NMOS dummy on, which favours a
+late SMPB. At 2.0 V the PMOS main device should be off before SMP turns the
+PMOS dummy on, which favours an early one. The row clock_skew holds SMPB
+rising through 1.0 V below the supply 0 to 0.5 ns after SMP falls through
+1.0 V, at every corner.
 
-Until those drivers are drawn the strip takes SMP and SMPB as two ports, and
-the pedestal_driven row stays pending.
+The drivers are three hv inverters in a chain (tcl/cells/clock_driver.tcl,
+sizes in sizing/sizes.tcl). The input inverter buffers the strip's SMP, the
+smp inverter drives the SMP rail, and the smpb inverter drives the SMPB rail
+from the SMP rail. SMPB therefore starts to rise only once SMP has fallen
+through the smpb inverter's threshold, and its lag follows the rail's own
+edge at every corner. Every device has the minimum length (0.45 um NMOS,
+0.4 um PMOS) and one finger.
 
-| Port | Direction | Description |
-|---|---|---|
-| COL[15:0] | input | column buses |
-| OUT | output | output bus |
-| SMP, SMPB | input | sample clock and its complement, shared |
-| RD[15:0], RDB[15:0] | input | read select of each column and its complement |
-| IBIAS | input | 1 uA reference current into edge_left |
-| VDD, VSS | supply | 3.3 V and ground |
+| Stage | Input | Output | NMOS W (um) | PMOS W (um) |
+|---|---|---|---|---|
+| input | SMP | INVERTED | 1.0 | 2.0 |
+| smp | INVERTED | SMP rail | 0.8 | 1.2 |
+| smpb | SMP rail | SMPB rail | 0.8 | 5.0 |
+
+Each rail carries the switch gates of 16 slices, about 4 fF of slice wiring
+for each column and the strip's own wiring, and the SMP rail also carries
+the smpb inverter's input. The smp inverter is small on purpose. A slow SMP
+fall keeps the 0.5 V end of the range near the pedestal of the 1 ns edges
+for which the dummies were sized, and the wide PMOS of the smpb inverter
+brings SMPB up inside the window. In the schematic probe the falling SMP and
+the rising SMPB cross near 0.95 V at all three corners.
+
+We first drew the usual pair of parallel chains, three inverters to SMPB and
+two with an always-on pass gate to SMP, with the lag set by a weak inverter
+in the SMPB chain. A schematic probe with 16 extracted slices put the
+crossing at 1.41 V at tt and 1.55 V at ff and -40 C, because the lag was a
+small difference of two longer delays and did not scale with the edges. The
+pedestal at 0.5 V was then -5.4 mV at tt and -6.3 mV at ff and -40 C, over
+the 5 mV of the pedestal_driven row.
+
+benches/pedestal_driven.sp runs the extracted column_strip16 from an ideal
+1 ns SMP at the strip's port, with the column bus on column 15 and the other
+columns at 1.25 V with RD open. It takes the skew on the strip's rails.
+
+| Figure | Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| skew_ns | clock_skew | 0 to 0.5 ns | 0.228 | 0.295 | 0.166 |
+| driven_max_mv | pedestal_driven | 5 mV max | 1.59 | 1.77 | 1.39 |
+| low_mv (0.5 V) | | | -1.59 | -1.77 | -0.83 |
+| high_mv (2.0 V) | | | +0.89 | +0.47 | +1.39 |
+
+Both sample edges of a run give the same skew within 2 ps. The bench takes
+the worse edge as the one nearer an end of the window and prints the
+smaller and the larger skew as skew_min_ns and skew_max_ns.
 
 ## Benches
 
@@ -128,6 +175,7 @@ the plan:
 | supply | operating point at 1.25 V, with a second slice whose tail gate sits at VDD | supply.idd_ua, supply.itail_ua (the first less the second slice's leakage) |
 | gain | samples 0.5 and 2.0 V with RD closed, then again with RD open and OUT preset to the other end; COL moves to the other end 100 ns after SMP falls | gain.error_pct, gain.late_read_error_pct |
 | pedestal | samples 0.5 and 2.0 V with COL held, and compares OUT 1 us after SMP falls with OUT 10 ns before | pedestal.max_mv, pedestal.slope_pct |
+| pedestal_driven | the pedestal bench on the extracted strip, clocked by its own drivers from SMP (see the drivers above) | pedestal_driven.driven_max_mv, pedestal_driven.skew_ns |
 | coupling | a 1.5 V COL step 500 ns after SMP falls, up after a 0.5 V sample and down after a 2.0 V one | coupling.per_v, the mean of both |
 | supply_tran | averages the supply current over 2 us of hold | supply_tran.idd_avg_ua |
 | linear | 20 mV pixel steps about 1.25 V | linear.tau_ns, the time to 63.2%, worse edge |
@@ -247,8 +295,9 @@ crossings:margin:ss_cold_low, with 0.50 to 1.91 V as the range it reaches.
 - The primary gain and offset rows sample with RD closed. Their late-read rows
   sample with RD open and OUT preset to the other end, then close RD and let
   OUT settle, as every later column of a strip does.
-- The slice benches drive SMP and SMPB from the extracted drivers of edge_left
-  loaded by 16 columns, once those drivers exist.
+- The slice benches drive SMP and SMPB from ideal sources, with the edge
+  cell's drivers idle. pedestal_driven alone clocks the slices from the
+  drivers, on the extracted strip.
 
-noise_floating, offset_late_read and pedestal_driven are rows of
-signoff/slice.toml and stand in signoff/pending until their benches exist.
+noise_floating and offset_late_read are rows of signoff/slice.toml and stand
+in signoff/pending until their benches exist.
