@@ -119,9 +119,9 @@ edge at every corner. Every device has the minimum length (0.45 um NMOS,
 | smp | INVERTED | SMP rail | 0.8 | 1.2 |
 | smpb | SMP rail | SMPB rail | 0.8 | 5.0 |
 
-Each rail carries the switch gates of 16 slices, about 4 fF of slice wiring
-for each column and the strip's own wiring, and the SMP rail also carries
-the smpb inverter's input. The smp inverter is small on purpose. A slow SMP
+Each rail carries the switch gates of the 16 slices and about 4 fF of
+wiring in each slice, besides the strip's own wiring. The SMP rail also
+carries the smpb inverter's input. The smp inverter is small on purpose. A slow SMP
 fall keeps the 0.5 V end of the range near the pedestal of the 1 ns edges
 for which the dummies were sized, and the wide PMOS of the smpb inverter
 brings SMPB up inside the window. In the schematic probe the falling SMP and
