@@ -96,10 +96,18 @@ proc coitile::netlist::cascode_mirror {table} {
 
 proc coitile::netlist::edge_left {table} {
     set size [entry $table bias_diode]
-    return [list ".subckt edge_left IBIAS VBP VDD VSS" \
+    set lines [list ".subckt edge_left IBIAS VBP SMP SMP_OUT SMPB_OUT VDD VSS" \
         "XM IBIAS VBP VSS cascode_mirror" \
-        [device XP VBP VBP VDD VDD $size] \
-        ".ends"]
+        [device XP VBP VBP VDD VDD $size]]
+
+    # CLOCK DRIVERS
+    foreach {stage input output} {input SMP INVERTED  smp INVERTED SMP_OUT  smpb SMP_OUT SMPB_OUT} {
+        set name [string toupper $stage]
+        lappend lines [device XN$name $output $input VSS VSS [entry $table driver_${stage}_n]]
+        lappend lines [device XP$name $output $input VDD VDD [entry $table driver_${stage}_p]]
+    }
+    lappend lines ".ends"
+    return $lines
 }
 
 proc coitile::netlist::column_buffer {table} {

@@ -87,3 +87,48 @@ row_select_p {
     l 0.4
     nf 1
 }
+
+# Sample clock drivers in edge_left. SMP passes the input and smp inverters,
+# and SMPB is the smpb inverter's output of the driven SMP rail, so that its
+# lag follows the rail's own edge at every corner.
+driver_input_n {
+    model sg13_hv_nmos
+    w 1.0
+    l 0.45
+    nf 1
+}
+
+driver_input_p {
+    model sg13_hv_pmos
+    w 2.0
+    l 0.4
+    nf 1
+}
+
+driver_smp_n {
+    model sg13_hv_nmos
+    w 0.8
+    l 0.45
+    nf 1
+}
+
+driver_smp_p {
+    model sg13_hv_pmos
+    w 1.2
+    l 0.4
+    nf 1
+}
+
+driver_smpb_n {
+    model sg13_hv_nmos
+    w 0.8
+    l 0.45
+    nf 1
+}
+
+driver_smpb_p {
+    model sg13_hv_pmos
+    w 5.0
+    l 0.4
+    nf 1
+}
