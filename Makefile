@@ -21,7 +21,9 @@ TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
 
 REPORTS := sizing pedestal
 
-all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) $(REPORTS:%=build/doc/%.md) build/benches/column_bus.inc
+GENERATED_BENCHES := column_bus.inc strip_read.sp
+
+all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) $(REPORTS:%=build/doc/%.md) $(GENERATED_BENCHES:%=build/benches/%)
 
 # LAYOUT
 # mag/ holds the drawn cells under version control; `make mag` redraws them
@@ -75,13 +77,17 @@ build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
 	tclsh sizing/write_netlist.tcl $* sizing/sizes.tcl $@
 
 # BENCHES
-# The 240-segment column bus of the slice benches is generated. signoff reads
-# the committed copy; `make benches` refreshes it and `make test` compares.
+# The 240-segment column bus of the slice benches and the strip read bench
+# are generated. signoff reads the committed copies; `make benches` refreshes
+# them and `make test` compares.
 build/benches/column_bus.inc: benches/column_bus.tcl | build/benches
 	tclsh benches/column_bus.tcl $@
 
-benches: build/benches/column_bus.inc
-	cp $< benches/column_bus.inc
+build/benches/strip_read.sp: benches/strip_read.tcl | build/benches
+	tclsh benches/strip_read.tcl $@
+
+benches: $(GENERATED_BENCHES:%=build/benches/%)
+	for bench in $(GENERATED_BENCHES); do cp build/benches/$$bench benches/$$bench; done
 
 # HAND ANALYSIS
 # The hand analysis reads the segment load from the extracted bus_segment.
@@ -112,7 +118,9 @@ test: all build/mag/.drawn tapcheck structure symcheck
 	for report in $(REPORTS); do \
 	    cmp -s doc/$$report.md build/doc/$$report.md || { echo "doc/$$report.md differs from build/doc/$$report.md: run make docs"; exit 1; }; \
 	done
-	cmp -s benches/column_bus.inc build/benches/column_bus.inc || { echo "benches/column_bus.inc differs from its generator: run make benches"; exit 1; }
+	for bench in $(GENERATED_BENCHES); do \
+	    cmp -s benches/$$bench build/benches/$$bench || { echo "benches/$$bench differs from its generator: run make benches"; exit 1; }; \
+	done
 	tclsh tests/all.tcl
 	for cell in $(LEAVES); do \
 	    for file in mag/$$cell.mag $$(cd mag && ls $${cell}_*.mag 2>/dev/null | sed 's|^|mag/|'); do \
