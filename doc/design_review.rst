@@ -187,8 +187,8 @@ shortest run that shows it, where a part exists to run it on.
      - Schematic tgate at tt and 1.25 V: -24.8 mV with CKB rising 2 ns
        before CK falls, against -2.8 mV aligned, worse than no dummies at
        all. The case held.
-     - SMPB is made from SMP in edge_left and driven from there. Row
-       pedestal_driven, pending until the drivers exist.
+     - SMPB is made from SMP in edge_left and driven from there. Rows
+       clock_skew and pedestal_driven pass at every corner (R12 below).
 
 Second round
 ------------
@@ -249,8 +249,14 @@ bus_segment and tgate.
        -40 C, and a 0.5 ns lead gives -13.9 mV at 0.5 V (probe).
      - SMPB rises 0 to 0.5 ns after SMP falls at every corner, from drivers
        sized for that window.
-     - Comes with the strip drivers in edge_left. Row pedestal_driven,
-       pending.
+     - The drivers in edge_left make SMPB from the driven SMP rail.
+       benches/pedestal_driven.sp clocks the extracted strip from SMP and
+       measures the skew on its rails (row clock_skew, 0 to 0.5 ns) and the
+       pedestal at 0.5 and 2.0 V (row pedestal_driven, 5 mV max): 0.228,
+       0.295 and 0.166 ns, and 1.59, 1.77 and 1.39 mV, at tt, ss_hot and
+       ff_cold (signoff run on commit 97207c0). benches/strip_read.sp reads
+       all sixteen columns after one common sample (rows strip_gain_error
+       and strip_offset).
    * - R13
      - The kit's deck traces n-well nets through transistor channels, so a
        1.0 um gap between the pair's well (CS) and the tail's well (VDD)

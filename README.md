@@ -6,8 +6,8 @@ from the column bus onto a 50 fF MIM capacitor through a charge-balanced hv
 transmission gate, and buffers the held level onto a shared output bus with a
 five-transistor hv amplifier in unity feedback and a read switch. Sixteen slices
 and two edge cells, one of which holds the bias turn-around and the sample
-clock drivers, form a strip. The
-customer's priority is least area per column.
+clock drivers, form a strip. The customer's priority is least area per
+column.
 
 Below the strip sits an 8T SRAM line buffer of 16 words by 8 bits at 1.2 V, one
 ADC byte for each column. Every cell is drawn by a Magic Tcl procedure with the

@@ -7,7 +7,9 @@ at the buffer output limit its noise bandwidth (second-review case 1 below).
 Every leaf is drawn, the slice and the 16-column strip are tiled and clean in
 DRC, LVS and extraction, and the settling, supply, gain and pedestal rows are
 measured on the extracted slice, as are offset over 40 mismatch samples,
-noise and droop.
+noise and droop. The strip is clocked by its own drivers in edge_left, and
+its pedestal, clock skew and a read of all sixteen columns are measured on
+the extracted strip.
 
 ## Floor plan
 
@@ -138,6 +140,7 @@ the 5 mV of the pedestal_driven row.
 benches/pedestal_driven.sp runs the extracted column_strip16 from an ideal
 1 ns SMP at the strip's port, with the column bus on column 15 and the other
 columns at 1.25 V with RD open. It takes the skew on the strip's rails.
+The figures are from `signoff run signoff/slice.toml` on commit 97207c0.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -149,6 +152,43 @@ columns at 1.25 V with RD open. It takes the skew on the strip's rails.
 Both sample edges of a run give the same skew within 2 ps. The bench takes
 the worse edge as the one nearer an end of the window and prints the
 smaller and the larger skew as skew_min_ns and skew_max_ns.
+
+## Strip read
+
+benches/strip_read.sp runs the extracted column_strip16 as a customer
+clocks it. It is written by benches/strip_read.tcl (`make benches`, and
+`make test` compares the two). Every column's COL is an ideal source, even
+columns at 0.5 V and odd columns at 2.0 V, so that neighbours always hold
+opposite ends of the range. SMP tracks for 1000 ns and falls at the strip's
+port, and every COL moves to the other end 100 ns later. From 200 ns after
+the sample the columns are read in turn, column 0 first, each for a read
+slot of 1000 ns with RD closed for 990 ns of it, onto the shared OUT with
+100 fF. OUT is taken 20 ns before each slot ends. A second frame swaps the
+levels, so every column is sampled at both ends. The run lasts 34.6 us.
+
+The gain error of a column is its end-point error between the two frames,
+and its offset is the larger distance of its two reads from their own
+inputs. strip_read.gain_error_pct and strip_read.offset_mv are the worst
+columns, held by the rows strip_gain_error (1% max) and strip_offset (20 mV
+max). The bench also prints the worst columns' numbers. Each read therefore
+carries the pedestal through the drivers, the coupling of every COL move
+onto the held nodes, the previous column's level on OUT, and the clock
+rails' kick into all sixteen columns at once.
+
+From `signoff run signoff/slice.toml` on commit 97207c0
+(build/signoff/slice/spec/values.csv), which took 103 s of one thread at tt:
+
+| Figure | Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| gain_error_pct | strip_gain_error | 1.0% max | 0.67 | 0.58 | 0.75 |
+| offset_mv | strip_offset | 20 mV max | 5.92 | 4.84 | 8.15 |
+| worst column for gain | | | 15 | 15 | 15 |
+| worst column for offset | | | 0 | 15 | 0 |
+
+Column 15 is the far end of the clock rails from edge_left. Its gain error
+at tt is 0.22% above the 0.45% of the gain row on a single slice, whose
+SMPB switches with SMP from ideal sources. We have not separated the shares
+of the drivers' skew, the COL sources and the shared OUT in that difference.
 
 ## Benches
 
@@ -176,6 +216,7 @@ the plan:
 | gain | samples 0.5 and 2.0 V with RD closed, then again with RD open and OUT preset to the other end; COL moves to the other end 100 ns after SMP falls | gain.error_pct, gain.late_read_error_pct |
 | pedestal | samples 0.5 and 2.0 V with COL held, and compares OUT 1 us after SMP falls with OUT 10 ns before | pedestal.max_mv, pedestal.slope_pct |
 | pedestal_driven | the pedestal bench on the extracted strip, clocked by its own drivers from SMP (see the drivers above) | pedestal_driven.driven_max_mv, pedestal_driven.skew_ns |
+| strip_read | the extracted strip samples all 16 columns together and reads them in turn (see Strip read above) | strip_read.gain_error_pct, strip_read.offset_mv |
 | coupling | a 1.5 V COL step 500 ns after SMP falls, up after a 0.5 V sample and down after a 2.0 V one | coupling.per_v, the mean of both |
 | supply_tran | averages the supply current over 2 us of hold | supply_tran.idd_avg_ua |
 | linear | 20 mV pixel steps about 1.25 V | linear.tau_ns, the time to 63.2%, worse edge |
