@@ -6,3 +6,4 @@ package ifneeded coitile::sizing 1.0 [list apply {{dir} {
     foreach part {spice bias settling} {source [file join $dir $part.tcl]}
     package provide coitile::sizing 1.0
 }} $dir]
+package ifneeded coitile::sizing::area 1.0 [list source [file join $dir area.tcl]]
