@@ -7,3 +7,4 @@ package ifneeded coitile::sizing 1.0 [list apply {{dir} {
     package provide coitile::sizing 1.0
 }} $dir]
 package ifneeded coitile::sizing::area 1.0 [list source [file join $dir area.tcl]]
+package ifneeded coitile::sizing::figures 1.0 [list source [file join $dir area_figures.tcl]]

@@ -225,8 +225,10 @@ close $handle
 
 # MODEL FILE
 set settling_ns {}
+set bus_ns {}
 dict for {name row} $settling {
     dict set settling_ns $name [format %.1f [expr {([dict get $row t_bus] + [dict get $row t_buffer]) * 1e9}]]
+    dict set bus_ns $name [format %.2f [expr {[dict get $row t_bus] * 1e9}]]
 }
 set ranges {}
 foreach crossing $crossings {
@@ -234,6 +236,7 @@ foreach crossing $crossings {
 }
 set handle [open [file join $run_root model.tcl] w]
 puts $handle [list settling_ns $settling_ns]
+puts $handle [list bus_ns $bus_ns]
 puts $handle [list tail_ua [format %.3f [expr {$i_tail * 1e6}]]]
 puts $handle [list crossings $ranges]
 close $handle
