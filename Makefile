@@ -8,7 +8,7 @@ DRAW_SOURCES := $(wildcard tcl/*.tcl tcl/lib/*.tcl tcl/cells/*.tcl) sizing/sizes
 NETLIST_SOURCES := sizing/netlist.tcl sizing/write_netlist.tcl sizing/sizes.tcl
 NETLISTED := input_pair load_mirror tail_source cascode_mirror edge_left edge_right column_buffer \
     tgate cap_unit cap_array tap_n tap_p bus_segment
-SIZING_SOURCES := $(wildcard sizing/*.tcl) benches/buffer_op.sp benches/switch_ron.sp signoff/slice.limits.toml
+SIZING_SOURCES := $(filter-out sizing/area%,$(wildcard sizing/*.tcl)) benches/buffer_op.sp benches/switch_ron.sp signoff/slice.limits.toml
 
 GDS := $(LEAVES:%=build/gds/%.gds)
 SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
@@ -19,7 +19,7 @@ TILES := column_slice column_strip16
 LEF := $(TILES:%=build/lef/%.lef)
 TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
 
-REPORTS := sizing pedestal
+REPORTS := sizing pedestal area
 
 GENERATED_BENCHES := column_bus.inc strip_read.sp
 
@@ -104,6 +104,16 @@ build/doc/sizing.md: $(SIZING_SOURCES) $(SCHEMATICS) benches/segment_load.sp bui
 build/doc/pedestal.md: sizing/pedestal.tcl sizing/spice.tcl benches/pedestal_tgate.sp sizing/sizes.tcl $(SCHEMATICS) | build/doc
 	rm -rf build/pedestal
 	tclsh sizing/pedestal.tcl $@ build/pedestal
+
+# The area study scales the drawn slice's signoff figures with runs of the
+# schematic buffer and reads the bus time from the hand analysis' model file.
+AREA_SOURCES := $(wildcard sizing/area*.tcl) sizing/area_signoff.csv sizing/spice.tcl sizing/bias.tcl \
+    sizing/settling.tcl sizing/netlist.tcl sizing/sizes.tcl sizing/analysis.tcl tools/footprint.tcl \
+    benches/buffer_op.sp benches/buffer_noise.sp signoff/slice.limits.toml signoff/slice.toml \
+    $(foreach cell,tgate load_mirror input_pair tail_source cap_array column_slice,mag/$(cell).mag)
+build/doc/area.md: $(AREA_SOURCES) $(SCHEMATICS) build/doc/sizing.md | build/doc
+	rm -rf build/area
+	tclsh sizing/area_report.tcl $@ build/area build/sizing/model.tcl
 
 # The committed reports in doc/ are copies of the ones built here. `make docs`
 # refreshes them, and `make test` fails when a committed one is stale.

@@ -286,15 +286,16 @@ proc coitile::sizing::area::row_gap {lower upper t} {
 
 # Height of the slice, with the width of every row checked against the
 # pitch. A row wider than the pitch is refused.
-proc coitile::sizing::area::slice {rows t} {
+proc coitile::sizing::area::slice {rows t {width_limit {}}} {
     variable pitch
+    if {$width_limit eq ""} {set width_limit $pitch}
     set widths {}
     foreach row $rows {
         set width [row_width $row $t]
         lappend widths $width
-        if {$width > $pitch + 1e-9} {
+        if {$width > $width_limit + 1e-9} {
             set names [lmap column $row {join [lmap part $column {dict get $part cell}] " over "}]
-            error [format "row of %s is %.2f um wide, over the %.1f um pitch" [join $names " beside "] $width $pitch]
+            error [format "row of %s is %.2f um wide, over the %.1f um pitch" [join $names " beside "] $width $width_limit]
         }
     }
     set height [value bottom_margin $t]
@@ -339,11 +340,12 @@ proc coitile::sizing::area::plan_rows {plan sizes t {pair {}} {tail {}}} {
 }
 
 # Height and area of one candidate, a dict of plan and the optional pair and
-# tail overrides. The capacitor arrays must fit in the height.
-proc coitile::sizing::area::candidate {candidate sizes {t {}}} {
+# tail overrides. The capacitor arrays must fit in the height. A wider
+# width_limit shows what a refused plan would have given.
+proc coitile::sizing::area::candidate {candidate sizes {t {}} {width_limit {}}} {
     foreach key {pair tail} {set $key [expr {[dict exists $candidate $key] ? [dict get $candidate $key] : {}}]}
     if {![dict exists $candidate plan]} {error "candidate has no floor plan"}
-    set result [slice [plan_rows [dict get $candidate plan] $sizes $t $pair $tail] $t]
+    set result [slice [plan_rows [dict get $candidate plan] $sizes $t $pair $tail] $t $width_limit]
     set stack [cap_stack $sizes $t]
     if {$stack > [dict get $result height]} {
         error [format "the capacitor arrays take %.2f um, over the %.2f um slice" $stack [dict get $result height]]

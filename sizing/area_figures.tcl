@@ -119,10 +119,18 @@ proc coitile::sizing::figures::limits {paths} {
     return $rows
 }
 
-# 1 when a figure lies inside the limits of its row
-proc coitile::sizing::figures::meets {row value} {
+# 1 when a figure lies inside the limits of its row, with margin (a
+# fraction of each limit's magnitude) to spare
+proc coitile::sizing::figures::meets {row value {margin 0.0}} {
     number "figure" $value any
-    if {[dict exists $row max] && $value > [dict get $row max] + 1e-12} {return 0}
-    if {[dict exists $row min] && $value < [dict get $row min] - 1e-12} {return 0}
+    number "margin" $margin any
+    if {[dict exists $row max]} {
+        set max [dict get $row max]
+        if {$value > $max - $margin * abs($max) + 1e-12} {return 0}
+    }
+    if {[dict exists $row min]} {
+        set min [dict get $row min]
+        if {$value < $min + $margin * abs($min) - 1e-12} {return 0}
+    }
     return 1
 }

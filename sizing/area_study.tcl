@@ -16,24 +16,24 @@ candidates {
 # ANCHORS
 # Signoff figures of the drawn slice, C0, from the run of doc/column_slice.md
 # (signoff run signoff/slice.toml, commit 5ddabbd). held, hold_gain, ktc and
-# buffer are the noise split of the same run. A crossing takes the passives,
+# buffer split the noise total of the same run. A crossing takes the passives,
 # pedestal and coupling of its parent corner.
 run "signoff run signoff/slice.toml, commit 5ddabbd"
 anchors {
     tt {
         settling 464  gain_error 0.45  gain_track -0.130  pedestal_slope 0.186  coupling 0.0025
         pedestal 4.59  pedestal_mid -4.61  droop 0.039  supply_current 1.001  tail_current 1.001
-        held 200.1  hold_gain 1.445  ktc 289.1  buffer 310.9
+        noise 424.6  held 200.1  hold_gain 1.445  ktc 289.1  buffer 310.9
     }
     ss_hot {
         settling 497  gain_error 0.40  gain_track -0.140  pedestal_slope 0.209  coupling 0.0023
         pedestal 4.71  pedestal_mid -4.41  droop 0.814  supply_current 1.001  tail_current 1.001
-        held 216.6  hold_gain 1.405  ktc 304.4  buffer 344.2
+        noise 459.5  held 216.6  hold_gain 1.405  ktc 304.4  buffer 344.2
     }
     ff_cold {
         settling 433  gain_error 0.54  gain_track -0.118  pedestal_slope 0.137  coupling 0.0028
         pedestal 4.09  pedestal_mid -4.44  droop 0.089  supply_current 1.002  tail_current 1.002
-        held 178.1  hold_gain 1.493  ktc 265.8  buffer 276.2
+        noise 383.4  held 178.1  hold_gain 1.493  ktc 265.8  buffer 276.2
     }
     ss_cold_low {
         parent ss_hot
@@ -42,7 +42,7 @@ anchors {
     ff_hot_low {
         parent ff_cold
         settling 465  gain_error 0.42
-        held 227.4  hold_gain 1.485  ktc 337.6  buffer 364.5
+        noise 496.9  held 227.4  hold_gain 1.485  ktc 337.6  buffer 364.5
     }
 }
 
@@ -57,3 +57,8 @@ mismatch {
     sg13_hv_pmos 4.5
     sg13_hv_nmos 7.0
 }
+
+# Share of each electrical limit that a candidate's hand figure must keep to
+# spare, because it is scaled from the drawn slice and leaves out the wiring
+# of a new floor plan
+margin 0.02

@@ -20,7 +20,7 @@ that LVS compares two independent descriptions.
     make test     # the project's own tests
 
 `make mag` redraws the committed cells in mag/ from tcl/, `make docs` refreshes
-the committed reports doc/sizing.md and doc/pedestal.md from build/doc/,
+the committed reports doc/sizing.md, doc/pedestal.md and doc/area.md from build/doc/,
 `make benches` refreshes the generated bench files in benches/, and
 `make signoff` runs the sign-off. After a sign-off run, `make confirm` checks
 every figure of the slice against its confirming bench or the hand analysis. `make lock` copies the locked limits into
