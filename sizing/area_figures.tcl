@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package provide coitile::sizing::figures 1.0
+package require csv
 
 namespace eval coitile::sizing::figures {
     variable boltzmann 1.380649e-23
@@ -77,6 +78,12 @@ proc coitile::sizing::figures::worst {figures {how -largest}} {
     return [lrange $found 0 1]
 }
 
+proc coitile::sizing::figures::least {values} {
+    if {[llength $values] == 0} {error "no figures to take the least of"}
+    foreach value $values {number "figure" $value any}
+    return [tcl::mathfunc::min {*}$values]
+}
+
 # Chosen candidate and runner-up: the two least areas of those that pass.
 # Each entry is a list of name, area and pass.
 proc coitile::sizing::figures::pick {entries} {
@@ -133,4 +140,28 @@ proc coitile::sizing::figures::meets {row value {margin 0.0}} {
         if {$value < $min + $margin * abs($min) - 1e-12} {return 0}
     }
     return 1
+}
+
+# SIGNOFF FIGURES
+# candidate,row,figure,run lines, as a dict of candidate, run and row
+proc coitile::sizing::figures::read_signoff {path candidates rows} {
+    if {![file exists $path]} {error "$path not found"}
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[string trim [lindex $lines 0]] ne "candidate,row,figure,run"} {
+        error "$path does not begin with candidate,row,figure,run"
+    }
+    set figures {}
+    foreach line [lrange $lines 1 end] {
+        set fields [csv::split [string trim $line]]
+        if {[llength $fields] != 4} {error "$path: '$line' is not candidate,row,figure,run"}
+        lassign $fields name row figure run
+        if {$name ni $candidates} {error "$path: no candidate $name"}
+        if {$row ni $rows} {error "$path: no row $row"}
+        if {![string is double -strict $figure]} {error "$path: $name $row is '$figure', not a number"}
+        if {[string trim $run] eq ""} {error "$path: $name $row names no run"}
+        dict set figures $name $run $row $figure
+    }
+    return $figures
 }

@@ -4,7 +4,6 @@ package require coitile::sizing
 package require coitile::netlist
 package require coitile::sizing::area
 package require coitile::sizing::figures
-package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[llength $argv] != 3} {
@@ -169,7 +168,7 @@ proc run_pair {pair name} {
         dict set record out_$vin [number_in $log [read_log $log] {^node out (\S+)}]
     }
     if {[llength $ratios] != 2} {error "no pair operating point in $dir"}
-    dict set record gm_over_id [tcl::mathfunc::min {*}$ratios]
+    dict set record gm_over_id [coitile::sizing::figures::least $ratios]
     dict set record track_pct [expr {100.0 * (([dict get $record out_2.0] - [dict get $record out_0.5]) / 1.5 - 1.0)}]
 
     set fixed [dict get [hold_anchor $name] fixed]
@@ -326,24 +325,8 @@ dict for {name candidate} $candidates {
 lassign [coitile::sizing::figures::pick $entries] chosen runner_up
 
 # SIGNOFF FIGURES
-set signoff_path [file join $root sizing area_signoff.csv]
-if {![file exists $signoff_path]} {error "$signoff_path not found"}
-set handle [open $signoff_path]
-set lines [split [string trim [read $handle]] \n]
-close $handle
-if {[string trim [lindex $lines 0]] ne "candidate,row,figure,run"} {
-    error "$signoff_path does not begin with candidate,row,figure,run"
-}
-set signoff {}
-foreach line [lrange $lines 1 end] {
-    set fields [csv::split $line]
-    if {[llength $fields] != 4} {error "$signoff_path: '$line' is not candidate,row,figure,run"}
-    lassign $fields name row figure run
-    if {![dict exists $candidates $name]} {error "$signoff_path: no candidate $name"}
-    if {$row ni [list {*}$deciding pedestal droop]} {error "$signoff_path: no row $row"}
-    if {![string is double -strict $figure]} {error "$signoff_path: $name $row is '$figure', not a number"}
-    dict set signoff $name $run $row $figure
-}
+set signoff [coitile::sizing::figures::read_signoff [file join $root sizing area_signoff.csv] \
+    [dict keys $candidates] [list {*}$deciding pedestal droop]]
 
 # REPORT
 proc cell {value format} {
