@@ -84,7 +84,7 @@ The tail keeps its one finger too wide to stand beside a switch, and two fingers
 
 C1 does not fit. The read switch and the turned load mirror need 12.29 um of the 12 um pitch with their margins and the NW.f1 gap between the switch's well and the mirror's ring. Even on a wider pitch C1 would be 41.92 um high, because the turned mirror gives back most of the height that the read switch row saves.
 
-C2 keeps the load mirror as drawn and stacks both switches beside the tail, whose fingers are tall enough for two switches. The read switch then sits at the top of the slice with the sample switch, away from the load mirror that drives it.
+C2 keeps the load mirror as drawn and stacks both switches beside the tail, whose fingers are tall enough for two switches. The read switch then sits at the top of the slice with the sample switch, away from the load mirror that drives it. The three capacitor arrays stay over the pair and reach over the tail or the load where the pair is shorter than their stack.
 
 The pair is the next largest part. Its height is set by its finger count and gate length, not its width, so the variants C3 to C7 give it two wider fingers of 3.4 um a side instead of four of 2 um and step the gate length down from 2.35 um, where the gate area stays about that of the drawn pair.
 
@@ -101,7 +101,7 @@ The pair is the next largest part. Its height is set by its finger count and gat
 
 Every hand figure starts from the signoff figure of the drawn slice at the same corner or crossing (signoff run signoff/slice.toml, commit 5ddabbd, doc/column_slice.md) and scales it by the hand model of the candidate over the same model of the drawn slice. At C0 each figure is therefore the signoff figure itself. The inputs at each condition come from ngspice on the schematic buffer and edge bias with the candidate's pair: operating points of benches/buffer_op.sp at 0.5 and 2.0 V, and benches/buffer_noise.sp at 1.25 V (folders build/area/PAIR/CONDITION).
 
-- A floor plan that keeps every device size leaves every hand figure alone. The tail in two fingers is the same device. What the floor plan changes is the wiring, and only signoff on the extracted slice can tell by how much. C2 lengthens the buffer output to the read switch and the RD and RDB lines, which now cross the slice to reach the top.
+- A floor plan that keeps every device size leaves every hand figure alone. The tail in two fingers is the same device. What the floor plan changes is the wiring, and only signoff on the extracted slice can tell by how much. In C2 the buffer output runs the height of the pair to the read switch, and RD and RDB, which enter at the bottom edge of the drawn slice, must cross the slice or enter at the top.
 - The held node is sampled on the array, its wiring and the pair's gate. Once the switch opens the buffer moves the common source after the node, which leaves the sampled charge on the smaller settled capacitance, so the hold gain is the ratio of the two. Both are taken from the held-node noise and hold gain that signoff measured, and the settled gate share from equation (D.11) of doc/sizing.md is taken off to give the fixed part. A candidate's pair changes the gate shares, the settled one by (D.11) and the sampling one in proportion to the pair device's gate capacitance at the operating point.
 - Noise is the kT/C share, sqrt(kT C_sample) / C_settled at the output, and the buffer share scaled by the schematic buffer's .noise at 1 Hz to 1 GHz with the held node floating on its fixed capacitance, added in power. The .noise carries the pair's thermal and flicker noise, its gm against the load's, and the gate coupling that feeds the buffer noise back onto the node.
 - Offset is the mean plus or less 3 sigma at tt. Sigma scales as the Pelgrom sum of the pair device (4.5 mV um) and the load device (7 mV um, referred to the input by its gm over the pair's), each over the square root of its gate area. The mean is the track-mode mean plus the pedestal and coupling share, which goes as one over the settled capacitance. The offset_each figure keeps the worst sample's distance from the mean, in sigmas, of the drawn slice, with COL moving down.
