@@ -49,6 +49,8 @@ A part that meets another part of the same row, or the slice side, keeps these d
 - the thick-oxide marker stays half of TGO.e inside the slice side. It grows TGO.a around a tap at a part's edge and lies NW.e1 less TGO.a inside an n-well edge, which gives a margin of 0.70 um to a tap and 0.08 um to a well.
 - the bottom row stands bottom_margin above the slice edge, as in the drawn slice.
 
+Slices abut, so each row meets the same row of the next slice, and only the sum of its two side margins matters. The model does not check the corners between different rows of neighbouring slices, which the strip's DRC covers.
+
 A row wider than the 12 um pitch is refused, and so is a pair with an odd finger count, which cannot keep its common centroid, or a load mirror with more than one finger a device, which its leaf does not draw. The three capacitor arrays must fit in the slice height, one over another with the drawn gaps.
 
 At the drawn sizes the model agrees with the drawn leaves in mag/ and with the tiled slice:
