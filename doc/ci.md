@@ -15,9 +15,41 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | this machine with the run pinned to 2 cores (taskset -c 0,1), clean clone, empty HOME | the same, with the report checks and second simulations | 197 s |
 | 2026-12-23 | the same, commit 45cda98 | nine slice benches at three corners and the four crossing rows (31 ngspice runs, 208 s of the spec check), two tail faults and the NW.b fault (77 s of the faults check), confirmation tool | 376 s |
 | 2026-12-23 | the same, commit 5ddabbd | offset over 40 mismatch samples (three rows on the offset bench and one on offset_track), noise with its 400-sample transient, droop, their confirming benches, the noise crossing, and the capacitor and pair faults: 964 s of the spec check and 858 s of the faults check, of which pair_widened repeats the 40 offset samples | 1897 s |
+| 2026-12-23 | the same, commit 1387fac, while two other jobs ran on the machine's other cores | pedestal_driven and strip_read on the extracted strip (three corners each), clock drivers in edge_left: 2643 s of the spec check and 2513 s of the faults check | 5364 s |
+| 2026-12-23 | the same, commit 1387fac, with one other job on the machine | the same: 2222 s of the spec check and 2647 s of the faults check | 5029 s |
 
 The budget is 60 minutes on a machine that may have only 2 cores. Every run
 uses one ngspice thread, so the slice benches scale with the corner and sample
 counts rather than with the core count. A transient of the slice with its
 240-segment bus takes about 6 to 15 s on one thread, for 4 to 12 us
 at a 5 ns print step).
+
+## Over budget
+
+The last two runs in the table are over the 60 minutes. Single runs on this
+machine took about twice as long as on 2026-12-23 before commit 5ddabbd: one
+nominal offset run, alone on its core, took 44 s with signoff's own steps,
+where the 40 samples of the 5ddabbd run had taken about 15 to 20 s each. We
+have not found the cause. The strip benches add little of it:
+
+| Bench or fault | Runs | Thread time in the spec or faults check of the second 1387fac run (s) |
+|---|---|---|
+| offset (40 samples, three corners) | 43 | 1671 |
+| pair_widened (the 40 offset samples again) | 40 | 3660 |
+| cap_unit_dropped (the noise row) | 4 | 1276 |
+| noise_bias_1tohm (the noise row) | 4 | 1199 |
+| noise | 4 | 594 |
+| droop | 3 | 483 |
+| strip_read | 3 | 254 |
+| pedestal_driven | 3 | 103 |
+| every other bench and crossing | 78 | 1197 |
+
+The thread times are the differences between the write times of each run's
+deck and log. In the last 12 minutes of that run the faults check ran one
+ngspice process at a time, the remaining pair_widened samples one after
+another, so the fault with the most samples sets the end of the run. The offset transient prints every 5 ns over 12 us, which also
+caps ngspice's step at 5 ns. A scratch run at 20 ns took half the time but
+moved offset.late_read_mv at tt from 7.552 to 7.151 mV, so we have not taken
+it before a finer step shows which of the two is nearer. Until the time is
+back under the budget, CI is not within the 60 minutes on this machine.
+
