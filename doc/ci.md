@@ -48,8 +48,20 @@ The thread times are the differences between the write times of each run's
 deck and log. In the last 12 minutes of that run the faults check ran one
 ngspice process at a time, the remaining pair_widened samples one after
 another, so the fault with the most samples sets the end of the run. The offset transient prints every 5 ns over 12 us, which also
-caps ngspice's step at 5 ns. A scratch run at 20 ns took half the time but
-moved offset.late_read_mv at tt from 7.552 to 7.151 mV, so we have not taken
-it before a finer step shows which of the two is nearer. Until the time is
-back under the budget, CI is not within the 60 minutes on this machine.
+caps ngspice's step at 5 ns. Scratch runs of the nominal offset deck at tt
+(signoff sim with --samples 0, the deck's step edited in a scratch clone)
+gave these figures:
+
+| Print step (ns) | Time (s) | offset.vos_mv | offset.vos_abs_mv | offset.late_read_mv |
+|---|---|---|---|---|
+| 2 | 130 | -3.347 | 7.618 | 7.171 |
+| 5 (the bench) | 44 | -3.347 | 7.185 | 7.552 |
+| 20 | 22 | -3.347 | 7.149 | 7.151 |
+
+The held levels move by up to 0.4 mV with the step and not in one
+direction, so 20 ns is no further from 2 ns than 5 ns is. Taking 20 ns would
+halve the offset bench and the pair_widened fault, but it has not been run
+through signoff and the confirmation tool, whose offset comparison allows
+1 mV a sample. Until the time is back under the budget, CI is not within the
+60 minutes on this machine.
 
