@@ -1,5 +1,6 @@
 package require Tcl 8.6
 package provide coitile::sizing::area 1.0
+package require coitile::netlist
 
 namespace eval coitile::sizing::area {
     # Every length the leaves are built from (um). The kit rule is named
@@ -66,16 +67,7 @@ proc coitile::sizing::area::with {changes} {
 proc coitile::sizing::area::device {table cell {overrides {}}} {
     if {![dict exists $table $cell]} {error "sizing table has no entry for $cell"}
     set size [dict merge [dict get $table $cell] $overrides]
-    foreach key {w l nf} {
-        if {![dict exists $size $key]} {error "sizing entry $cell has no $key"}
-        set number [dict get $size $key]
-        if {![string is double -strict $number] || $number <= 0} {
-            error "sizing entry $cell has $key '$number', not a positive number"
-        }
-    }
-    if {![string is integer -strict [dict get $size nf]]} {
-        error "sizing entry $cell has a fractional finger count"
-    }
+    coitile::netlist::check_size $cell $size
     return $size
 }
 

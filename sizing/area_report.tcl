@@ -14,24 +14,15 @@ lassign $argv out_path run_root model_path
 set run_root [file normalize $run_root]
 source [file join $root tools footprint.tcl]
 
-proc read_data {path} {
-    if {![file exists $path]} {error "$path not found"}
-    set handle [open $path]
-    set text [regsub -all -line {;?#.*$} [read $handle] ""]
-    close $handle
-    if {[catch {dict size $text}]} {error "$path is not a list of keys and values"}
-    return $text
-}
-
 proc need {data args} {
     if {![dict exists $data {*}$args]} {error "area study has no [join $args]"}
     return [dict get $data {*}$args]
 }
 
 set table [coitile::netlist::read_table [file join $root sizing sizes.tcl]]
-set buffer [need [read_data [file join $root sizing analysis.tcl]] buffer]
-set study [read_data [file join $root sizing area_study.tcl]]
-set model [read_data $model_path]
+set buffer [need [coitile::netlist::read_data [file join $root sizing analysis.tcl]] buffer]
+set study [coitile::netlist::read_data [file join $root sizing area_study.tcl]]
+set model [coitile::netlist::read_data $model_path]
 set limits [coitile::sizing::figures::limits [list [file join $root signoff slice.limits.toml] [file join $root signoff slice.toml]]]
 set anchors [need $study anchors]
 set run_name [need $study run]

@@ -1,12 +1,9 @@
 package require Tcl 8.6
 package provide coitile::netlist 1.0
 
-namespace eval coitile::netlist {
-    variable keys {model w l nf}
-}
+namespace eval coitile::netlist {}
 
 proc coitile::netlist::read_table {path} {
-    variable keys
     if {![file exists $path]} {
         error "sizing table $path not found"
     }
@@ -20,22 +17,39 @@ proc coitile::netlist::read_table {path} {
         if {[catch {dict size $size}]} {
             error "sizing table $path: entry $cell is not a list of keys and values"
         }
-        foreach key $keys {
-            if {![dict exists $size $key]} {
-                error "sizing table $path: entry $cell has no $key"
-            }
+        if {![dict exists $size model]} {
+            error "sizing table $path: entry $cell has no model"
         }
-        foreach key {w l nf} {
-            set value [dict get $size $key]
-            if {![string is double -strict $value] || $value <= 0} {
-                error "sizing table $path: entry $cell has $key '$value', not a positive number"
-            }
-        }
-        if {![string is integer -strict [dict get $size nf]]} {
-            error "sizing table $path: entry $cell has a fractional finger count"
-        }
+        check_size $cell $size "sizing table $path: entry"
     }
     return $text
+}
+
+# A file of keys and values such as sizing/analysis.tcl, with its comments
+# dropped
+proc coitile::netlist::read_data {path} {
+    if {![file exists $path]} {error "$path not found"}
+    set handle [open $path]
+    set text [regsub -all -line {;?#.*$} [read $handle] ""]
+    close $handle
+    if {[catch {dict size $text}]} {error "$path is not a list of keys and values"}
+    return $text
+}
+
+# W, L and finger count of one entry, each present and positive
+proc coitile::netlist::check_size {cell size {prefix "sizing entry"}} {
+    foreach key {w l nf} {
+        if {![dict exists $size $key]} {
+            error "$prefix $cell has no $key"
+        }
+        set value [dict get $size $key]
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$prefix $cell has $key '$value', not a positive number"
+        }
+    }
+    if {![string is integer -strict [dict get $size nf]]} {
+        error "$prefix $cell has a fractional finger count"
+    }
 }
 
 proc coitile::netlist::um {value} {

@@ -7,15 +7,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lassign $argv out_path run_root
 set run_root [file normalize $run_root]
 
-proc read_data {path} {
-    set handle [open $path]
-    set text [regsub -all -line {;?#.*$} [read $handle] ""]
-    close $handle
-    return $text
-}
-
 set table [coitile::netlist::read_table [file join $root sizing sizes.tcl]]
-set analysis [read_data [file join $root sizing analysis.tcl]]
+set analysis [coitile::netlist::read_data [file join $root sizing analysis.tcl]]
 set corners [coitile::sizing::spice::corners [file join $root signoff slice.limits.toml]]
 set netlists [lmap cell {input_pair load_mirror tail_source cascode_mirror edge_left column_buffer} {
     file join $root build schematic $cell.spice
