@@ -26,7 +26,7 @@ spreset out preset preset_on 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 .control
-tran 5n 12000n
+tran 20n 12000n
 meas tran held_up find v(out) at=2900n
 meas tran held_down find v(out) at=5900n
 meas tran late_low find v(out) at=8900n

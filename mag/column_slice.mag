@@ -1,74 +1,74 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798005015
+timestamp 1798053346
 << checkpaint >>
-rect -2000 -2000 4400 10846
+rect -2000 -2000 4400 8890
 << metal2 >>
-rect 1534 0 1594 60
+rect 140 0 200 60
 << metal3 >>
-rect 140 8786 200 8846
-rect 2070 0 2130 60
+rect 20 6830 80 6890
+rect 956 0 1016 60
 << metal4 >>
-rect 0 8662 60 8722
-rect 0 8540 60 8600
-rect 0 7970 60 8030
-rect 0 7846 60 7906
-rect 0 7630 60 7690
-rect 0 468 60 528
+rect 0 2134 60 2194
+rect 0 1373 60 1433
+rect 0 1233 60 1293
+rect 0 772 60 832
+rect 0 184 60 244
+rect 0 60 60 120
 use cap_array  cap_array_0
-timestamp 1798005014
-transform 1 0 380 0 1 2540
+timestamp 1798053345
+transform 1 0 380 0 1 2624
 box 0 0 1972 1046
 use cap_array  cap_array_1
-timestamp 1798005014
-transform 1 0 380 0 1 3660
+timestamp 1798053345
+transform 1 0 380 0 1 3824
 box 0 0 1972 1046
 use cap_array  cap_array_2
-timestamp 1798005014
-transform 1 0 380 0 1 4860
+timestamp 1798053345
+transform 1 0 380 0 1 4944
 box 0 0 1972 1046
 use column_slice_wiring  column_slice_wiring_0
-timestamp 1798005015
+timestamp 1798053346
 transform 1 0 0 0 1 0
-box 0 0 2400 8846
+box 0 0 2400 6890
 use input_pair  input_pair_0
-timestamp 1798005015
-transform 1 0 1180 0 1 5408
+timestamp 1798053346
+transform 1 0 1248 0 1 6358
 box -604 -2912 1124 532
 use load_mirror  load_mirror_0
-timestamp 1798005015
-transform 1 0 1090 0 1 1778
+timestamp 1798053346
+transform 1 0 1158 0 1 2728
 box -1018 -594 1018 594
 use tail_source  tail_source_0
-timestamp 1798005015
-transform 1 0 1600 0 1 6974
+timestamp 1798053346
+transform 0 1 1608 -1 0 802
 box -742 -674 742 748
 use tgate  tgate_0
-timestamp 1798005015
-transform 1 0 1631 0 1 682
+timestamp 1798053346
+transform 0 1 762 -1 0 689
 box -237 -622 629 378
 use tgate  tgate_1
-timestamp 1798005015
-transform 1 0 377 0 1 8468
+timestamp 1798053346
+transform 0 1 762 1 0 1223
 box -237 -622 629 378
 << labels >>
-rlabel metal4 0 8662 60 8722 0 VDD
+rlabel metal4 0 60 60 120 0 OUT
 port 1 nsew
-rlabel metal4 0 7846 60 7906 0 VSS
+rlabel metal4 0 184 60 244 0 VDD
 port 2 nsew
-rlabel metal4 0 8540 60 8600 0 SMPB
+rlabel metal4 0 772 60 832 0 VBP
 port 3 nsew
-rlabel metal4 0 7970 60 8030 0 SMP
+rlabel metal4 0 1233 60 1293 0 SMP
 port 4 nsew
-rlabel metal4 0 7630 60 7690 0 VBP
+rlabel metal4 0 1373 60 1433 0 SMPB
 port 5 nsew
-rlabel metal4 0 468 60 528 0 OUT
+rlabel metal4 0 2134 60 2194 0 VSS
 port 6 nsew
-rlabel metal3 140 8786 200 8846 0 COL
+rlabel metal3 20 6830 80 6890 0 COL
 port 7 nsew
-rlabel metal3 2070 0 2130 60 0 RDB
+rlabel metal3 956 0 1016 60 0 RDB
 port 8 nsew
-rlabel metal2 1534 0 1594 60 0 RD
+rlabel metal2 140 0 200 60 0 RD
 port 9 nsew
 << end >>

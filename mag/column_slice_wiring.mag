@@ -1,421 +1,356 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798003119
+timestamp 1798053346
 << checkpaint >>
-rect -1860 10730 2200 10846
-rect -1860 10722 4398 10730
-rect -2000 5630 4400 10722
-rect -1938 2944 4390 5630
-rect -1938 2936 4398 2944
-rect -2000 -1532 4400 2936
-rect -1938 -1938 4260 -1532
-rect -1930 -1940 4260 -1938
-rect 70 -2000 4130 -1940
+rect -1980 8784 2120 8890
+rect -1980 7527 3062 8784
+rect -1988 7204 3062 7527
+rect -1988 4194 4192 7204
+rect -2000 -1940 4400 4194
+rect -1860 -1978 3024 -1940
+rect -1860 -2000 3016 -1978
+<< nwell >>
+rect 578 926 1140 986
+<< hvpsubdiff >>
+rect 140 992 200 1006
+rect 140 920 154 992
+rect 186 920 200 992
+rect 140 906 200 920
+<< hvpsubdiffcont >>
+rect 154 920 186 992
 << metal1 >>
-rect 1006 8712 1170 8722
-rect 1006 8672 1100 8712
-rect 1140 8672 1170 8712
-rect 1006 8662 1170 8672
-rect 140 8304 200 8314
-rect 140 8264 150 8304
-rect 190 8264 200 8304
-rect 140 8254 200 8264
-rect 1006 8304 1096 8314
-rect 1006 8264 1046 8304
-rect 1086 8264 1096 8304
-rect 1006 8254 1096 8264
-rect 1006 7896 1190 7906
-rect 1006 7856 1120 7896
-rect 1160 7856 1190 7896
-rect 1006 7846 1190 7856
-rect 2158 6994 2218 7004
-rect 2158 6954 2168 6994
-rect 2208 6954 2218 6994
-rect 2158 6944 2218 6954
-rect 72 1798 132 1808
-rect 72 1758 82 1798
-rect 122 1758 132 1798
-rect 72 1748 132 1758
-rect 1244 926 1394 936
-rect 1244 886 1254 926
-rect 1294 886 1394 926
-rect 1244 876 1394 886
-rect 1430 518 1490 528
-rect 1430 478 1440 518
-rect 1480 478 1490 518
-rect 1430 468 1490 478
-rect 2180 518 2240 528
-rect 2180 478 2190 518
-rect 2230 478 2240 518
-rect 2180 468 2240 478
-rect 70 120 130 130
-rect 70 80 80 120
-rect 120 80 2260 120
-rect 70 60 2260 80
+rect 370 2184 430 2194
+rect 140 1832 200 2154
+rect 370 2144 380 2184
+rect 420 2144 430 2184
+rect 370 2134 430 2144
+rect 548 1820 608 1830
+rect 548 1780 558 1820
+rect 598 1780 608 1820
+rect 548 1770 608 1780
+rect 996 1196 1078 1256
+rect 548 1080 608 1090
+rect 548 1040 558 1080
+rect 598 1040 608 1080
+rect 548 1030 608 1040
+rect 140 992 200 1006
+rect 140 920 154 992
+rect 186 920 200 992
+rect 140 906 200 920
+rect 548 880 608 890
+rect 548 840 558 880
+rect 598 840 608 880
+rect 548 830 608 840
+rect 996 496 1078 556
+rect 1870 234 1930 244
+rect 1870 194 1880 234
+rect 1920 194 1930 234
+rect 1870 184 1930 194
+rect 548 110 608 120
+rect 548 70 558 110
+rect 598 70 608 110
+rect 548 60 608 70
 << via1 >>
-rect 1100 8672 1140 8712
-rect 150 8264 190 8304
-rect 1046 8264 1086 8304
-rect 1120 7856 1160 7896
-rect 2168 6954 2208 6994
-rect 82 1758 122 1798
-rect 1254 886 1294 926
-rect 1440 478 1480 518
-rect 2190 478 2230 518
-rect 80 80 120 120
+rect 380 2144 420 2184
+rect 558 1780 598 1820
+rect 558 1040 598 1080
+rect 558 840 598 880
+rect 1880 194 1920 234
+rect 558 70 598 110
 << metal2 >>
-rect 462 8712 538 8730
-rect 462 8672 480 8712
-rect 520 8672 538 8712
-rect 462 8654 538 8672
-rect 1082 8712 1158 8730
-rect 1082 8672 1100 8712
-rect 1140 8672 1158 8712
-rect 1082 8654 1158 8672
-rect 132 8304 208 8322
-rect 132 8264 150 8304
-rect 190 8264 208 8304
-rect 132 8246 208 8264
-rect 1028 8304 1104 8322
-rect 1028 8264 1046 8304
-rect 1086 8264 1104 8304
-rect 1028 8246 1104 8264
-rect 462 7896 538 7914
-rect 462 7856 480 7896
-rect 520 7856 538 7896
-rect 462 7838 538 7856
-rect 1102 7896 1178 7914
-rect 1102 7856 1120 7896
-rect 1160 7856 1178 7896
-rect 1102 7838 1178 7856
-rect 1562 7680 1638 7698
-rect 1562 7640 1580 7680
-rect 1620 7640 1638 7680
-rect 1562 7622 1638 7640
-rect 2150 6994 2226 7012
-rect 2150 6954 2168 6994
-rect 2208 6954 2226 6994
-rect 2150 6936 2226 6954
-rect 2008 6150 2068 6360
-rect 1410 6090 2068 6150
-rect 906 5930 966 5940
-rect 906 5890 916 5930
-rect 956 5890 966 5930
-rect 906 5880 966 5890
-rect 1410 5880 1470 6090
-rect 800 2472 860 2496
-rect 792 2454 868 2472
-rect 792 2414 810 2454
-rect 850 2414 868 2454
-rect 792 2396 868 2414
-rect 1060 2342 1120 2526
-rect 1240 2464 1300 2556
-rect 1890 2464 1966 2472
-rect 1240 2454 1966 2464
-rect 1240 2414 1908 2454
-rect 1948 2414 1966 2454
-rect 1240 2404 1966 2414
-rect 1890 2396 1966 2404
-rect 64 1798 140 1816
-rect 64 1758 82 1798
-rect 122 1758 140 1798
-rect 64 1740 140 1758
-rect 1236 926 1312 944
-rect 1236 886 1254 926
-rect 1294 886 1312 926
-rect 1236 868 1312 886
-rect 2062 926 2138 944
-rect 2062 886 2080 926
-rect 2120 886 2138 926
-rect 2062 868 2138 886
-rect 1422 518 1498 536
-rect 1422 478 1440 518
-rect 1480 478 1498 518
-rect 1422 460 1498 478
-rect 2172 518 2248 536
-rect 2172 478 2190 518
-rect 2230 478 2248 518
-rect 2172 460 2248 478
-rect 62 120 138 138
-rect 62 80 80 120
-rect 120 80 138 120
-rect 62 62 138 80
+rect 868 6640 928 6650
+rect 868 6600 878 6640
+rect 918 6600 928 6640
+rect 868 6590 928 6600
+rect 974 4516 1034 4526
+rect 974 4476 984 4516
+rect 1024 4476 1034 4516
+rect 974 4466 1034 4476
+rect 1470 3716 1546 3734
+rect 1470 3676 1488 3716
+rect 1528 3676 1546 3716
+rect 1470 3658 1546 3676
+rect 362 2184 438 2202
+rect 362 2144 380 2184
+rect 420 2144 438 2184
+rect 362 2126 438 2144
+rect 742 2037 818 2045
+rect 868 2037 928 3446
+rect 1128 3262 1188 3506
+rect 1308 3414 1368 3476
+rect 1958 3414 2034 3422
+rect 1308 3404 2034 3414
+rect 1308 3364 1976 3404
+rect 2016 3364 2034 3404
+rect 1308 3354 2034 3364
+rect 1958 3346 2034 3354
+rect 1958 2037 2034 2045
+rect 742 2027 2034 2037
+rect 742 1987 760 2027
+rect 800 1987 1976 2027
+rect 2016 1987 2034 2027
+rect 742 1977 2034 1987
+rect 742 1969 818 1977
+rect 1958 1969 2034 1977
+rect 540 1820 616 1838
+rect 540 1780 558 1820
+rect 598 1780 616 1820
+rect 540 1762 616 1780
+rect 948 1423 1024 1441
+rect 948 1383 966 1423
+rect 1006 1383 1024 1423
+rect 948 1365 1024 1383
+rect 132 1283 208 1301
+rect 132 1243 150 1283
+rect 190 1243 208 1283
+rect 132 1225 208 1243
+rect 540 1080 616 1098
+rect 540 1040 558 1080
+rect 598 1040 616 1080
+rect 540 1022 616 1040
+rect 540 880 616 898
+rect 540 840 558 880
+rect 598 840 616 880
+rect 540 822 616 840
+rect 140 0 200 726
+rect 540 110 616 128
+rect 540 70 558 110
+rect 598 70 616 110
+rect 956 98 1016 866
+rect 2156 822 2232 840
+rect 2156 782 2174 822
+rect 2214 782 2232 822
+rect 2156 764 2232 782
+rect 1080 384 1156 402
+rect 1080 344 1098 384
+rect 1138 344 1156 384
+rect 1080 326 1156 344
+rect 1862 234 1938 252
+rect 1862 194 1880 234
+rect 1920 194 1938 234
+rect 1862 176 1938 194
+rect 540 52 616 70
+rect 948 80 1024 98
+rect 948 40 966 80
+rect 1006 40 1024 80
+rect 948 22 1024 40
+rect 956 0 1016 22
 << via2 >>
-rect 480 8672 520 8712
-rect 1100 8672 1140 8712
-rect 150 8264 190 8304
-rect 1046 8264 1086 8304
-rect 480 7856 520 7896
-rect 1120 7856 1160 7896
-rect 1580 7640 1620 7680
-rect 2168 6954 2208 6994
-rect 916 5890 956 5930
-rect 810 2414 850 2454
-rect 1908 2414 1948 2454
-rect 82 1758 122 1798
-rect 1254 886 1294 926
-rect 2080 886 2120 926
-rect 1440 478 1480 518
-rect 2190 478 2230 518
-rect 80 80 120 120
+rect 878 6600 918 6640
+rect 984 4476 1024 4516
+rect 1488 3676 1528 3716
+rect 380 2144 420 2184
+rect 1976 3364 2016 3404
+rect 760 1987 800 2027
+rect 1976 1987 2016 2027
+rect 558 1780 598 1820
+rect 966 1383 1006 1423
+rect 150 1243 190 1283
+rect 558 1040 598 1080
+rect 558 840 598 880
+rect 558 70 598 110
+rect 2174 782 2214 822
+rect 1098 344 1138 384
+rect 1880 194 1920 234
+rect 966 40 1006 80
 << metal3 >>
-rect 140 8322 200 8846
-rect 462 8712 538 8730
-rect 462 8672 480 8712
-rect 520 8672 538 8712
-rect 462 8654 538 8672
-rect 1082 8712 1158 8730
-rect 1082 8672 1100 8712
-rect 1140 8672 1158 8712
-rect 1082 8654 1158 8672
-rect 2322 8712 2398 8730
-rect 2322 8672 2340 8712
-rect 2380 8672 2398 8712
-rect 2322 8654 2398 8672
-rect 470 8608 530 8654
-rect 462 8590 538 8608
-rect 462 8550 480 8590
-rect 520 8550 538 8590
-rect 462 8532 538 8550
-rect 132 8304 208 8322
-rect 1028 8314 1104 8322
-rect 132 8264 150 8304
-rect 190 8264 208 8304
-rect 132 8246 208 8264
-rect 906 8304 1104 8314
-rect 906 8264 1046 8304
-rect 1086 8264 1104 8304
-rect 906 8254 1104 8264
-rect 462 8020 538 8038
-rect 462 7980 480 8020
-rect 520 7980 538 8020
-rect 462 7962 538 7980
-rect 470 7914 530 7962
-rect 62 7896 138 7914
-rect 62 7856 80 7896
-rect 120 7856 138 7896
-rect 62 7838 138 7856
-rect 462 7896 538 7914
-rect 462 7856 480 7896
-rect 520 7856 538 7896
-rect 462 7838 538 7856
-rect 70 5421 130 7838
-rect 906 6158 966 8254
-rect 1028 8246 1104 8254
-rect 1102 7896 1178 7914
-rect 1102 7856 1120 7896
-rect 1160 7856 1178 7896
-rect 1102 7838 1178 7856
-rect 1562 7680 1638 7698
-rect 1562 7640 1580 7680
-rect 1620 7640 1638 7680
-rect 1562 7622 1638 7640
-rect 2150 7004 2226 7012
-rect 2330 7004 2390 8654
-rect 2150 6994 2390 7004
-rect 2150 6954 2168 6994
-rect 2208 6954 2390 6994
-rect 2150 6944 2390 6954
-rect 2150 6936 2226 6944
-rect 898 6140 974 6158
-rect 898 6100 916 6140
-rect 956 6100 974 6140
-rect 898 6082 974 6100
-rect 906 5948 966 6082
-rect 898 5930 974 5948
-rect 898 5890 916 5930
-rect 956 5890 974 5930
-rect 898 5872 974 5890
-rect 62 5403 138 5421
-rect 62 5363 80 5403
-rect 120 5363 138 5403
-rect 62 5345 138 5363
-rect 70 4221 130 5345
-rect 62 4203 138 4221
-rect 62 4163 80 4203
-rect 120 4163 138 4203
-rect 62 4145 138 4163
-rect 70 3101 130 4145
-rect 62 3083 138 3101
-rect 62 3043 80 3083
-rect 120 3043 138 3083
-rect 62 3025 138 3043
-rect 70 1816 130 3025
-rect 792 2464 868 2472
-rect 1890 2464 1966 2472
-rect 792 2454 1966 2464
-rect 792 2414 810 2454
-rect 850 2414 1908 2454
-rect 1948 2414 1966 2454
-rect 792 2404 1966 2414
-rect 792 2396 868 2404
-rect 1890 2396 1966 2404
-rect 1898 2372 1958 2396
-rect 1890 2280 1966 2298
-rect 1890 2240 1908 2280
-rect 1948 2240 1966 2280
-rect 1890 2222 1966 2240
-rect 64 1798 140 1816
-rect 64 1758 82 1798
-rect 122 1758 140 1798
-rect 64 1740 140 1758
-rect 70 138 130 1740
-rect 1236 926 1312 944
-rect 1236 886 1254 926
-rect 1294 886 1312 926
-rect 1236 868 1312 886
-rect 1422 528 1498 536
-rect 1898 528 1958 1184
-rect 2330 944 2390 6944
-rect 2062 926 2138 944
-rect 2062 886 2080 926
-rect 2120 886 2138 926
-rect 2062 868 2138 886
-rect 2322 926 2398 944
-rect 2322 886 2340 926
-rect 2380 886 2398 926
-rect 2322 868 2398 886
-rect 1422 518 1958 528
-rect 1422 478 1440 518
-rect 1480 478 1958 518
-rect 1422 468 1958 478
-rect 1422 460 1498 468
-rect 62 120 138 138
-rect 62 80 80 120
-rect 120 80 138 120
-rect 62 62 138 80
-rect 2070 0 2130 868
-rect 2172 518 2248 536
-rect 2172 478 2190 518
-rect 2230 478 2248 518
-rect 2172 460 2248 478
+rect 20 1090 80 6890
+rect 860 6640 936 6658
+rect 860 6600 878 6640
+rect 918 6600 936 6640
+rect 860 6582 936 6600
+rect 966 4516 1042 4534
+rect 966 4476 984 4516
+rect 1024 4476 1042 4516
+rect 966 4458 1042 4476
+rect 974 2342 1034 4458
+rect 1470 3716 1546 3734
+rect 1470 3676 1488 3716
+rect 1528 3676 1546 3716
+rect 1470 3658 1546 3676
+rect 966 2334 1042 2342
+rect 548 2324 1042 2334
+rect 548 2284 984 2324
+rect 1024 2284 1042 2324
+rect 548 2274 1042 2284
+rect 362 2184 438 2202
+rect 362 2144 380 2184
+rect 420 2144 438 2184
+rect 362 2126 438 2144
+rect 548 1838 608 2274
+rect 966 2266 1042 2274
+rect 742 2027 818 2045
+rect 742 1987 760 2027
+rect 800 1987 818 2027
+rect 742 1969 818 1987
+rect 540 1820 616 1838
+rect 540 1780 558 1820
+rect 598 1780 616 1820
+rect 540 1762 616 1780
+rect 132 1283 208 1301
+rect 132 1243 150 1283
+rect 190 1243 208 1283
+rect 132 1225 208 1243
+rect 540 1090 616 1098
+rect 20 1080 616 1090
+rect 20 1040 558 1080
+rect 598 1040 616 1080
+rect 20 1030 616 1040
+rect 540 1022 616 1030
+rect 540 890 616 898
+rect 750 890 810 1969
+rect 948 1423 1024 1441
+rect 948 1383 966 1423
+rect 1006 1383 1024 1423
+rect 948 1365 1024 1383
+rect 540 880 810 890
+rect 540 840 558 880
+rect 598 840 810 880
+rect 540 830 810 840
+rect 540 822 616 830
+rect 1080 394 1156 402
+rect 1478 394 1538 3658
+rect 1958 3404 2034 3422
+rect 1958 3364 1976 3404
+rect 2016 3364 2034 3404
+rect 1958 3346 2034 3364
+rect 1966 3262 2026 3346
+rect 1966 2045 2026 2194
+rect 1958 2027 2034 2045
+rect 1958 1987 1976 2027
+rect 2016 1987 2034 2027
+rect 1958 1969 2034 1987
+rect 2156 822 2232 840
+rect 2156 782 2174 822
+rect 2214 782 2232 822
+rect 2156 764 2232 782
+rect 1080 384 1538 394
+rect 1080 344 1098 384
+rect 1138 344 1538 384
+rect 1080 334 1538 344
+rect 1080 326 1156 334
+rect 1862 234 1938 252
+rect 1862 194 1880 234
+rect 1920 194 1938 234
+rect 1862 176 1938 194
+rect 540 110 616 128
+rect 540 70 558 110
+rect 598 70 616 110
+rect 540 52 616 70
+rect 948 80 1024 98
+rect 948 40 966 80
+rect 1006 40 1024 80
+rect 948 22 1024 40
+rect 956 0 1016 22
 << via3 >>
-rect 1100 8672 1140 8712
-rect 2340 8672 2380 8712
-rect 480 8550 520 8590
-rect 480 7980 520 8020
-rect 80 7856 120 7896
-rect 1120 7856 1160 7896
-rect 1580 7640 1620 7680
-rect 916 6100 956 6140
-rect 80 5363 120 5403
-rect 80 4163 120 4203
-rect 80 3043 120 3083
-rect 1908 2240 1948 2280
-rect 1254 886 1294 926
-rect 2340 886 2380 926
-rect 2190 478 2230 518
+rect 878 6600 918 6640
+rect 984 2284 1024 2324
+rect 380 2144 420 2184
+rect 150 1243 190 1283
+rect 966 1383 1006 1423
+rect 2174 782 2214 822
+rect 1880 194 1920 234
+rect 558 70 598 110
 << metal4 >>
-rect 1082 8722 1158 8730
-rect 2322 8722 2398 8730
-rect 0 8712 2400 8722
-rect 0 8672 1100 8712
-rect 1140 8672 2340 8712
-rect 2380 8672 2400 8712
-rect 0 8662 2400 8672
-rect 1082 8654 1158 8662
-rect 2322 8654 2398 8662
-rect 462 8600 538 8608
-rect 0 8590 2400 8600
-rect 0 8550 480 8590
-rect 520 8550 2400 8590
-rect 0 8540 2400 8550
-rect 462 8532 538 8540
-rect 462 8030 538 8038
-rect 0 8020 2400 8030
-rect 0 7980 480 8020
-rect 520 7980 2400 8020
-rect 0 7970 2400 7980
-rect 462 7962 538 7970
-rect 62 7906 138 7914
-rect 1102 7906 1178 7914
-rect 0 7896 2400 7906
-rect 0 7856 80 7896
-rect 120 7856 1120 7896
-rect 1160 7856 2400 7896
-rect 0 7846 2400 7856
-rect 62 7838 138 7846
-rect 1102 7838 1178 7846
-rect 1562 7690 1638 7698
-rect 0 7680 2400 7690
-rect 0 7640 1580 7680
-rect 1620 7640 2400 7680
-rect 0 7630 2400 7640
-rect 1562 7622 1638 7630
-rect 898 6140 974 6158
-rect 898 6100 916 6140
-rect 956 6100 974 6140
-rect 898 6082 974 6100
-rect 62 5403 138 5421
-rect 62 5363 80 5403
-rect 120 5363 138 5403
-rect 62 5345 138 5363
-rect 62 4203 138 4221
-rect 62 4163 80 4203
-rect 120 4163 138 4203
-rect 62 4145 138 4163
-rect 62 3083 138 3101
-rect 62 3043 80 3083
-rect 120 3043 138 3083
-rect 62 3025 138 3043
-rect 1890 2280 1966 2298
-rect 1890 2240 1908 2280
-rect 1948 2240 1966 2280
-rect 1890 2222 1966 2240
-rect 1236 936 1312 944
-rect 2322 936 2398 944
-rect 0 926 2400 936
-rect 0 886 1254 926
-rect 1294 886 2340 926
-rect 2380 886 2400 926
-rect 0 876 2400 886
-rect 1236 868 1312 876
-rect 2322 868 2398 876
-rect 2172 528 2248 536
-rect 0 518 2400 528
-rect 0 478 2190 518
-rect 2230 478 2400 518
-rect 0 468 2400 478
-rect 2172 460 2248 468
+rect 20 5505 120 6890
+rect 860 6640 936 6658
+rect 860 6600 878 6640
+rect 918 6600 936 6640
+rect 860 6582 936 6600
+rect 12 5487 120 5505
+rect 12 5447 30 5487
+rect 70 5447 120 5487
+rect 12 5429 120 5447
+rect 20 4385 120 5429
+rect 12 4367 120 4385
+rect 12 4327 30 4367
+rect 70 4327 120 4367
+rect 12 4309 120 4327
+rect 20 3185 120 4309
+rect 12 3167 120 3185
+rect 12 3127 30 3167
+rect 70 3127 120 3167
+rect 12 3109 120 3127
+rect 20 2194 120 3109
+rect 966 2324 1042 2342
+rect 966 2284 984 2324
+rect 1024 2284 1042 2324
+rect 966 2266 1042 2284
+rect 362 2194 438 2202
+rect 0 2184 2400 2194
+rect 0 2144 380 2184
+rect 420 2144 2400 2184
+rect 0 2134 2400 2144
+rect 362 2126 438 2134
+rect 948 1433 1024 1441
+rect 0 1423 2400 1433
+rect 0 1383 966 1423
+rect 1006 1383 2400 1423
+rect 0 1373 2400 1383
+rect 948 1365 1024 1373
+rect 132 1293 208 1301
+rect 0 1283 2400 1293
+rect 0 1243 150 1283
+rect 190 1243 2400 1283
+rect 0 1233 2400 1243
+rect 132 1225 208 1233
+rect 2156 832 2232 840
+rect 0 822 2400 832
+rect 0 782 2174 822
+rect 2214 782 2400 822
+rect 0 772 2400 782
+rect 2156 764 2232 772
+rect 1862 244 1938 252
+rect 0 234 2400 244
+rect 0 194 1880 234
+rect 1920 194 2400 234
+rect 0 184 2400 194
+rect 1862 176 1938 184
+rect 540 120 616 128
+rect 0 110 2400 120
+rect 0 70 558 110
+rect 598 70 2400 110
+rect 0 60 2400 70
+rect 540 52 616 60
 << via4 >>
-rect 916 6100 956 6140
-rect 80 5363 120 5403
-rect 80 4163 120 4203
-rect 80 3043 120 3083
-rect 1908 2240 1948 2280
+rect 878 6600 918 6640
+rect 30 5447 70 5487
+rect 30 4327 70 4367
+rect 30 3127 70 3167
+rect 984 2284 1024 2324
 << metal5 >>
-rect 62 5403 440 5443
-rect 62 5363 80 5403
-rect 120 5363 440 5403
-rect 62 5323 440 5363
-rect 62 4203 440 4243
-rect 62 4163 80 4203
-rect 120 4163 440 4203
-rect 62 4123 440 4163
-rect 62 3083 440 3123
-rect 62 3043 80 3083
-rect 120 3043 440 3083
-rect 62 3003 440 3043
+rect 12 5487 440 5527
+rect 12 5447 30 5487
+rect 70 5447 440 5487
+rect 12 5407 440 5447
+rect 12 4367 440 4407
+rect 12 4327 30 4367
+rect 70 4327 440 4367
+rect 12 4287 440 4327
+rect 12 3167 440 3207
+rect 12 3127 30 3167
+rect 70 3127 440 3167
+rect 12 3087 440 3127
 << via5 >>
-rect 874 6140 998 6182
-rect 874 6100 916 6140
-rect 916 6100 956 6140
-rect 956 6100 998 6140
-rect 874 6058 998 6100
-rect 1866 2280 1990 2322
-rect 1866 2240 1908 2280
-rect 1908 2240 1948 2280
-rect 1948 2240 1990 2280
-rect 1866 2198 1990 2240
+rect 836 6640 960 6682
+rect 836 6600 878 6640
+rect 878 6600 918 6640
+rect 918 6600 960 6640
+rect 836 6558 960 6600
+rect 942 2324 1066 2366
+rect 942 2284 984 2324
+rect 984 2284 1024 2324
+rect 1024 2284 1066 2324
+rect 942 2242 1066 2284
 << metal6 >>
-rect 772 6182 1100 6284
-rect 772 6058 874 6182
-rect 998 6058 1100 6182
-rect 772 5646 1100 6058
-rect 540 3326 2192 3920
-rect 1764 2322 2092 2800
-rect 1764 2198 1866 2322
-rect 1990 2198 2092 2322
-rect 1764 2096 2092 2198
+rect 734 6682 1062 6784
+rect 734 6558 836 6682
+rect 960 6558 1062 6682
+rect 734 5730 1062 6558
+rect 540 4610 2192 5204
+rect 840 2366 1168 2884
+rect 840 2242 942 2366
+rect 1066 2242 1168 2366
+rect 840 2140 1168 2242
 << end >>

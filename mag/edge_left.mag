@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798022704
+timestamp 1798053346
 << checkpaint >>
 rect -2180 2748 3932 4060
 rect -2742 -2674 3932 2748
@@ -11,35 +11,38 @@ rect 408 -1258 468 -520
 rect 1872 -3298 1932 932
 rect 338 -3358 1932 -3298
 << metal2 >>
-rect -30 688 30 932
-rect 408 -624 468 -594
-rect 408 -664 418 -624
-rect 458 -664 468 -624
-rect 408 -674 468 -664
+rect -30 668 30 932
+rect -30 628 -20 668
+rect 20 628 30 668
+rect -30 564 30 628
+rect 408 -500 468 -470
+rect 408 -540 418 -500
+rect 458 -540 468 -500
+rect 408 -550 468 -540
 << via2 >>
 rect -20 628 20 668
-rect 418 -664 458 -624
+rect 418 -540 458 -500
 << metal3 >>
 rect -30 668 468 678
 rect -30 628 -20 668
 rect 20 628 468 668
 rect -30 618 468 628
-rect 408 -624 468 618
-rect 408 -664 418 -624
-rect 458 -664 468 -624
-rect 408 -674 468 -664
+rect 408 -500 468 618
+rect 408 -540 418 -500
+rect 458 -540 468 -500
+rect 408 -550 468 -540
 rect 1103 -1134 1163 -844
 rect 1583 -1134 1643 -844
 use bias_diode  bias_diode_0
-timestamp 1798022704
+timestamp 1798053345
 transform 1 0 0 0 1 0
 box -742 -674 742 748
 use cascode_mirror  cascode_mirror_0
-timestamp 1798022704
+timestamp 1798053345
 transform 1 0 876 0 1 1466
 box -1056 -594 1056 594
 use clock_driver  clock_driver_0
-timestamp 1798022704
+timestamp 1798053345
 transform 1 0 575 0 1 -3358
 box -237 0 1197 2284
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798003119
+timestamp 1798053346
 << checkpaint >>
 rect -2000 2748 3184 3048
 rect -2742 -2000 3184 2748
@@ -57,22 +57,22 @@ rect -618 -550 618 -536
 rect -20 424 20 464
 rect 418 -376 458 -336
 << metal2 >>
-rect -30 464 30 748
+rect -30 464 30 624
 rect -30 424 -20 464
 rect 20 424 30 464
 rect -30 414 30 424
 rect 408 -336 468 -326
 rect 408 -376 418 -336
 rect 458 -376 468 -336
-rect 408 -674 468 -376
+rect 408 -550 468 -376
 use tail_source_unit  tail_source_unit_0
-timestamp 1798003119
+timestamp 1798053346
 transform 1 0 0 0 1 19
 box -592 -543 592 505
 << labels >>
-rlabel metal2 -30 688 30 748 0 VBP
+rlabel metal2 -30 564 30 624 0 VBP
 port 1 nsew
-rlabel metal2 408 -674 468 -614 0 CS
+rlabel metal2 408 -550 468 -490 0 CS
 port 2 nsew
 rlabel metal1 -618 -100 -558 100 0 VDD
 port 3 nsew

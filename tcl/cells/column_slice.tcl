@@ -17,8 +17,8 @@ proc coitile::column_slice_draw {{params {}}} {
 
     # PLACEMENT
     foreach {instance cell} {
-        read tgate  load load_mirror  pair input_pair  tail tail_source  sample tgate
-        band1 cap_array  band2 cap_array  hold cap_array
+        read tgate  sample tgate  tail tail_source  load load_mirror  pair input_pair
+        hold cap_array  band2 cap_array  band1 cap_array
     } {
         place_cell $cell {*}[dict get $plan $instance]
     }
@@ -34,11 +34,10 @@ proc coitile::column_slice_draw {{params {}}} {
     set col_x [dict get $wiring col_x]
     paint_box metal3 [expr {$col_x - 0.15}] [expr {$top - $label}] [expr {$col_x + 0.15}] $top
     label_box COL metal3 [expr {$col_x - 0.15}] [expr {$top - $label}] [expr {$col_x + 0.15}] $top
-    set rdb_x [dict get $wiring rdb_x]
-    paint_box metal3 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] $label
-    label_box RDB metal3 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] $label
-    set rd_x [expr {[lindex [dict get $plan read] 0] + [lindex [port_box tgate CK] 2] + 0.4}]
-    paint_box metal2 $rd_x 0 [expr {$rd_x + $label}] $label
-    label_box RD metal2 $rd_x 0 [expr {$rd_x + $label}] $label
+    foreach {name layer instance port} {RDB metal3 read CKB RD metal2 read CK} {
+        set x [lindex [slice_port $plan $instance tgate $port] 0]
+        paint_box $layer [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $label
+        label_box $name $layer [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $label
+    }
     return [list 0 0 $pitch $top]
 }

@@ -3,12 +3,13 @@ proc coitile::column_slice_wiring_uses {} {
 }
 
 proc coitile::column_slice_wiring_defaults {} {
-    return [dict create col_x 0.85 vss_x 0.5 vdd_x 11.8 clock_x 2.5 rdb_x 10.5]
+    return [dict create col_x 0.25 spine 0.5 out_x 3.9 vdd_x 9.5 vss_x 2.0]
 }
 
 # Every wire of the slice between its leaves, drawn at the offsets of the floor
-# plan. Rails run on Metal4 across the pitch, the VSS and VDD spines on Metal3
-# along the left and right edges.
+# plan. Rails run on Metal4 across the pitch. COL comes down the left side on
+# Metal3 under a VSS spine on Metal4, which also takes the capacitors' bottom
+# plates.
 proc coitile::column_slice_wiring_draw {{params {}}} {
     set p [dict merge [column_slice_wiring_defaults] $params]
     dict with p {}
@@ -19,132 +20,141 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     # LEAF PORTS
     foreach {name instance cell port} {
         sample_a sample tgate A  sample_b sample tgate B  sample_ck sample tgate CK  sample_ckb sample tgate CKB
-        sample_vdd sample tgate VDD  sample_vss sample tgate VSS
+        sample_vss sample tgate VSS
         read_a read tgate A  read_b read tgate B  read_ck read tgate CK  read_ckb read tgate CKB
-        read_vdd read tgate VDD  read_vss read tgate VSS
+        read_vss read tgate VSS
         tail_cs tail tail_source CS  tail_vbp tail tail_source VBP  tail_vdd tail tail_source VDD
-        pair_inp pair input_pair INP  pair_cs pair input_pair CS  pair_dp pair input_pair DP  pair_dn pair input_pair DN
+        pair_inp pair input_pair INP  pair_inn pair input_pair INN  pair_cs pair input_pair CS
+        pair_dp pair input_pair DP  pair_dn pair input_pair DN
         load_d1 load load_mirror D1  load_d2 load load_mirror D2  load_vss load load_mirror VSS
     } {
         set at($name) [slice_port $plan $instance $cell $port]
     }
-    lassign [dict get $plan pair] pair_x pair_y
-    lassign [port_box input_pair INN] inn_x1 inn_y1 inn_x2 inn_y2
-    set inn_x [expr {$pair_x + ($inn_x1 + $inn_x2) / 2.0}]
-    set held_x [dict get $plan held_x]
+    dict with plan rails {}
+    set switch_top [dict get $plan switch_top]
+    set read_top [dict get $plan read_top]
+    set load_bottom [dict get $plan load_bottom]
+    set load_top [dict get $plan load_top]
+    set pair_bottom [dict get $plan pair_bottom]
     set gap_y [dict get $plan gap_y]
+    set link_y [dict get $plan link_y]
+    set switch_x [lindex $at(read_a) 0]
 
-    # RAILS
-    dict with plan rails {
-        set y_vdd $VDD
-        set y_vss $VSS
-        set y_smpb $SMPB
-        set y_smp $SMP
-        set y_vbp $VBP
-        set y_vdd_low $VDD_LOW
-        set y_out $OUT
-    }
-    foreach y [list $y_vdd $y_vss $y_smpb $y_smp $y_vbp $y_vdd_low $y_out] {
+    # RAILS AND SPINE
+    foreach y [list $OUT $VDD $SMP $SMPB $VBP $VSS] {
         paint_box metal4 0 [expr {$y - 0.15}] $pitch [expr {$y + 0.15}]
     }
+    paint_box metal4 [expr {$col_x - 0.15}] $VSS [expr {$spine + 0.1}] $top
 
-    # SPINES
-    set y_floor [expr {[lindex $at(read_vss) 3] + 0.2}]
-    paint_box metal3 [expr {$vss_x - 0.15}] $y_floor [expr {$vss_x + 0.15}] $y_vss
-    stack $vss_x $y_floor 1 3
-    stack $vss_x $y_vss 3 4
-    paint_box metal1 [expr {$vss_x - 0.15}] [lindex $at(read_vss) 3] [lindex $at(read_vss) 4] [lindex $at(read_vss) 5]
-    paint_box metal3 [expr {$vdd_x - 0.15}] $y_vdd_low [expr {$vdd_x + 0.15}] $y_vdd
-    stack $vdd_x $y_vdd_low 3 4
-    stack $vdd_x $y_vdd 3 4
-
-    # SUPPLY TAPS
-    # The clock lines cover the taps inside each switch, so the tap Metal1 is
-    # carried out beside the switch for its via stack.
-    set sample_right [lindex $at(sample_vdd) 4]
-    foreach y [list $y_vdd $y_vss] port {sample_vdd sample_vss} x_via {5.6 5.7} {
-        paint_box metal1 $sample_right [lindex $at($port) 3] [expr {$x_via + 0.25}] [lindex $at($port) 5]
-        stack $x_via $y 1 4
-    }
-    set read_left [lindex $at(read_a) 2]
-    set vdd_low_x [expr {$read_left - 0.6}]
-    paint_box metal1 [expr {$vdd_low_x - 0.15}] [expr {$y_vdd_low - 0.15}] $read_left [expr {$y_vdd_low + 0.15}]
-    stack $vdd_low_x $y_vdd_low 1 4
-    lassign [dict get $plan load] load_x load_y
-    stack [lindex $at(load_vss) 0] $load_y 1 3
-    wire metal3 [lindex $at(load_vss) 0] $load_y $vss_x $load_y
+    # SUPPLIES
+    # The switches' substrate taps meet each other and the load's ring at the
+    # left side. Their N+ taps meet the tail's ring on Metal1.
+    set tap_x1 [lindex $at(read_vss) 2]
+    set tap_x2 [lindex $at(read_vss) 4]
+    tap_strip p $tap_x1 [expr {$read_top - 0.1}] $tap_x2 [expr {$read_top + 0.4}]
+    paint_box metal1 $tap_x1 [expr {$switch_top - 0.1}] $tap_x2 [expr {$load_bottom + 0.1}]
+    stack $vss_x $VSS 1 4
     lassign [dict get $plan tail] tail_x tail_y
-    set tail_ring_x [expr {2 * $tail_x - [lindex $at(tail_vdd) 0]}]
-    stack $tail_ring_x $tail_y 1 3
-    wire metal3 $tail_ring_x $tail_y $vdd_x $tail_y
+    lassign [oriented_box 90 [cell_box tail_source]] tail_x1 tail_y1 tail_x2 tail_y2
+    set ring_x [expr {$tail_x + $tail_x1 + [rule well_tie_hv]}]
+    set ntap_x [lindex [slice_port $plan read tgate VDD] 4]
+    foreach y [list [expr {$read_top - 2.0}] [expr {$read_top + 1.5}]] {
+        paint_box metal1 [expr {$ntap_x - 0.1}] [expr {$y - 0.15}] [expr {$ring_x + 0.1}] [expr {$y + 0.15}]
+    }
+    stack $vdd_x $VDD 1 4
+
+    # SWITCH WELLS
+    # The n-wells of the two switches are closed across the gap between them.
+    lassign [oriented_box 90 [layer_box tgate nwell]] well_x1 -> well_x2
+    set origin_x [lindex [dict get $plan read] 0]
+    paint_box nwell [expr {$origin_x + $well_x1}] $read_top [expr {$origin_x + $well_x2}] [expr {$read_top + 0.3}]
+    lassign [dict get $plan tail] tail_x tail_y
+    stack $vdd_x $VDD 1 4
 
     # CLOCKS AND BIAS
-    stack $clock_x [lindex $at(sample_ck) 1] 2 3
-    wire metal3 $clock_x [lindex $at(sample_ck) 1] $clock_x $y_smp
-    stack $clock_x $y_smp 3 4
-    stack $clock_x [lindex $at(sample_ckb) 1] 2 3
-    wire metal3 $clock_x [lindex $at(sample_ckb) 1] $clock_x $y_smpb
-    stack $clock_x $y_smpb 3 4
-    stack [lindex $at(tail_vbp) 0] $y_vbp 2 4
-    stack $rdb_x [lindex $at(read_ckb) 1] 2 3
-    paint_box metal3 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] [lindex $at(read_ckb) 1]
-
-    # COLUMN BUS AND HELD NODE
-    set y_a [lindex $at(sample_a) 1]
-    paint_box metal3 [expr {$col_x - 0.15}] $y_a [expr {$col_x + 0.15}] $top
-    stack $col_x $y_a 1 3
-    # The held node leaves B right of the switch, clear of the dummy's gate line.
-    set b_x [expr {[lindex $at(sample_b) 4] + 0.3}]
-    paint_box metal1 [lindex $at(sample_b) 4] [expr {$y_a - 0.15}] [expr {$b_x + 0.15}] [expr {$y_a + 0.15}]
-    stack $b_x $y_a 1 3
-    wire metal3 $b_x $y_a $held_x $y_a
-    set y_inp [expr {[dict get $plan pair_top] - 0.15}]
-    stack $held_x $y_inp 2 3 0.15
-    paint_box metal3 [expr {$held_x - 0.15}] $y_inp [expr {$held_x + 0.15}] $y_a
-
-    # BUFFER
-    set cs_y [dict get $plan well_gap_y]
-    wire metal2 [lindex $at(tail_cs) 0] [lindex $at(tail_cs) 1] [lindex $at(tail_cs) 0] $cs_y
-    wire metal2 [lindex $at(tail_cs) 0] $cs_y [lindex $at(pair_cs) 0] [lindex $at(pair_cs) 1]
-    paint_box metal2 [expr {[lindex $at(pair_dp) 0] - 0.15}] [lindex $at(load_d1) 1] [expr {[lindex $at(pair_dp) 0] + 0.15}] [lindex $at(pair_dp) 1]
-    set d2_x [lindex $at(load_d2) 0]
-    wire metal2 [lindex $at(pair_dn) 0] [lindex $at(pair_dn) 1] [lindex $at(pair_dn) 0] $gap_y
-    wire metal2 [lindex $at(pair_dn) 0] $gap_y $d2_x $gap_y
-    paint_box metal2 [expr {$inn_x - 0.15}] $gap_y [expr {$inn_x + 0.15}] [dict get $plan pair_bottom]
-    stack $inn_x $gap_y 2 3
-    wire metal3 $inn_x $gap_y $d2_x $gap_y
-    stack $d2_x $gap_y 2 3
-    paint_box metal3 [expr {$d2_x - 0.15}] [dict get $plan load_top] [expr {$d2_x + 0.15}] [expr {$gap_y + 0.15}]
+    stack [lindex $at(sample_ck) 0] $SMP 2 4
+    stack [lindex $at(sample_ckb) 0] $SMPB 2 4
+    stack [expr {[lindex $at(tail_vbp) 4] - 0.19}] $VBP 2 4
+    set rd_x [lindex $at(read_ck) 0]
+    paint_box metal2 [expr {$rd_x - 0.15}] 0 [expr {$rd_x + 0.15}] [expr {$read_top - 1.0}]
+    set rdb_x [lindex $at(read_ckb) 0]
+    paint_box metal2 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] [lindex $at(read_ckb) 3]
+    stack $rdb_x 0.3 2 3
+    paint_box metal3 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] 0.3
 
     # READ SWITCH
-    set y_read [lindex $at(read_a) 1]
-    set read_a_x [expr {[lindex $at(read_a) 2] + 0.33}]
-    paint_box metal3 [expr {$d2_x - 0.15}] [expr {$y_read - 0.15}] [expr {$d2_x + 0.15}] [dict get $plan load_bottom]
-    wire metal3 $d2_x $y_read $read_a_x $y_read
-    stack $read_a_x $y_read 1 3
-    set out_x [expr {[lindex $at(read_b) 4] - 0.25}]
-    stack $out_x $y_out 1 4
+    stack $switch_x $OUT 1 4
+
+    # COLUMN BUS
+    set col_y [expr {$read_top + 0.67}]
+    stack $switch_x $col_y 1 3
+    paint_box metal3 [expr {$col_x - 0.15}] [expr {$col_y - 0.15}] [expr {$col_x + 0.15}] $top
+    wire metal3 $col_x $col_y $switch_x $col_y
+
+    # HELD NODE
+    # B of the sample switch rises to the sampling array's landing and on to
+    # the pair's INP line, which it meets below the pair's lowest A unit.
+    set held_y [expr {$switch_top - 0.26}]
+    set held_land [dict get $plan held_land]
+    set inp_x [lindex $at(pair_inp) 0]
+    set inp_y [expr {$pair_bottom + 5.25}]
+    stack $switch_x $held_y 1 3
+    wire metal3 $switch_x $held_y $switch_x $held_land
+    wire metal3 $switch_x $held_land $inp_x $held_land
+    stack $inp_x $held_land 3 6
+    wire metal3 $inp_x $held_land $inp_x $inp_y
+    stack $inp_x $inp_y 2 3 0.15
+
+    # BUFFER OUTPUT
+    # INN comes down from the pair beside the load to a Metal2 link under the
+    # load, which also takes D2 and the read switch's A.
+    set inn_x [lindex $at(pair_inn) 0]
+    set d2_x [lindex $at(load_d2) 0]
+    set read_y [expr {$read_top - 0.33}]
+    paint_box metal2 [expr {$inn_x - 0.15}] [expr {$link_y - 0.15}] [expr {$inn_x + 0.15}] $pair_bottom
+    wire metal2 $out_x $link_y $d2_x $link_y
+    stack $d2_x $link_y 2 3
+    paint_box metal3 [expr {$d2_x - 0.15}] $link_y [expr {$d2_x + 0.15}] [expr {$load_bottom + 0.3}]
+    stack $out_x $link_y 2 3
+    wire metal3 $out_x $link_y $out_x $read_y
+    wire metal3 $out_x $read_y $switch_x $read_y
+    stack $switch_x $read_y 1 3
+    wire metal2 [lindex $at(pair_dn) 0] $pair_bottom [lindex $at(pair_dn) 0] $gap_y
+    wire metal2 [lindex $at(pair_dn) 0] $gap_y $d2_x $gap_y
+    stack $d2_x $gap_y 2 3
+    paint_box metal3 [expr {$d2_x - 0.15}] [expr {$load_top - 0.3}] [expr {$d2_x + 0.15}] [expr {$gap_y + 0.15}]
+    paint_box metal2 [expr {[lindex $at(pair_dp) 0] - 0.15}] [expr {$load_top - 0.3}] [expr {[lindex $at(pair_dp) 0] + 0.15}] [expr {$pair_bottom + 0.3}]
+
+    # TAIL CURRENT
+    # CS leaves the tail's drain line on Metal3 and rises past the load to the
+    # pair's CS line, below the pair's drain joins.
+    set cs_x [lindex $at(pair_cs) 0]
+    set cs_y [lindex $at(tail_cs) 1]
+    set cs_from [expr {[lindex $at(tail_cs) 2] + 0.3}]
+    set cs_top [expr {$pair_bottom + 1.25}]
+    stack $cs_from $cs_y 2 3
+    wire metal3 $cs_from $cs_y $cs_x $cs_y
+    wire metal3 $cs_x $cs_y $cs_x $cs_top
+    stack $cs_x $cs_top 2 3
 
     # CAPACITOR PLATES
-    # Bottom plates reach the VSS spine through Via4 and Via3 on their left
-    # border. Top plates leave the array on TopMetal1 to a TopVia1 landing
-    # beyond the MIM, down to the held node and to the load output.
+    # Bottom plates reach the VSS spine on Metal5. Top plates leave the arrays
+    # on TopMetal1 to landings beyond the MIM: the sampling array down to the
+    # held node, the band-limiting arrays up to INN.
     lassign [cell_box cap_array] cap_x1 cap_y1 cap_x2 cap_y2
     lassign [port_box cap_array TOP] top_x1 top_y1 top_x2 top_y2
     foreach instance {hold band2 band1} {
         lassign [dict get $plan $instance] cx cy
         set y_mid [expr {$cy + ($cap_y2 - $cap_y1) / 2.0}]
-        stack $vss_x $y_mid 3 5
-        paint_box metal5 [expr {$vss_x - 0.19}] [expr {$y_mid - 0.3}] [expr {$cx + 0.3}] [expr {$y_mid + 0.3}]
+        stack $col_x $y_mid 4 5
+        paint_box metal5 [expr {$col_x - 0.19}] [expr {$y_mid - 0.3}] [expr {$cx + 0.3}] [expr {$y_mid + 0.3}]
     }
-    lassign [dict get $plan hold] cx cy
-    set held_land [expr {[dict get $plan well_gap_y]}]
-    stack $held_x $held_land 3 6
-    paint_box metal6 [expr {$held_x - 0.82}] [expr {$cy + $top_y2 - 0.5}] [expr {$held_x + 0.82}] $held_land
-    lassign [dict get $plan band1] b1x b1y
+    lassign [dict get $plan hold] hx hy
+    paint_box metal6 [expr {$inp_x - 0.82}] $held_land [expr {$inp_x + 0.82}] [expr {$hy + $top_y1 + 0.5}]
     lassign [dict get $plan band2] b2x b2y
-    set out_land [expr {[dict get $plan load_top] - 0.56}]
-    stack $d2_x $out_land 3 6
-    paint_box metal6 [expr {$d2_x - 0.82}] $out_land [expr {$d2_x + 0.82}] [expr {$b1y + $top_y1 + 0.5}]
-    paint_box metal6 [expr {$b1x + $top_x1}] [expr {$b1y + $top_y2 - 0.5}] [expr {$b1x + $top_x2}] [expr {$b2y + $top_y1 + 0.5}]
+    lassign [dict get $plan band1] b1x b1y
+    paint_box metal6 [expr {$b2x + $top_x1}] [expr {$b2y + $top_y2 - 0.5}] [expr {$b2x + $top_x2}] [expr {$b1y + $top_y1 + 0.5}]
+    set out_land [dict get $plan out_land]
+    stack $inn_x $out_land 2 6 0.15
+    paint_box metal6 [expr {$inn_x - 0.82}] [expr {$b1y + $top_y2 - 0.5}] [expr {$inn_x + 0.82}] $out_land
 }

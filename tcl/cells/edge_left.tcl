@@ -27,13 +27,13 @@ proc coitile::edge_left_draw {{params {}}} {
     # DIODE CONNECTION
     set top_tail [lindex $tail 3]
     set bottom_mirror [expr {$mirror_y + [lindex $mirror 1]}]
-    paint_box metal2 -0.15 [expr {$top_tail - 0.3}] 0.15 [expr {$bottom_mirror + 0.3}]
+    paint_box metal2 -0.15 [lindex [port_box bias_diode VBP] 1] 0.15 [expr {$bottom_mirror + 0.3}]
     set cs_x [port_x bias_diode CS]
     set bottom_tail [lindex $tail 1]
-    set y_cs [expr {$bottom_tail + 0.15}]
+    set y_cs [expr {[lindex [port_box bias_diode CS] 1] + 0.15}]
     set y_vbp [expr {$top_tail - 0.5}]
     via2 $cs_x $y_cs
-    paint_box metal2 [expr {$cs_x - 0.15}] $bottom_tail [expr {$cs_x + 0.15}] [expr {$y_cs + 0.25}]
+    paint_box metal2 [expr {$cs_x - 0.15}] [expr {$y_cs - 0.15}] [expr {$cs_x + 0.15}] [expr {$y_cs + 0.25}]
     via2 0 $y_vbp
     paint_box metal3 [expr {$cs_x - 0.15}] [expr {$y_cs - 0.15}] [expr {$cs_x + 0.15}] [expr {$y_vbp + 0.15}]
     paint_box metal3 -0.15 [expr {$y_vbp - 0.15}] [expr {$cs_x + 0.15}] [expr {$y_vbp + 0.15}]

@@ -36,17 +36,21 @@ proc coitile::tail_source_draw {{params {}}} {
     paint_box metal1 [expr {-$ring_x}] $contact_y1 [expr {$x_source + $bar}] $contact_y2
 
     # GATE AND DRAIN
+    # Both lines end at the ring, so that a neighbour may draw Metal2 over
+    # the well's margin.
+    set ring_out_top [expr {$ring_top + $ring}]
+    set ring_out_bottom [expr {$ring_bottom - $ring}]
     set y_gate [expr {($gate_y1 + $gate_y2) / 2.0}]
     pad1 0 $y_gate
     via1 0 $y_gate
-    paint_box metal2 -0.15 [expr {$y_gate - 0.15}] 0.15 $cell_top
+    paint_box metal2 -0.15 [expr {$y_gate - 0.15}] 0.15 $ring_out_top
     set y_drain [expr {$contact_y1 + [rule via] / 2.0 + 0.05}]
     via1 $x_drain $y_drain
-    paint_box metal2 [expr {$x_drain - 0.15}] $cell_bottom [expr {$x_drain + 0.15}] [expr {$y_drain + 0.15}]
+    paint_box metal2 [expr {$x_drain - 0.15}] $ring_out_bottom [expr {$x_drain + 0.15}] [expr {$y_drain + 0.15}]
 
     # PORTS
-    label_box VBP metal2 -0.15 [expr {$cell_top - 0.3}] 0.15 $cell_top
-    label_box CS metal2 [expr {$x_drain - 0.15}] $cell_bottom [expr {$x_drain + 0.15}] [expr {$cell_bottom + 0.3}]
+    label_box VBP metal2 -0.15 [expr {$ring_out_top - 0.3}] 0.15 $ring_out_top
+    label_box CS metal2 [expr {$x_drain - 0.15}] $ring_out_bottom [expr {$x_drain + 0.15}] [expr {$ring_out_bottom + 0.3}]
     label_box VDD metal1 [expr {-$ring_x - $ring}] -0.5 [expr {-$ring_x}] 0.5
     return [list [expr {-$cell_x}] $cell_bottom $cell_x $cell_top]
 }

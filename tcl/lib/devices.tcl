@@ -77,6 +77,19 @@ proc coitile::cell_box {name} {
     return $box
 }
 
+# Bounding box of one layer of a drawn leaf (um)
+proc coitile::layer_box {name layer} {
+    set parent [current_cell]
+    load $name
+    select top cell
+    units microns
+    select area $layer
+    set box [select bbox]
+    select clear
+    load $parent
+    return $box
+}
+
 # Box of a port label of a leaf, in the leaf's coordinates (um)
 proc coitile::port_box {name port} {
     set parent [current_cell]
@@ -94,9 +107,30 @@ proc coitile::port_x {name port} {
     return [expr {($x1 + $x2) / 2.0}]
 }
 
-proc coitile::place_cell {name x y} {
+# orient is one of Magic's getcell orientations, applied about the leaf's origin
+proc coitile::place_cell {name x y {orient 0}} {
     box values 0 0 0 0
-    getcell $name child 0 0 parent ${x}um ${y}um
+    set turn [expr {$orient eq "0" ? {} : [list $orient]}]
+    getcell $name {*}$turn child 0 0 parent ${x}um ${y}um
+}
+
+# A point of a leaf in its parent, for the orientations the tilers use
+proc coitile::oriented {orient x y} {
+    switch -- $orient {
+        0   {return [list $x $y]}
+        90  {return [list $y [expr {-$x}]]}
+        90v {return [list $y $x]}
+        h   {return [list [expr {-$x}] $y]}
+        default {error "oriented: orientation '$orient' is not used here"}
+    }
+}
+
+# Box of a leaf after orientation, in the leaf's own origin
+proc coitile::oriented_box {orient box} {
+    lassign $box x1 y1 x2 y2
+    lassign [oriented $orient $x1 $y1] ax ay
+    lassign [oriented $orient $x2 $y2] bx by
+    return [list [expr {min($ax, $bx)}] [expr {min($ay, $by)}] [expr {max($ax, $bx)}] [expr {max($ay, $by)}]]
 }
 
 proc coitile::port_y {name port} {

@@ -1,8 +1,8 @@
 # SLICE FLOOR PLAN
-# Offsets of every leaf in the slice and the heights of the rails, all in um
-# from the lower left corner, derived from the drawn leaves. Rows from the
-# bottom: read switch, load mirror, input pair under three capacitor arrays,
-# tail, sample switch.
+# Offsets and orientations of every leaf in the slice and the heights of the
+# rails, all in um from the lower left corner, derived from the drawn leaves.
+# Rows from the bottom: the two switches one over the other beside the tail,
+# the load mirror, and the input pair under the three capacitor arrays.
 proc coitile::slice_plan {} {
     set pitch 12.0
     set gate [cell_box tgate]
@@ -11,77 +11,97 @@ proc coitile::slice_plan {} {
     set tail [cell_box tail_source]
     set cap [cell_box cap_array]
     set tap_gap [rule well_tap_hv]
-    set well_gap [rule well_space]
     set plan [dict create pitch $pitch]
 
-    # ROWS
-    # The thick-oxide marker grows 0.27 um around hv diffusion. Slices keep it
-    # 0.43 um inside their sides, so that neighbours stand the 0.86 um of
-    # TGO.e apart, and inside the bottom edge.
+    # SWITCHES
+    # Both switches are turned so that their n-wells face the tail and their
+    # substrate taps the left side. The thick-oxide marker grows 0.27 um around
+    # the taps and keeps 0.43 um inside the side, half of TGO.e. The read
+    # switch has B at the bottom for OUT, the sample switch is flipped so that
+    # B, the held node, faces the load and the pair.
     set margin 0.3
     set side 0.70
-    dict set plan read [list [expr {$pitch - $side - [lindex $gate 2]}] [expr {$margin - [lindex $gate 1]}]]
-    set read_top [expr {[lindex [dict get $plan read] 1] + [lindex $gate 3]}]
-    set pair_x [expr {$pitch - 0.48 - [lindex $pair 2]}]
+    set switch_gap 0.3
+    set read_box [oriented_box 90 $gate]
+    set sample_box [oriented_box 90v $gate]
+    set switch_x [expr {$side - [lindex $read_box 0]}]
+    set read_y [expr {$margin - [lindex $read_box 1]}]
+    set read_top [expr {$read_y + [lindex $read_box 3]}]
+    set sample_y [expr {$read_top + $switch_gap - [lindex $sample_box 1]}]
+    set switch_top [expr {$sample_y + [lindex $sample_box 3]}]
+    dict set plan read [list $switch_x $read_y 90]
+    dict set plan sample [list $switch_x $sample_y 90v]
+
+    # TAIL
+    # The tail is turned so that it fits the pitch beside the switches. Its
+    # n-well merges with theirs on VDD, and its N+ ring stands one diffusion
+    # space beside their N+ taps. It sits at the bottom, where its
+    # thick-oxide marker lines up with the read switch's and leaves no notch.
+    lassign [port_box tgate VDD] -> tap_y1 -> tap_y2
+    set tail_box [oriented_box 90 $tail]
+    set tail_x [expr {$switch_x + $tap_y2 + 0.21 - $tap_gap - [lindex $tail_box 0]}]
+    set tail_height [expr {[lindex $tail_box 3] - [lindex $tail_box 1]}]
+    set tail_y [expr {$margin - [lindex $tail_box 1]}]
+    dict set plan tail [list $tail_x $tail_y 90]
+
+    # LOAD AND PAIR
+    # The pair's well keeps 0.14 um to the right side, and the load stands
+    # with D1 under DP and its ring at the left margin. The load's ring stands
+    # 1.41 um above the switches rather than the 0.62 um of NW.f1, so that its
+    # thick-oxide marker keeps TGO.e to the switches' taps. At any smaller gap
+    # the markers that GDS output joins across the two leaves leave notches
+    # under TGO.e.
+    set oxide_gap 1.41
+    set pair_x [expr {$pitch - 0.14 - [lindex $pair 2]}]
     set load_x [expr {$pair_x + [port_x input_pair DP] - [port_x load_mirror D1]}]
-    set load_y [expr {$read_top + $tap_gap - [lindex $load 1]}]
-    dict set plan load [list $load_x $load_y]
+    set load_y [expr {$switch_top + $oxide_gap - [lindex $load 1]}]
+    dict set plan load [list $load_x $load_y 0]
     set load_top [expr {$load_y + [lindex $load 3]}]
     set pair_y [expr {$load_top + $tap_gap - [lindex $pair 1]}]
-    dict set plan pair [list $pair_x $pair_y]
-    set pair_bottom [expr {$pair_y + [lindex $pair 1]}]
-    set pair_top [expr {$pair_y + [lindex $pair 3]}]
-    set tail_x [expr {$pitch - 0.29 - [lindex $tail 2]}]
-    set tail_y [expr {$pair_top + $well_gap - [lindex $tail 1]}]
-    dict set plan tail [list $tail_x $tail_y]
-    set tail_top [expr {$tail_y + [lindex $tail 3]}]
-    set held_x [expr {$pair_x + [port_x input_pair INP]}]
-    set sample_x [expr {$side - [lindex $gate 0]}]
-    set sample_y [expr {$tail_top + $tap_gap - [lindex $gate 1]}]
-    dict set plan sample [list $sample_x $sample_y]
-    dict set plan height [expr {$sample_y + [lindex $gate 3]}]
+    dict set plan pair [list $pair_x $pair_y 0]
+    dict set plan height [expr {$pair_y + [lindex $pair 3]}]
 
     # RAILS
-    # VDD and VSS at the sample switch's taps, the clocks beside them, VBP
-    # just inside the tail's top, OUT at B of the read switch, and a second
-    # VDD rail at the read switch's tap.
-    set read_y [lindex [dict get $plan read] 1]
-    set vdd_y [expr {$sample_y + [port_y tgate VDD]}]
-    set vss_y [expr {$sample_y + [port_y tgate VSS]}]
+    # OUT at B of the read switch, VDD on the bottom of the tail's ring, VBP
+    # on the tail's gate line, the clocks on the sample switch's gate lines
+    # and VSS on the bottom of the load's ring. VDD_LOW is the same rail as VDD.
+    set vdd_y [expr {$tail_y + [lindex $tail_box 1] + $tap_gap + 0.15}]
     dict set plan rails [dict create \
-        VDD $vdd_y  VSS $vss_y  SMPB [expr {$vdd_y - 0.61}]  SMP [expr {$vss_y + 0.62}] \
-        VBP [expr {$tail_top - 0.31}]  OUT [expr {$read_y + [port_y tgate B]}] \
-        VDD_LOW [expr {$read_y + [port_y tgate VDD]}]]
+        OUT [expr {$margin + 0.15}]  VDD $vdd_y  VBP $tail_y  SMP [expr {$sample_y + 0.2}] \
+        SMPB [expr {$sample_y + 0.9}]  VSS [expr {$load_y + [lindex $load 1] + 0.15}]  VDD_LOW $vdd_y]
 
     # CAPACITORS
-    # Sampling array at the top of the pair, the two band-limiting arrays
-    # below it, all over the pair and against the right edge, so that the
-    # bottom plates can reach the VSS spine on the left away from the MIM.
+    # The sampling array sits lowest, over the load, with the held node's
+    # landing below it. The two band-limiting arrays stand over the pair, and
+    # the buffer output lands above them on the pair's INN line. The held
+    # node lands clear of the VSS rail on Metal4.
     set cap_height [expr {[lindex $cap 3] - [lindex $cap 1]}]
-    set hold_y [expr {$pair_top - 0.17 - $cap_height}]
     set cap_x [expr {$pitch - 0.24 - [lindex $cap 2]}]
-    dict set plan hold [list $cap_x $hold_y]
-    set band2_y [expr {$hold_y - 0.77 - $cap_height}]
-    dict set plan band2 [list $cap_x $band2_y]
-    dict set plan band1 [list $cap_x [expr {$band2_y - 0.37 - $cap_height}]]
+    set held_land [expr {$load_y + [lindex $load 1] + 0.85}]
+    set hold_y [expr {$held_land + 1.6}]
+    dict set plan hold [list $cap_x $hold_y 0]
+    set band2_y [expr {$hold_y + $cap_height + 0.77}]
+    dict set plan band2 [list $cap_x $band2_y 0]
+    set band1_y [expr {$band2_y + $cap_height + 0.37}]
+    dict set plan band1 [list $cap_x $band1_y 0]
+    dict set plan held_land $held_land
+    dict set plan out_land [expr {[dict get $plan height] - 1.35}]
 
-    # NETS AND RAILS
-    dict set plan held_x $held_x
-    dict set plan pair_top $pair_top
-    dict set plan pair_bottom $pair_bottom
+    # NETS
+    dict set plan switch_top $switch_top
+    dict set plan read_top $read_top
     dict set plan load_top $load_top
     dict set plan load_bottom [expr {$load_y + [lindex $load 1]}]
-    dict set plan tail_bottom [expr {$tail_y + [lindex $tail 1]}]
-    dict set plan tail_top $tail_top
-    dict set plan gap_y [expr {($load_top + $pair_bottom) / 2.0}]
-    dict set plan well_gap_y [expr {($pair_top + [dict get $plan tail_bottom]) / 2.0}]
+    dict set plan pair_bottom [expr {$pair_y + [lindex $pair 1]}]
+    dict set plan gap_y [expr {($load_top + $pair_y + [lindex $pair 1]) / 2.0}]
+    dict set plan link_y [expr {($switch_top + $load_y + [lindex $load 1]) / 2.0 + 0.07}]
     return $plan
 }
 
 # Slice coordinates of a port of a placed leaf: centre x, centre y and box
 proc coitile::slice_port {plan instance cell port} {
-    lassign [dict get $plan $instance] dx dy
-    lassign [port_box $cell $port] x1 y1 x2 y2
+    lassign [dict get $plan $instance] dx dy orient
+    lassign [oriented_box $orient [port_box $cell $port]] x1 y1 x2 y2
     return [list [expr {($x1 + $x2) / 2.0 + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}] \
         [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
