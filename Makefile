@@ -142,7 +142,7 @@ test: all build/mag/.drawn tapcheck structure symcheck
 # Guard rings, pair dummies, pair symmetry and capacitor units, on the GDS of
 # mag/. A sign-off fault that patches tcl/ redraws mag/ with `make mag` first.
 PYTHON_EXE ?= python3
-STRUCTURE_CELLS := $(filter input_pair load_mirror cap_array column_slice,$(LEAVES))
+STRUCTURE_CELLS := $(filter input_pair load_mirror cap_array column_slice column_strip16,$(LEAVES))
 structure: $(STRUCTURE_CELLS:%=build/gds/%.gds)
 	$(PYTHON_EXE) tools/structure.py build/gds $(STRUCTURE_CELLS)
 

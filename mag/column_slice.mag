@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798053346
+timestamp 1798054586
 << checkpaint >>
 rect -2000 -2000 4400 8890
 << metal2 >>
@@ -11,45 +11,45 @@ rect 20 6830 80 6890
 rect 956 0 1016 60
 << metal4 >>
 rect 0 2134 60 2194
-rect 0 1373 60 1433
-rect 0 1233 60 1293
-rect 0 772 60 832
+rect 0 1150 60 1210
+rect 0 990 60 1050
+rect 0 334 60 394
 rect 0 184 60 244
 rect 0 60 60 120
 use cap_array  cap_array_0
-timestamp 1798053345
+timestamp 1798054585
 transform 1 0 380 0 1 2624
 box 0 0 1972 1046
 use cap_array  cap_array_1
-timestamp 1798053345
+timestamp 1798054585
 transform 1 0 380 0 1 3824
 box 0 0 1972 1046
 use cap_array  cap_array_2
-timestamp 1798053345
+timestamp 1798054585
 transform 1 0 380 0 1 4944
 box 0 0 1972 1046
 use column_slice_wiring  column_slice_wiring_0
-timestamp 1798053346
+timestamp 1798054586
 transform 1 0 0 0 1 0
 box 0 0 2400 6890
 use input_pair  input_pair_0
-timestamp 1798053346
+timestamp 1798054586
 transform 1 0 1248 0 1 6358
 box -604 -2912 1124 532
 use load_mirror  load_mirror_0
-timestamp 1798053346
+timestamp 1798054586
 transform 1 0 1158 0 1 2728
 box -1018 -594 1018 594
 use tail_source  tail_source_0
-timestamp 1798053346
+timestamp 1798054586
 transform 0 1 1608 -1 0 802
 box -742 -674 742 748
 use tgate  tgate_0
-timestamp 1798053346
+timestamp 1798054585
 transform 0 1 762 -1 0 689
 box -237 -622 629 378
 use tgate  tgate_1
-timestamp 1798053346
+timestamp 1798054585
 transform 0 1 762 1 0 1223
 box -237 -622 629 378
 << labels >>
@@ -57,11 +57,11 @@ rlabel metal4 0 60 60 120 0 OUT
 port 1 nsew
 rlabel metal4 0 184 60 244 0 VDD
 port 2 nsew
-rlabel metal4 0 772 60 832 0 VBP
+rlabel metal4 0 334 60 394 0 VBP
 port 3 nsew
-rlabel metal4 0 1233 60 1293 0 SMP
+rlabel metal4 0 990 60 1050 0 SMPB
 port 4 nsew
-rlabel metal4 0 1373 60 1433 0 SMPB
+rlabel metal4 0 1150 60 1210 0 SMP
 port 5 nsew
 rlabel metal4 0 2134 60 2194 0 VSS
 port 6 nsew

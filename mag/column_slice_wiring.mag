@@ -1,12 +1,10 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798053346
+timestamp 1798054586
 << checkpaint >>
-rect -1980 8784 2120 8890
-rect -1980 7527 3062 8784
-rect -1988 7204 3062 7527
-rect -1988 4194 4192 7204
+rect -1980 7527 4370 8890
+rect -1988 4194 4370 7527
 rect -2000 -1940 4400 4194
 rect -1860 -1978 3024 -1940
 rect -1860 -2000 3016 -1978
@@ -43,6 +41,10 @@ rect 548 840 558 880
 rect 598 840 608 880
 rect 548 830 608 840
 rect 996 496 1078 556
+rect 2172 544 2232 554
+rect 2172 504 2182 544
+rect 2222 504 2232 544
+rect 2172 494 2232 504
 rect 1870 234 1930 244
 rect 1870 194 1880 234
 rect 1920 194 1930 234
@@ -56,6 +58,7 @@ rect 380 2144 420 2184
 rect 558 1780 598 1820
 rect 558 1040 598 1080
 rect 558 840 598 880
+rect 2182 504 2222 544
 rect 1880 194 1920 234
 rect 558 70 598 110
 << metal2 >>
@@ -97,18 +100,18 @@ rect 540 1820 616 1838
 rect 540 1780 558 1820
 rect 598 1780 616 1820
 rect 540 1762 616 1780
-rect 948 1423 1024 1441
-rect 948 1383 966 1423
-rect 1006 1383 1024 1423
-rect 948 1365 1024 1383
-rect 132 1283 208 1301
-rect 132 1243 150 1283
-rect 190 1243 208 1283
-rect 132 1225 208 1243
+rect 132 1200 208 1218
+rect 132 1160 150 1200
+rect 190 1160 208 1200
+rect 132 1142 208 1160
 rect 540 1080 616 1098
 rect 540 1040 558 1080
 rect 598 1040 616 1080
 rect 540 1022 616 1040
+rect 948 1040 1024 1058
+rect 948 1000 966 1040
+rect 1006 1000 1024 1040
+rect 948 982 1024 1000
 rect 540 880 616 898
 rect 540 840 558 880
 rect 598 840 616 880
@@ -122,6 +125,10 @@ rect 2156 822 2232 840
 rect 2156 782 2174 822
 rect 2214 782 2232 822
 rect 2156 764 2232 782
+rect 2164 544 2240 562
+rect 2164 504 2182 544
+rect 2222 504 2240 544
+rect 2164 486 2240 504
 rect 1080 384 1156 402
 rect 1080 344 1098 384
 rect 1138 344 1156 384
@@ -145,25 +152,39 @@ rect 1976 3364 2016 3404
 rect 760 1987 800 2027
 rect 1976 1987 2016 2027
 rect 558 1780 598 1820
-rect 966 1383 1006 1423
-rect 150 1243 190 1283
+rect 150 1160 190 1200
 rect 558 1040 598 1080
+rect 966 1000 1006 1040
 rect 558 840 598 880
 rect 558 70 598 110
 rect 2174 782 2214 822
+rect 2182 504 2222 544
 rect 1098 344 1138 384
 rect 1880 194 1920 234
 rect 966 40 1006 80
 << metal3 >>
 rect 20 1090 80 6890
+rect 128 6810 300 6890
+rect 128 6770 194 6810
+rect 234 6770 300 6810
+rect 128 4597 300 6770
+rect 2190 6810 2370 6890
+rect 2190 6770 2250 6810
+rect 2290 6770 2370 6810
 rect 860 6640 936 6658
 rect 860 6600 878 6640
 rect 918 6600 936 6640
 rect 860 6582 936 6600
+rect 128 4557 194 4597
+rect 234 4557 300 4597
+rect 128 2384 300 4557
 rect 966 4516 1042 4534
 rect 966 4476 984 4516
 rect 1024 4476 1042 4516
 rect 966 4458 1042 4476
+rect 128 2344 194 2384
+rect 234 2344 300 2384
+rect 128 2264 300 2344
 rect 974 2342 1034 4458
 rect 1470 3716 1546 3734
 rect 1470 3676 1488 3716
@@ -188,10 +209,10 @@ rect 540 1820 616 1838
 rect 540 1780 558 1820
 rect 598 1780 616 1820
 rect 540 1762 616 1780
-rect 132 1283 208 1301
-rect 132 1243 150 1283
-rect 190 1243 208 1283
-rect 132 1225 208 1243
+rect 132 1200 208 1218
+rect 132 1160 150 1200
+rect 190 1160 208 1200
+rect 132 1142 208 1160
 rect 540 1090 616 1098
 rect 20 1080 616 1090
 rect 20 1040 558 1080
@@ -200,10 +221,10 @@ rect 20 1030 616 1040
 rect 540 1022 616 1030
 rect 540 890 616 898
 rect 750 890 810 1969
-rect 948 1423 1024 1441
-rect 948 1383 966 1423
-rect 1006 1383 1024 1423
-rect 948 1365 1024 1383
+rect 948 1040 1024 1058
+rect 948 1000 966 1040
+rect 1006 1000 1024 1040
+rect 948 982 1024 1000
 rect 540 880 810 890
 rect 540 840 558 880
 rect 598 840 810 880
@@ -211,6 +232,10 @@ rect 540 830 810 840
 rect 540 822 616 830
 rect 1080 394 1156 402
 rect 1478 394 1538 3658
+rect 2190 3566 2370 6770
+rect 2190 3526 2250 3566
+rect 2290 3526 2370 3566
+rect 2190 3446 2370 3526
 rect 1958 3404 2034 3422
 rect 1958 3364 1976 3404
 rect 2016 3364 2034 3404
@@ -221,15 +246,26 @@ rect 1958 2027 2034 2045
 rect 1958 1987 1976 2027
 rect 2016 1987 2034 2027
 rect 1958 1969 2034 1987
-rect 2156 822 2232 840
-rect 2156 782 2174 822
+rect 2156 832 2232 840
+rect 2050 822 2232 832
+rect 2050 782 2174 822
 rect 2214 782 2232 822
-rect 2156 764 2232 782
+rect 2050 772 2232 782
+rect 2050 402 2110 772
+rect 2156 764 2232 772
+rect 2164 544 2240 562
+rect 2164 504 2182 544
+rect 2222 504 2240 544
+rect 2164 486 2240 504
 rect 1080 384 1538 394
 rect 1080 344 1098 384
 rect 1138 344 1538 384
 rect 1080 334 1538 344
+rect 2042 384 2118 402
+rect 2042 344 2060 384
+rect 2100 344 2118 384
 rect 1080 326 1156 334
+rect 2042 326 2118 344
 rect 1862 234 1938 252
 rect 1862 194 1880 234
 rect 1920 194 1938 234
@@ -244,63 +280,91 @@ rect 1006 40 1024 80
 rect 948 22 1024 40
 rect 956 0 1016 22
 << via3 >>
+rect 194 6770 234 6810
+rect 2250 6770 2290 6810
 rect 878 6600 918 6640
+rect 194 4557 234 4597
+rect 194 2344 234 2384
 rect 984 2284 1024 2324
 rect 380 2144 420 2184
-rect 150 1243 190 1283
-rect 966 1383 1006 1423
-rect 2174 782 2214 822
+rect 150 1160 190 1200
+rect 966 1000 1006 1040
+rect 2250 3526 2290 3566
+rect 2182 504 2222 544
+rect 2060 344 2100 384
 rect 1880 194 1920 234
 rect 558 70 598 110
 << metal4 >>
-rect 20 5505 120 6890
+rect 20 6810 300 6890
+rect 20 6770 194 6810
+rect 234 6770 300 6810
+rect 20 5505 300 6770
+rect 2190 6810 2350 6890
+rect 2190 6770 2250 6810
+rect 2290 6770 2350 6810
 rect 860 6640 936 6658
 rect 860 6600 878 6640
 rect 918 6600 936 6640
 rect 860 6582 936 6600
-rect 12 5487 120 5505
+rect 12 5487 300 5505
 rect 12 5447 30 5487
-rect 70 5447 120 5487
-rect 12 5429 120 5447
-rect 20 4385 120 5429
-rect 12 4367 120 4385
+rect 70 5447 300 5487
+rect 12 5429 300 5447
+rect 20 4597 300 5429
+rect 20 4557 194 4597
+rect 234 4557 300 4597
+rect 20 4385 300 4557
+rect 12 4367 300 4385
 rect 12 4327 30 4367
-rect 70 4327 120 4367
-rect 12 4309 120 4327
-rect 20 3185 120 4309
-rect 12 3167 120 3185
+rect 70 4327 300 4367
+rect 12 4309 300 4327
+rect 20 3185 300 4309
+rect 12 3167 300 3185
 rect 12 3127 30 3167
-rect 70 3127 120 3167
-rect 12 3109 120 3127
-rect 20 2194 120 3109
+rect 70 3127 300 3167
+rect 12 3109 300 3127
+rect 20 2384 300 3109
+rect 20 2344 194 2384
+rect 234 2344 300 2384
+rect 20 2194 300 2344
+rect 2190 3566 2350 6770
+rect 2190 3526 2250 3566
+rect 2290 3526 2350 3566
 rect 966 2324 1042 2342
 rect 966 2284 984 2324
 rect 1024 2284 1042 2324
 rect 966 2266 1042 2284
 rect 362 2194 438 2202
+rect 2190 2194 2350 3526
 rect 0 2184 2400 2194
 rect 0 2144 380 2184
 rect 420 2144 2400 2184
 rect 0 2134 2400 2144
 rect 362 2126 438 2134
-rect 948 1433 1024 1441
-rect 0 1423 2400 1433
-rect 0 1383 966 1423
-rect 1006 1383 2400 1423
-rect 0 1373 2400 1383
-rect 948 1365 1024 1373
-rect 132 1293 208 1301
-rect 0 1283 2400 1293
-rect 0 1243 150 1283
-rect 190 1243 2400 1283
-rect 0 1233 2400 1243
-rect 132 1225 208 1233
-rect 2156 832 2232 840
-rect 0 822 2400 832
-rect 0 782 2174 822
-rect 2214 782 2400 822
-rect 0 772 2400 782
-rect 2156 764 2232 772
+rect 132 1210 208 1218
+rect 0 1200 2400 1210
+rect 0 1160 150 1200
+rect 190 1160 2400 1200
+rect 0 1150 2400 1160
+rect 132 1142 208 1150
+rect 948 1050 1024 1058
+rect 0 1040 2400 1050
+rect 0 1000 966 1040
+rect 1006 1000 2400 1040
+rect 0 990 2400 1000
+rect 948 982 1024 990
+rect 2164 554 2240 562
+rect 0 544 2400 554
+rect 0 504 2182 544
+rect 2222 504 2400 544
+rect 0 494 2400 504
+rect 2164 486 2240 494
+rect 2042 394 2118 402
+rect 0 384 2400 394
+rect 0 344 2060 384
+rect 2100 344 2400 384
+rect 0 334 2400 344
+rect 2042 326 2118 334
 rect 1862 244 1938 252
 rect 0 234 2400 244
 rect 0 194 1880 234

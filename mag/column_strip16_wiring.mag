@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798053346
+timestamp 1798054586
 << checkpaint >>
 rect -2228 7678 1848 8334
 rect -4130 6868 1848 7678
@@ -76,8 +76,12 @@ rect -2718 4850 -2642 4868
 rect -2718 4810 -2700 4850
 rect -2660 4810 -2642 4850
 rect -2718 4792 -2642 4810
-rect -989 1301 -929 3986
-rect -509 1441 -449 3986
+rect -989 1218 -929 3986
+rect -997 1200 -921 1218
+rect -997 1160 -979 1200
+rect -939 1160 -921 1200
+rect -997 1142 -921 1160
+rect -509 1058 -449 3986
 rect -220 2202 -160 6258
 rect -228 2184 -152 2202
 rect -228 2144 -210 2184
@@ -87,14 +91,10 @@ rect 38822 2184 38898 2202
 rect 38822 2144 38840 2184
 rect 38880 2144 38898 2184
 rect 38822 2126 38898 2144
-rect -517 1423 -441 1441
-rect -517 1383 -499 1423
-rect -459 1383 -441 1423
-rect -517 1365 -441 1383
-rect -997 1283 -921 1301
-rect -997 1243 -979 1283
-rect -939 1243 -921 1283
-rect -997 1225 -921 1243
+rect -517 1040 -441 1058
+rect -517 1000 -499 1040
+rect -459 1000 -441 1040
+rect -517 982 -441 1000
 rect 38622 234 38698 252
 rect 38622 194 38640 234
 rect 38680 194 38698 234
@@ -107,10 +107,10 @@ rect 38822 -132 38898 -114
 << via3 >>
 rect -2112 5620 -2072 5660
 rect -2700 4810 -2660 4850
+rect -979 1160 -939 1200
 rect -210 2144 -170 2184
 rect 38840 2144 38880 2184
-rect -499 1383 -459 1423
-rect -979 1243 -939 1283
+rect -499 1000 -459 1040
 rect 38640 194 38680 234
 << metal4 >>
 rect -2130 5660 -2054 5678
@@ -122,7 +122,7 @@ rect -2718 4810 -2700 4850
 rect -2660 4810 -2642 4850
 rect -2718 4792 -2642 4810
 rect -2710 244 -2650 4792
-rect -2122 832 -2062 5602
+rect -2122 394 -2062 5602
 rect -228 2194 -152 2202
 rect 38822 2194 38898 2202
 rect -228 2184 30 2194
@@ -135,19 +135,19 @@ rect 38880 2144 38898 2184
 rect 38400 2134 38898 2144
 rect -228 2126 -152 2134
 rect 38822 2126 38898 2134
-rect -517 1433 -441 1441
-rect -517 1423 30 1433
-rect -517 1383 -499 1423
-rect -459 1383 30 1423
-rect -517 1373 30 1383
-rect -517 1365 -441 1373
-rect -997 1293 -921 1301
-rect -997 1283 30 1293
-rect -997 1243 -979 1283
-rect -939 1243 30 1283
-rect -997 1233 30 1243
-rect -997 1225 -921 1233
-rect -2122 772 30 832
+rect -997 1210 -921 1218
+rect -997 1200 30 1210
+rect -997 1160 -979 1200
+rect -939 1160 30 1200
+rect -997 1150 30 1160
+rect -997 1142 -921 1150
+rect -517 1050 -441 1058
+rect -517 1040 30 1050
+rect -517 1000 -499 1040
+rect -459 1000 30 1040
+rect -517 990 30 1000
+rect -517 982 -441 990
+rect -2122 334 30 394
 rect 38622 244 38698 252
 rect -2710 184 30 244
 rect 38400 234 38698 244

@@ -36,6 +36,9 @@ namespace eval coitile::sizing::area {
         bottom_margin    {0.30 -}
         hold_gap         {0.77 -}
         band_gap         {0.37 -}
+        tie_space        {0.21 Act.b}
+        switch_stack     {0.30 -}
+        oxide_row        {1.41 TGO.e}
     }
     variable pitch 12.0
 }
@@ -153,6 +156,27 @@ proc coitile::sizing::area::tail_source {sizes {t {}} {overrides {}}} {
         top nwell:VDD bottom nwell:VDD sides nwell:VDD fingers $nf]
 }
 
+# TURNED PARTS
+# A switch turned a quarter has its substrate tap on the left and its n-well
+# on the right, with the N+ tap NW.e1 inside the well edge. Two stand one
+# over the other, apart by the gap their clock lines need, and the top one
+# keeps oxide_row to a P+ ring above, because the thick-oxide markers of the
+# two leaves leave notches under TGO.e at the NW.f1 gap.
+proc coitile::sizing::area::tgate_turned {sizes {t {}}} {
+    set part [tgate $sizes $t]
+    return [dict create cell tgate width [dict get $part height] height [dict get $part width] \
+        top {clock oxide} bottom {clock oxide} sides {ptap nwell:VDD} left ptap right ntie:VDD]
+}
+
+# The tail turned a quarter, its ring NW.e1 inside its well. Beside a turned
+# switch the two wells merge and the N+ ties stand Act.b apart.
+proc coitile::sizing::area::tail_turned {sizes {t {}} {overrides {}}} {
+    set part [tail_source $sizes $t $overrides]
+    if {[dict get $part fingers] != 1} {error "the turned tail is drawn with one finger"}
+    return [dict create cell tail_source width [dict get $part height] height [dict get $part width] \
+        top nwell:VDD bottom nwell:VDD sides nwell:VDD left ntie:VDD right nwell:VDD]
+}
+
 # Two columns of units turned across the slice, each with a dummy at both
 # ends, in a ring inside the pair's own n-well on CS
 proc coitile::sizing::area::input_pair {sizes {t {}} {overrides {}}} {
@@ -185,6 +209,16 @@ proc coitile::sizing::area::cap_array {sizes {t {}} {units 2}} {
 
 # SPACING
 proc coitile::sizing::area::edge_gap {lower upper t} {
+    if {$lower eq "clock" && $upper eq "clock"} {return [value switch_stack $t]}
+    if {$lower eq "clock" || $upper eq "clock"} {return 0.0}
+    if {$lower eq "oxide" || $upper eq "oxide"} {
+        return [expr {"ptap" in [list $lower $upper] ? [value oxide_row $t] : 0.0}]
+    }
+    if {[string match ntie:* $lower] && $lower eq $upper} {
+        return [expr {[value tie_space $t] - 2 * [value well_tie_hv $t]}]
+    }
+    set lower [string map {ntie: nwell:} $lower]
+    set upper [string map {ntie: nwell:} $upper]
     if {$lower eq "ptap" && $upper eq "ptap"} {return 0.0}
     if {$lower eq "ptap" || $upper eq "ptap"} {return [value well_tap_hv $t]}
     if {$lower eq $upper} {return 0.0}
@@ -192,11 +226,12 @@ proc coitile::sizing::area::edge_gap {lower upper t} {
 }
 
 proc coitile::sizing::area::kinds_gap {lower upper t} {
-    set gap 0.0
+    set gaps {}
     foreach a $lower {
-        foreach b $upper {set gap [expr {max($gap, [edge_gap $a $b $t])}]}
+        foreach b $upper {lappend gaps [edge_gap $a $b $t]}
     }
-    return $gap
+    if {[llength $gaps] == 0} {error "area model: a part with no edge kinds"}
+    return [tcl::mathfunc::max {*}$gaps]
 }
 
 # Room between a part and the slice side. Abutting slices keep the
@@ -238,22 +273,24 @@ proc coitile::sizing::area::column_width {column} {
     return [tcl::mathfunc::max {*}[lmap part $column {dict get $part width}]]
 }
 
-proc coitile::sizing::area::column_sides {column} {
-    return [lsort -unique [concat {*}[lmap part $column {dict get $part sides}]]]
+proc coitile::sizing::area::column_sides {column {side {}}} {
+    return [lsort -unique [concat {*}[lmap part $column {
+        expr {$side ne "" && [dict exists $part $side] ? [dict get $part $side] : [dict get $part sides]}
+    }]]]
 }
 
 # Width a row takes across the slice, margins and gaps included
 proc coitile::sizing::area::row_width {row t} {
-    set width [side_margin [column_sides [lindex $row 0]] $t]
+    set width [side_margin [column_sides [lindex $row 0] left] $t]
     set previous {}
     foreach column $row {
         if {$previous ne ""} {
-            set width [expr {$width + [kinds_gap [column_sides $previous] [column_sides $column] $t]}]
+            set width [expr {$width + [kinds_gap [column_sides $previous right] [column_sides $column left] $t]}]
         }
         set width [expr {$width + [column_width $column]}]
         set previous $column
     }
-    return [expr {$width + [side_margin [column_sides [lindex $row end]] $t]}]
+    return [expr {$width + [side_margin [column_sides [lindex $row end] right] $t]}]
 }
 
 proc coitile::sizing::area::row_height {row t} {
@@ -270,7 +307,7 @@ proc coitile::sizing::area::row_gap {lower upper t} {
         set top [dict get [lindex $below end] top]
         foreach above $upper {
             set bottom [dict get [lindex $above 0] bottom]
-            set gap [expr {max($gap, [edge_gap $top $bottom $t] - $slack)}]
+            set gap [expr {max($gap, [kinds_gap $top $bottom $t] - $slack)}]
         }
     }
     return $gap
@@ -310,7 +347,8 @@ proc coitile::sizing::area::cap_stack {sizes t} {
 # Rows of each floor plan. stack is the drawn slice; beside_load_and_tail
 # puts the read switch beside the turned load mirror and the sample switch
 # beside the tail in fingers; beside_tail puts both switches, one over the
-# other, beside the tail in fingers.
+# other, beside the tail in fingers; stacked_beside_tail turns both switches
+# and stacks them beside the turned tail, under the load mirror and the pair.
 proc coitile::sizing::area::plan_rows {plan sizes t {pair {}} {tail {}}} {
     set switch [tgate $sizes $t]
     set pair_part [input_pair $sizes $t $pair]
@@ -326,6 +364,11 @@ proc coitile::sizing::area::plan_rows {plan sizes t {pair {}} {tail {}}} {
         beside_tail {
             return [list [list [list [load_mirror $sizes $t]]] [list [list $pair_part]] \
                 [list [list $switch $switch] [list [tail_source $sizes $t $tail]]]]
+        }
+        stacked_beside_tail {
+            set turned [tgate_turned $sizes $t]
+            return [list [list [list $turned $turned] [list [tail_turned $sizes $t $tail]]] \
+                [list [list [load_mirror $sizes $t]]] [list [list $pair_part]]]
         }
         default {error "no floor plan $plan"}
     }

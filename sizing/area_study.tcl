@@ -11,7 +11,12 @@ candidates {
     C5 {plan beside_tail tail {nf 2} pair {w 6.8 l 1.75 nf 2}}
     C6 {plan beside_tail tail {nf 2} pair {w 6.8 l 1.5 nf 2}}
     C7 {plan beside_tail tail {nf 2} pair {w 6.8 l 1.25 nf 2}}
+    C8 {plan stacked_beside_tail}
+    C9 {plan stacked_beside_tail pair {w 6.8 l 1.5 nf 2}}
 }
+
+# The candidate drawn in tcl/ and mag/
+drawn C8
 
 # ANCHORS
 # Signoff figures of the drawn slice, C0, from the run of doc/column_slice.md

@@ -28,14 +28,14 @@ proc structure {folder args} {
 proc plant {case args} {
     set folder [file join $::work $case]
     file mkdir $folder
-    exec $::python [file join $::root tools plant.py] {*}$args 2>@1
+    exec $::python [file join $::root tests plant.py] {*}$args 2>@1
     return $folder
 }
 
 proc planted {case fault args} {
     set folder [file join $::work $case]
     file mkdir $folder
-    exec $::python [file join $::root tools plant.py] [file join $::built input_pair.gds] \
+    exec $::python [file join $::root tests plant.py] [file join $::built input_pair.gds] \
         [file join $folder input_pair.gds] input_pair $fault {*}$args 2>@1
     return $folder
 }
@@ -107,7 +107,7 @@ test cap-array-three {a synthetic array of three units fails the capacitor check
 proc slice_gap {case gap} {
     set folder [file join $::work $case]
     file mkdir $folder
-    exec $::python [file join $::root tools plant.py] [file join $::built column_slice.gds] \
+    exec $::python [file join $::root tests plant.py] [file join $::built column_slice.gds] \
         [file join $folder column_slice.gds] column_slice well-gap $gap 2>@1
     return $folder
 }

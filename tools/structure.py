@@ -11,6 +11,7 @@ CELLS = {
     "load_mirror": {"ring": "p"},
     "cap_array": {"capacitor": 2},
     "column_slice": {"wells": 1.80},
+    "column_strip16": {"wells": 1.80},
 }
 
 # LAYERS

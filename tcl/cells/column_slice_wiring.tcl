@@ -3,7 +3,8 @@ proc coitile::column_slice_wiring_uses {} {
 }
 
 proc coitile::column_slice_wiring_defaults {} {
-    return [dict create col_x 0.25 spine 0.5 out_x 3.9 vdd_x 9.5 vss_x 2.0]
+    return [dict create col_x 0.25 out_x 3.9 vdd_x 9.5 vss_x 2.0 vbp_x 10.4 shield_vdd_x 11.01 \
+        shield_x1 0.64 shield_x2 1.5 guard_x1 10.95 guard_x2 11.85]
 }
 
 # Every wire of the slice between its leaves, drawn at the offsets of the floor
@@ -41,10 +42,12 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     set switch_x [lindex $at(read_a) 0]
 
     # RAILS AND SPINE
-    foreach y [list $OUT $VDD $SMP $SMPB $VBP $VSS] {
+    set shield_y [dict get $plan shield_y]
+    foreach y [list $OUT $VDD $VBP $shield_y $SMPB $SMP $VSS] {
         paint_box metal4 0 [expr {$y - 0.15}] $pitch [expr {$y + 0.15}]
     }
-    paint_box metal4 [expr {$col_x - 0.15}] $VSS [expr {$spine + 0.1}] $top
+    paint_box metal4 [expr {$col_x - 0.15}] $VSS $shield_x2 $top
+    paint_box metal4 $guard_x1 $VSS [expr {$guard_x2 - 0.1}] $top
 
     # SUPPLIES
     # The switches' substrate taps meet each other and the load's ring at the
@@ -55,26 +58,29 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     paint_box metal1 $tap_x1 [expr {$switch_top - 0.1}] $tap_x2 [expr {$load_bottom + 0.1}]
     stack $vss_x $VSS 1 4
     lassign [dict get $plan tail] tail_x tail_y
-    lassign [oriented_box 90 [cell_box tail_source]] tail_x1 tail_y1 tail_x2 tail_y2
+    lassign [oriented_box 90 [cell_box tail_source]] tail_x1
     set ring_x [expr {$tail_x + $tail_x1 + [rule well_tie_hv]}]
     set ntap_x [lindex [slice_port $plan read tgate VDD] 4]
     foreach y [list [expr {$read_top - 2.0}] [expr {$read_top + 1.5}]] {
         paint_box metal1 [expr {$ntap_x - 0.1}] [expr {$y - 0.15}] [expr {$ring_x + 0.1}] [expr {$y + 0.15}]
     }
     stack $vdd_x $VDD 1 4
+    stack $shield_vdd_x $shield_y 1 4
 
     # SWITCH WELLS
     # The n-wells of the two switches are closed across the gap between them.
     lassign [oriented_box 90 [layer_box tgate nwell]] well_x1 -> well_x2
     set origin_x [lindex [dict get $plan read] 0]
     paint_box nwell [expr {$origin_x + $well_x1}] $read_top [expr {$origin_x + $well_x2}] [expr {$read_top + 0.3}]
-    lassign [dict get $plan tail] tail_x tail_y
-    stack $vdd_x $VDD 1 4
 
     # CLOCKS AND BIAS
     stack [lindex $at(sample_ck) 0] $SMP 2 4
     stack [lindex $at(sample_ckb) 0] $SMPB 2 4
-    stack [expr {[lindex $at(tail_vbp) 4] - 0.19}] $VBP 2 4
+    set vbp_y [dict get $plan vbp_y]
+    stack [expr {[lindex $at(tail_vbp) 4] - 0.19}] $vbp_y 2 3
+    wire metal3 [expr {[lindex $at(tail_vbp) 4] - 0.19}] $vbp_y $vbp_x $vbp_y
+    wire metal3 $vbp_x $vbp_y $vbp_x $VBP
+    stack $vbp_x $VBP 3 4
     set rd_x [lindex $at(read_ck) 0]
     paint_box metal2 [expr {$rd_x - 0.15}] 0 [expr {$rd_x + 0.15}] [expr {$read_top - 1.0}]
     set rdb_x [lindex $at(read_ckb) 0]
@@ -90,6 +96,19 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     stack $switch_x $col_y 1 3
     paint_box metal3 [expr {$col_x - 0.15}] [expr {$col_y - 0.15}] [expr {$col_x + 0.15}] $top
     wire metal3 $col_x $col_y $switch_x $col_y
+
+    # COLUMN BUS SHIELDS
+    # VSS on Metal3 beside COL and along the right side keeps this column's
+    # COL and the next column's off the pair's gate lines over the pair.
+    set shield_bottom [expr {$VSS + 0.5}]
+    paint_box metal3 $shield_x1 $shield_bottom $shield_x2 $top
+    paint_box metal3 $guard_x1 [dict get $plan pair_bottom] $guard_x2 $top
+    foreach y [list [expr {$shield_bottom + 0.5}] [expr {($shield_bottom + $top) / 2.0}] [expr {$top - 0.5}]] {
+        via3 [expr {($shield_x1 + $shield_x2) / 2.0}] $y
+    }
+    foreach y [list [expr {[dict get $plan pair_bottom] + 0.5}] [expr {$top - 0.5}]] {
+        via3 [expr {($guard_x1 + $guard_x2) / 2.0 - 0.05}] $y
+    }
 
     # HELD NODE
     # B of the sample switch rises to the sampling array's landing and on to

@@ -13,7 +13,7 @@ proc coitile::strip_plan {{params {}}} {
     set p [dict merge [column_strip16_wiring_defaults] $params]
     dict with p {}
     set slice [cell_box column_slice]
-    set pitch [expr {[lindex $slice 2] - [lindex $slice 0]}]
+    set pitch [dict get [slice_plan] pitch]
     set left [cell_box edge_left]
     set right [cell_box edge_right]
     set rails [slice_rails]

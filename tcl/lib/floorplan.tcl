@@ -62,13 +62,20 @@ proc coitile::slice_plan {} {
     dict set plan height [expr {$pair_y + [lindex $pair 3]}]
 
     # RAILS
-    # OUT at B of the read switch, VDD on the bottom of the tail's ring, VBP
-    # on the tail's gate line, the clocks on the sample switch's gate lines
-    # and VSS on the bottom of the load's ring. VDD_LOW is the same rail as VDD.
+    # OUT at B of the read switch and VDD on the bottom of the tail's ring.
+    # VBP comes down from the tail's gate to sit between VDD and a second VDD
+    # rail, and both clocks meet the sample switch's gate lines over its A
+    # side, below its held terminals. The clock rails pass over no held-node
+    # metal and stand away from VBP, because their edges would otherwise kick
+    # the held node and the tail's bias. VDD_LOW is the same rail as VDD.
     set vdd_y [expr {$tail_y + [lindex $tail_box 1] + $tap_gap + 0.15}]
+    set sample_bottom [expr {$read_top + $switch_gap}]
     dict set plan rails [dict create \
-        OUT [expr {$margin + 0.15}]  VDD $vdd_y  VBP $tail_y  SMP [expr {$sample_y + 0.2}] \
-        SMPB [expr {$sample_y + 0.9}]  VSS [expr {$load_y + [lindex $load 1] + 0.15}]  VDD_LOW $vdd_y]
+        OUT [expr {$margin + 0.15}]  VDD $vdd_y  VBP [expr {$vdd_y + 0.75}] \
+        SMPB [expr {$sample_bottom + 0.17}]  SMP [expr {$sample_bottom + 0.97}] \
+        VSS [expr {$load_y + [lindex $load 1] + 0.15}]  VDD_LOW $vdd_y]
+    dict set plan shield_y [expr {$vdd_y + 1.55}]
+    dict set plan vbp_y $tail_y
 
     # CAPACITORS
     # The sampling array sits lowest, over the load, with the held node's

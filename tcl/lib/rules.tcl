@@ -46,6 +46,11 @@ proc coitile::via2 {xc yc} {
     paint_box via2 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
 }
 
+proc coitile::via3 {xc yc} {
+    set half [expr {[rule via] / 2.0}]
+    paint_box via3 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
+}
+
 # VIA STACKS
 # Metal n sits on layer metal$n; via$n joins metal$n and metal$n+1. Pads of
 # 0.38 um meet the minimum area of Metal2 to Metal5.

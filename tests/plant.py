@@ -97,18 +97,23 @@ class Planter:
         self.replace("MIM", self.region("MIM").merged() - db.Region(units[0]))
 
 
-    # The largest well (the input pair's) grows upward until it stands gap_um
-    # below the next well above it.
+    # The largest well (the input pair's) grows toward the nearest well above
+    # or below it until it stands gap_um from it.
     def well_gap(self, gap_um):
         wells = sorted(self.region("NWell").merged().each(), key=lambda polygon: -polygon.area())
         pair = wells[0].bbox()
-        above = [polygon.bbox() for polygon in wells[1:]
-                 if polygon.bbox().bottom >= pair.top and polygon.bbox().left < pair.right and polygon.bbox().right > pair.left]
-        if not above:
-            raise SystemExit("plant: no well above the largest one")
-        ceiling = min(box.bottom for box in above)
-        top = ceiling - round(gap_um / self.layout.dbu)
-        self.replace("NWell", self.region("NWell") + db.Region(db.Box(pair.left, pair.top - 1, pair.right, top)))
+        beside = [polygon.bbox() for polygon in wells[1:]
+                  if polygon.bbox().left < pair.right and polygon.bbox().right > pair.left]
+        above = [box.bottom - pair.top for box in beside if box.bottom >= pair.top]
+        below = [pair.bottom - box.top for box in beside if box.top <= pair.bottom]
+        if not above and not below:
+            raise SystemExit("plant: no well above or below the largest one")
+        gap = round(gap_um / self.layout.dbu)
+        if above and (not below or min(above) <= min(below)):
+            grown = db.Box(pair.left, pair.top - 1, pair.right, pair.top + min(above) - gap)
+        else:
+            grown = db.Box(pair.left, pair.bottom - min(below) + gap, pair.right, pair.bottom + 1)
+        self.replace("NWell", self.region("NWell") + db.Region(grown))
 
 
 def synthetic(target, name, units):
