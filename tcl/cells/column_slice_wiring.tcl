@@ -112,8 +112,12 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
 
     # HELD NODE
     # B of the sample switch rises to the sampling array's landing and on to
-    # the pair's INP line, which it meets below the pair's lowest A unit.
-    set held_y [expr {$switch_top - 0.26}]
+    # the pair's INP line, which it meets below the pair's lowest A unit. The
+    # riser leaves B low on its bar, across both dummy gate lines, where the
+    # extracted couplings of SMP and SMPB onto the held node come out within
+    # 0.03 fF of each other. Their difference sets the pedestal with the
+    # strip's own drivers.
+    set held_y [expr {$read_top + 2.2}]
     set held_land [dict get $plan held_land]
     set inp_x [lindex $at(pair_inp) 0]
     set inp_y [expr {$pair_bottom + 5.25}]
