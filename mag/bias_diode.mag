@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055548
+timestamp 1798057482
 << checkpaint >>
 rect -2000 2748 3184 3048
 rect -2742 -2000 3184 2748
@@ -66,7 +66,7 @@ rect 408 -376 418 -336
 rect 458 -376 468 -336
 rect 408 -550 468 -376
 use bias_diode_unit  bias_diode_unit_0
-timestamp 1798055548
+timestamp 1798057482
 transform 1 0 0 0 1 19
 box -592 -543 592 505
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055548
+timestamp 1798057483
 << checkpaint >>
 rect -2232 -2203 2232 2184
 << nwell >>

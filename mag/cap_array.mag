@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1798055548
+timestamp 1798057483
 << checkpaint >>
 rect -1000 -1000 1986 1523
 << metal5 >>
@@ -8,11 +8,11 @@ rect 0 0 60 523
 << metal6 >>
 rect 80 80 906 443
 use cap_unit  cap_unit_0
-timestamp 1798055548
+timestamp 1798057483
 transform 1 0 0 0 1 0
 box 0 0 523 523
 use cap_unit  cap_unit_1
-timestamp 1798055548
+timestamp 1798057483
 transform 1 0 463 0 1 0
 box 0 0 523 523
 << labels >>

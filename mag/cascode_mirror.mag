@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055548
+timestamp 1798057483
 << checkpaint >>
 rect -3056 -2594 3056 2594
 << hvpsubdiff >>
@@ -82,19 +82,19 @@ rect -906 -420 -896 -380
 rect -856 -420 -846 -380
 rect -906 -594 -846 -420
 use cascode_mirror_unit_lower  cascode_mirror_unit_lower_0
-timestamp 1798055548
+timestamp 1798057483
 transform 1 0 -438 0 1 -225
 box -468 -255 468 255
 use cascode_mirror_unit_lower  cascode_mirror_unit_lower_1
-timestamp 1798055548
+timestamp 1798057483
 transform 1 0 438 0 1 -225
 box -468 -255 468 255
 use cascode_mirror_unit_upper  cascode_mirror_unit_upper_0
-timestamp 1798055548
+timestamp 1798057483
 transform 1 0 -438 0 1 225
 box -468 -255 468 255
 use cascode_mirror_unit_upper  cascode_mirror_unit_upper_1
-timestamp 1798055548
+timestamp 1798057483
 transform 1 0 438 0 1 225
 box -468 -255 468 255
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055548
+timestamp 1798057483
 << checkpaint >>
 rect -2400 2200 2400 2274
 rect -2468 -2219 2468 2200

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -2237 -2000 3197 4284
 << nwell >>
@@ -127,27 +127,27 @@ rect 1000 700 1018 740
 rect 1058 700 1076 740
 rect 1000 682 1076 700
 use clock_driver_input_n  clock_driver_input_n_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 299
 box -113 -155 113 155
 use clock_driver_input_p  clock_driver_input_p_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 1161
 box -232 -305 232 343
 use clock_driver_smp_n  clock_driver_smp_n_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 480 0 1 319
 box -113 -135 113 135
 use clock_driver_smp_p  clock_driver_smp_p_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 480 0 1 1081
 box -232 -225 232 263
 use clock_driver_smpb_n  clock_driver_smpb_n_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 960 0 1 319
 box -113 -135 113 135
 use clock_driver_smpb_p  clock_driver_smpb_p_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 960 0 1 1461
 box -232 -605 232 643
 << labels >>

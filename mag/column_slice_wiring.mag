@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -1980 7527 4370 8890
 rect -1988 4194 4370 7527
@@ -23,10 +23,14 @@ rect 140 1832 200 2154
 rect 370 2144 380 2184
 rect 420 2144 430 2184
 rect 370 2134 430 2144
-rect 548 1386 608 1396
-rect 548 1346 558 1386
-rect 598 1346 608 1386
-rect 548 1336 608 1346
+rect 548 1820 608 1830
+rect 548 1780 558 1820
+rect 598 1780 608 1820
+rect 548 1770 608 1780
+rect 548 1450 608 1460
+rect 548 1410 558 1450
+rect 598 1410 608 1450
+rect 548 1400 608 1410
 rect 996 1196 1078 1256
 rect 548 1080 608 1090
 rect 548 1040 558 1080
@@ -55,7 +59,8 @@ rect 598 70 608 110
 rect 548 60 608 70
 << via1 >>
 rect 380 2144 420 2184
-rect 558 1346 598 1386
+rect 558 1780 598 1820
+rect 558 1410 598 1450
 rect 558 1040 598 1080
 rect 558 840 598 880
 rect 2182 504 2222 544
@@ -96,10 +101,14 @@ rect 2016 1987 2034 2027
 rect 742 1977 2034 1987
 rect 742 1969 818 1977
 rect 1958 1969 2034 1977
-rect 540 1386 616 1404
-rect 540 1346 558 1386
-rect 598 1346 616 1386
-rect 540 1328 616 1346
+rect 540 1820 616 1838
+rect 540 1780 558 1820
+rect 598 1780 616 1820
+rect 540 1762 616 1780
+rect 540 1450 616 1468
+rect 540 1410 558 1450
+rect 598 1410 616 1450
+rect 540 1392 616 1410
 rect 132 1200 208 1218
 rect 132 1160 150 1200
 rect 190 1160 208 1200
@@ -151,7 +160,7 @@ rect 380 2144 420 2184
 rect 1976 3364 2016 3404
 rect 760 1987 800 2027
 rect 1976 1987 2016 2027
-rect 558 1346 598 1386
+rect 558 1780 598 1820
 rect 150 1160 190 1200
 rect 558 1040 598 1080
 rect 966 1000 1006 1040
@@ -199,16 +208,16 @@ rect 362 2184 438 2202
 rect 362 2144 380 2184
 rect 420 2144 438 2184
 rect 362 2126 438 2144
-rect 548 1404 608 2274
+rect 548 1838 608 2274
 rect 966 2266 1042 2274
 rect 742 2027 818 2045
 rect 742 1987 760 2027
 rect 800 1987 818 2027
 rect 742 1969 818 1987
-rect 540 1386 616 1404
-rect 540 1346 558 1386
-rect 598 1346 616 1386
-rect 540 1328 616 1346
+rect 540 1820 616 1838
+rect 540 1780 558 1820
+rect 598 1780 616 1820
+rect 540 1762 616 1780
 rect 132 1200 208 1218
 rect 132 1160 150 1200
 rect 190 1160 208 1200

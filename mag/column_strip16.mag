@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -4834 8334 40400 8890
 rect -4834 2368 40898 8334
@@ -65,79 +65,79 @@ rect 0 2134 60 2194
 rect 0 184 60 244
 rect 0 60 60 120
 use column_slice  column_slice_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_1
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 2400 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_2
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 4800 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_3
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 7200 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_4
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 9600 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_5
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 12000 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_6
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 14400 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_7
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 16800 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_8
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 19200 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_9
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 21600 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_10
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 24000 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_11
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 26400 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_12
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 28800 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_13
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 31200 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_14
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 33600 0 1 0
 box 0 0 2400 6890
 use column_slice  column_slice_15
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 36000 0 1 0
 box 0 0 2400 6890
 use column_strip16_wiring  column_strip16_wiring_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 0
 box -2718 -132 38898 6334
 use edge_left  edge_left_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 -2092 0 1 4830
 box -742 -3358 1932 2060
 use edge_right  edge_right_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 38560 0 1 60
 box 0 -184 400 308
 << labels >>

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -2228 7678 1848 8334
 rect -4130 6868 1848 7678

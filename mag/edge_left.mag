@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -2180 2748 3932 4060
 rect -2742 -2674 3932 2748
@@ -34,15 +34,15 @@ rect 408 -550 468 -540
 rect 1103 -1134 1163 -844
 rect 1583 -1134 1643 -844
 use bias_diode  bias_diode_0
-timestamp 1798055548
+timestamp 1798057482
 transform 1 0 0 0 1 0
 box -742 -674 742 748
 use cascode_mirror  cascode_mirror_0
-timestamp 1798055548
+timestamp 1798057483
 transform 1 0 876 0 1 1466
 box -1056 -594 1056 594
 use clock_driver  clock_driver_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 575 0 1 -3358
 box -237 0 1197 2284
 << labels >>

@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -1000 -1092 1200 1154
 << nwell >>

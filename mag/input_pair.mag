@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -2000 2532 2784 2648
 rect -2604 -4912 3124 2532
@@ -244,51 +244,51 @@ rect 110 -2460 410 -2420
 rect 450 -2460 460 -2420
 rect 60 -2470 460 -2460
 use input_pair_unit_left  input_pair_unit_left_0
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 -19 -1 0 0
 box -392 -305 392 343
 use input_pair_unit_left  input_pair_unit_left_1
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 -19 -1 0 -476
 box -392 -305 392 343
 use input_pair_unit_left  input_pair_unit_left_2
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 -19 -1 0 -952
 box -392 -305 392 343
 use input_pair_unit_left  input_pair_unit_left_3
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 -19 -1 0 -1428
 box -392 -305 392 343
 use input_pair_unit_left  input_pair_unit_left_4
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 -19 -1 0 -1904
 box -392 -305 392 343
 use input_pair_unit_left  input_pair_unit_left_5
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 -19 -1 0 -2380
 box -392 -305 392 343
 use input_pair_unit_right  input_pair_unit_right_0
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 539 -1 0 0
 box -392 -343 392 305
 use input_pair_unit_right  input_pair_unit_right_1
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 539 -1 0 -476
 box -392 -343 392 305
 use input_pair_unit_right  input_pair_unit_right_2
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 539 -1 0 -952
 box -392 -343 392 305
 use input_pair_unit_right  input_pair_unit_right_3
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 539 -1 0 -1428
 box -392 -343 392 305
 use input_pair_unit_right  input_pair_unit_right_4
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 539 -1 0 -1904
 box -392 -343 392 305
 use input_pair_unit_right  input_pair_unit_right_5
-timestamp 1798055549
+timestamp 1798057483
 transform 0 1 539 -1 0 -2380
 box -392 -343 392 305
 << labels >>

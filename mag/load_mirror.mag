@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -3018 2510 3018 2594
 rect -3018 -2000 3736 2510
@@ -86,11 +86,11 @@ rect 808 -420 818 -380
 rect 858 -420 868 -380
 rect 808 -594 868 -420
 use load_mirror_unit_lower  load_mirror_unit_lower_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 -225
 box -868 -255 868 255
 use load_mirror_unit_upper  load_mirror_unit_upper_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 225
 box -868 -255 868 255
 << labels >>

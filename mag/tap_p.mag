@@ -1,6 +1,6 @@
 magic
 tech ihp-sg13g2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -1000 -1000 2200 1030
 << hvpsubdiff >>

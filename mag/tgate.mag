@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -2237 -2622 2629 2378
 << nwell >>
@@ -80,19 +80,19 @@ rect 476 -474 486 -434
 rect 426 -484 486 -474
 rect -237 -622 366 -562
 use tgate_dummy_n  tgate_dummy_n_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 456 0 1 -387
 box -119 -77 119 77
 use tgate_dummy_p  tgate_dummy_p_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 336 0 1 19
 box -238 -173 238 135
 use tgate_main_n  tgate_main_n_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 -387
 box -113 -115 113 115
 use tgate_main_p  tgate_main_p_0
-timestamp 1798055549
+timestamp 1798057483
 transform 1 0 0 0 1 19
 box -232 -203 232 165
 << labels >>

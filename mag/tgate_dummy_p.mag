@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798055549
+timestamp 1798057483
 << checkpaint >>
 rect -2238 -2173 2238 2154
 << nwell >>

@@ -112,12 +112,14 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
 
     # HELD NODE
     # B of the sample switch rises to the sampling array's landing and on to
-    # the pair's INP line, which it meets below the pair's lowest A unit. The
-    # riser leaves B low on its bar, across both dummy gate lines, where the
-    # extracted couplings of SMP and SMPB onto the held node come out within
-    # 0.03 fF of each other. Their difference sets the pedestal with the
-    # strip's own drivers.
-    set held_y [expr {$read_top + 2.2}]
+    # the pair's INP line, which it meets below the pair's lowest A unit. A
+    # second Metal2 pad on B, between the dummies' gate lines, is placed where
+    # the extracted couplings of SMPB and SMP onto the held node come out
+    # about 0.02 fF apart. Their difference sets the pedestal, the SMPB lag of
+    # the strip's drivers pushes it the other way, and this balance keeps both
+    # the pedestal at 1.25 V and the driven pedestal inside their rows.
+    set held_y [expr {$switch_top - 0.26}]
+    stack $switch_x [expr {$read_top + 2.52}] 1 2
     set held_land [dict get $plan held_land]
     set inp_x [lindex $at(pair_inp) 0]
     set inp_y [expr {$pair_bottom + 5.25}]
