@@ -13,50 +13,81 @@ the extracted strip.
 
 ## Floor plan
 
-The tiler (tcl/cells/column_slice.tcl) places the leaves at the offsets of
-coitile::slice_plan (tcl/lib/floorplan.tcl) and a wiring cell drawn from the
-same plan (tcl/cells/column_slice_wiring.tcl). The offsets come from the drawn
-leaves and the rule values, so a change of one leaf moves every row above it.
-Rows from the bottom, from `make mag` on this revision:
+The tiler (tcl/cells/column_slice.tcl) places the leaves at the offsets and
+orientations of coitile::slice_plan (tcl/lib/floorplan.tcl) and a wiring cell
+drawn from the same plan (tcl/cells/column_slice_wiring.tcl). The offsets come
+from the drawn leaves and the rule values, so a change of one leaf moves every
+row above it. This is candidate C8 of the area study (doc/area.md). Rows from
+the bottom, from `make mag` on this revision:
 
-| Part | Cell | x (um) | y (um) | Width (um) | Height (um) | Area (um2) |
+| Part | Cell | Orientation | x (um) | y (um) | Width (um) | Height (um) |
 |---|---|---|---|---|---|---|
-| read switch | tgate | 6.97 to 11.30 | 0.30 to 5.30 | 4.33 | 5.00 | 21.7 |
-| load mirror | load_mirror | 0.36 to 10.54 | 5.92 to 11.86 | 10.18 | 5.94 | 60.5 |
-| input pair | input_pair | 2.88 to 11.52 | 12.48 to 29.70 | 8.64 | 17.22 | 148.8 |
-| tail | tail_source | 4.29 to 11.71 | 31.50 to 38.61 | 7.42 | 7.11 | 52.8 |
-| sample switch | tgate | 0.70 to 5.03 | 39.23 to 44.23 | 4.33 | 5.00 | 21.7 |
-| sampling capacitor | cap_array | 1.90 to 11.76 | 24.30 to 29.53 | 9.86 | 5.23 | over the pair |
-| band-limiting capacitors | 2 x cap_array | 1.90 to 11.76 | 12.70 to 23.53 | 9.86 | 2 x 5.23 | over the pair |
+| read switch | tgate | turned, B at the bottom | 0.70 to 5.70 | 0.30 to 4.63 | 5.00 | 4.33 |
+| sample switch | tgate | turned and flipped, B at the top | 0.70 to 5.70 | 4.93 to 9.26 | 5.00 | 4.33 |
+| tail | tail_source | turned | 4.67 to 11.78 | 0.30 to 7.72 | 7.11 | 7.42 |
+| load mirror | load_mirror | as drawn | 0.70 to 10.88 | 10.67 to 16.61 | 10.18 | 5.94 |
+| input pair | input_pair | as drawn | 3.22 to 11.86 | 17.23 to 34.45 | 8.64 | 17.22 |
+| sampling capacitor | cap_array | | 1.90 to 11.76 | 13.12 to 18.35 | 9.86 | 5.23 |
+| band-limiting capacitors | 2 x cap_array | | 1.90 to 11.76 | 19.12 to 29.95 | 9.86 | 2 x 5.23 |
 
-The slice is 12 by 44.23 um, 530.76 um2 (signoff's area figure, which
+The slice is 12 by 34.45 um, 413.4 um2 (signoff's area figure, which
 tools/footprint.tcl compares with the tiler's own box after every sign-off
-run). The gaps between rows are rule values: 0.62 um from an n-well to a P+
-tap (NW.f1) and 1.8 um between the pair's well on CS and the tail's well on
-VDD (NW.b1). The kit's deck, as signoff runs it, traces well nets through
-transistor channels and so never sees the second one, so tools/structure.py
-checks it on the slice with the channels cut. Every hv leaf keeps its
-thick-oxide marker 0.43 um inside the slice sides, so that neighbouring
-slices stand the 0.86 um of TGO.e apart.
+run). Both switches are turned a quarter, so that their substrate taps face
+the left side and their n-wells the tail. The n-wells of the two switches
+and the tail are all on VDD and merge, and the tail's N+ ring stands one
+diffusion space (0.21 um) beside the switches' N+ taps, which it ties on
+Metal1. The load mirror's ring stands 1.41 um above the switches instead of
+the 0.62 um of NW.f1. At any smaller gap the thick-oxide markers that GDS
+output joins across the two leaves leave notches under TGO.e (0.86 um), which
+the kit's maximal deck finds. The pair's well on CS stands 0.62 um above the
+load's ring, and 3.36 um from the pair wells of the neighbouring slices. The
+kit's deck, as signoff runs it, traces well nets through transistor channels
+and so sees all these wells as one net, so tools/structure.py checks NW.b1
+with the channels cut on the slice and on the strip.
 
-The three capacitor arrays lie over the pair and the load on Metal5 to
+The three capacitor arrays lie over the load and the pair on Metal5 to
 TopMetal1. Their bottom plates are VSS and shield the held node from the
-wiring below. Each top plate leaves its array on TopMetal1 to a TopVia1
-landing beyond the MIM (the held node in the well gap above the pair, the
-buffer output over the load) and comes down a via stack.
+wiring below. The sampling array sits lowest, with its TopVia1 landing on
+the held node below it, clear of the VSS rail. The band-limiting arrays lie
+over the pair and land on the pair's INN line above them.
 
 ## Wiring
 
 | Net | Route |
 |---|---|
-| COL | Metal3 from the top edge at x = 0.85 um to A of the sample switch |
-| held node | B of the sample switch, Metal3 down over the tail to INP of the pair, and the sampling capacitor |
-| CS | Metal2 through the well gap from the tail drain to the pair |
+| COL | Metal3 from the top edge at x = 0.25 um down the left side, under a VSS spine on Metal4, to A of the sample switch |
+| held node | B of the sample switch, Metal3 up past the load to the sampling array's landing and to INP of the pair below its lowest A unit |
+| CS | Metal3 from the tail's drain line, past the load, to the pair's CS line below its drain joins |
 | DP, DN | Metal2 from the pair to the load mirror |
-| buffer output | load D2 on Metal3, strapped to INN of the pair at its bottom and to A of the read switch, and the two band-limiting arrays |
-| VDD, VSS | Metal4 rails, joined by Metal3 spines at x = 11.8 um (VDD) and 0.5 um (VSS) |
+| buffer output | load D2 on Metal3, INN of the pair on Metal2 down beside the load, both joined on a Metal2 link under the load that reaches A of the read switch on Metal3, and the two band-limiting arrays |
+| VDD, VSS | Metal4 rails. VDD is tied on the tail's ring, which the switches' N+ taps meet. VSS is tied on the load's ring, which the switches' substrate taps meet on Metal1 |
 | SMP, SMPB, VBP, OUT | Metal4 rails across the pitch, so that slices abut without routing |
 | RD, RDB | Metal2 and Metal3 from the bottom edge to the read switch |
+| shields | VSS on Metal3 beside COL and along the right side over the pair, and a second VDD rail between VBP and the clocks |
+
+The rails, from the bottom, are OUT (0.45 um), VDD (1.07 um), VBP
+(1.82 um), the second VDD rail (2.62 um), SMPB (5.10 um), SMP (5.90 um) and
+VSS (10.82 um). Both clock rails meet the sample switch's gate lines over its
+A side, below the metal of the held node, and stand away from VBP. In a first
+drawing VBP lay 1.5 um from SMP with nothing between, the extracted
+coupling from SMP to VBP was 0.33 fF a slice against 0.01 fF in C0, and the
+pedestal through the strip's drivers came to 8.3 mV at ff_cold.
+
+COL runs the height of the slice, and the extractor takes side coupling
+within 8 um (sidehalo of the kit's extraction deck). Without the Metal3
+shields COL coupled 0.31 fF to the held node, mostly to the pair's INP line,
+and the next column's COL as much from the right, and the coupling row read
+0.0056 V/V at ff_cold against 0.005. With the shields the extracted
+coupling is 0.21 fF.
+
+The pedestal is set by the difference of the couplings from SMPB and SMP
+onto the held node, because the two phases switch in opposite directions.
+The held node carries a second Metal2 pad on B of the sample switch,
+between the gate lines of its two dummies, at the height where SMPB couples
+0.235 fF and SMP 0.215 fF. With SMP 0.071 fF below SMPB, the pedestal at
+1.25 V was near zero but the driven pedestal reached 6.2 mV, because the
+drivers' SMPB lags SMP. With SMP 0.028 fF above SMPB the driven pedestal was
+within 2.6 mV but the pedestal at 1.25 V reached -5.6 mV.
 
 ## Strip
 
@@ -65,16 +96,17 @@ first and edge_right (a well tie and a substrate tie) 0.8 um right of the
 last, with a wiring cell that brings VBP, VDD, VSS and the two clock phases
 of edge_left to the Metal4 rails. edge_left holds the bias branch at its top
 and the sample clock drivers below it. It is 13.37 by 27.09 um in the tiler's
-drawing (377.3 um2 by signoff's figure) and reaches from 17.14 um to the top
-of the strip. The strip's box is 208.97 by 44.23 um, and signoff's area
-figure is 9311.2 um2, because the thick-oxide marker of the edge cells
+drawing (377.3 um2 by signoff's figure) and reaches from 7.36 um to the top
+of the strip. The strip's box is 208.97 by 35.11 um (from -0.66 um, where
+edge_right's substrate tie ends, to 34.45 um), and signoff's area
+figure is 7453.1 um2, because the thick-oxide marker of the edge cells
 reaches past their drawn edges.
 
 | Port | Direction | Place | Description |
 |---|---|---|---|
 | COL[15:0] | input | top edge of each slice | column buses |
 | OUT | output | Metal4 rail, left end | output bus |
-| SMP | input | edge_left, Metal2 at y = 17.14 um | sample clock, high while the slices track |
+| SMP | input | edge_left, Metal2 at y = 7.36 um | sample clock, high while the slices track |
 | RD[15:0], RDB[15:0] | input | bottom edge of each slice | read select of each column and its complement |
 | IBIAS | input | edge_left, Metal2 at the top edge | 1 uA reference current |
 | VDD, VSS | supply | Metal4 rails, left end | 3.3 V and ground |
@@ -90,11 +122,12 @@ tiled layout. They share no code with the tiler.
 
 ## Area
 
-The pair and its 1.8 um well gap take 19 of the 44.23 um. The bottom row
-leaves 6.97 um beside the read switch empty, and the top row 6.97 um beside
-the sample switch. A narrower load mirror (its two 8 um gates along y) beside
-the read switch would save about 5 um of height, near 60 um2 a column. We
-have not drawn it.
+The first slice (C0) stacked its five rows to 44.23 um (530.8 um2), with
+about 7 um of each switch row empty. The area study in doc/area.md compares
+the floor plans, and this slice is its candidate C8, 413.4 um2, which meets
+the 420 um2 row area_target. The hand analysis there picks C9, the same
+floor plan with a pair of two 3.4/1.5 um fingers, at 332.3 um2. C9 is not
+drawn in this revision.
 
 ## Sample clock drivers
 
