@@ -542,7 +542,13 @@ dict for {name result} $results {
 if {[llength $failing] > 0} {lappend lines "These candidates do not pass:" "" {*}$failing ""}
 lappend lines [format "The hand analysis picks %s, %.2f um high and %.1f um2, the least area of those that pass. The runner-up is %s, %.2f um high and %.1f um2." \
     $chosen [dict get $chosen_shape height] [dict get $chosen_shape area] $runner_up [dict get $runner_shape height] [dict get $runner_shape area]]
-lappend lines "" "The signoff lines come from sizing/area_signoff.csv, which lists the worst figure of each row by candidate and run. The drawn slice's figures are those of doc/column_slice.md. The chosen candidate and the runner-up need their own extracted slice, and their lines stay empty until a run on it is entered in the file."
+lappend lines "" "The signoff lines come from sizing/area_signoff.csv, which lists the worst figure of each row by candidate and run. C0's figures are those of its last run, and $drawn_name's are those of doc/column_slice.md."
+set hand_refused [expr {![dict get $results $drawn_name pass]}]
+if {$drawn_name ni [list $chosen $runner_up]} {
+    lappend lines "" [format "The slice drawn in this revision is %s, not the hand pick. It keeps every device size of C0, so its hand figures are C0's signoff figures, and %s" $drawn_name \
+        [expr {$hand_refused ? "the hand rule refuses it, as listed above. Signoff on its extracted slice meets every binding row, noise included, so it stands as the drawn candidate." : "it passes the hand rule."}]]
+    lappend lines "" "$chosen and $runner_up change the pair to two fingers and are not drawn yet, so their signoff lines stay empty. They are the next step for the 360 um2 stretch target."
+}
 
 set handle [open $out_path w]
 puts $handle [join $lines \n]

@@ -33,14 +33,13 @@ proc coitile::slice_plan {} {
     dict set plan sample [list $switch_x $sample_y 90v]
 
     # TAIL
-    # The tail is turned so that it fits the pitch beside the switches. Its
-    # n-well merges with theirs on VDD, and its N+ ring stands one diffusion
-    # space beside their N+ taps. It sits at the bottom, where its
+    # The tail is turned so that it fits the pitch beside the switches, and
+    # keeps 0.22 um to the right side. At the drawn size its n-well then
+    # merges with the switches' on VDD, and its N+ ring stands one diffusion
+    # space (0.21 um) beside their N+ taps. It sits at the bottom, where its
     # thick-oxide marker lines up with the read switch's and leaves no notch.
-    lassign [port_box tgate VDD] -> tap_y1 -> tap_y2
     set tail_box [oriented_box 90 $tail]
-    set tail_x [expr {$switch_x + $tap_y2 + 0.21 - $tap_gap - [lindex $tail_box 0]}]
-    set tail_height [expr {[lindex $tail_box 3] - [lindex $tail_box 1]}]
+    set tail_x [expr {$pitch - 0.22 - [lindex $tail_box 2]}]
     set tail_y [expr {$margin - [lindex $tail_box 1]}]
     dict set plan tail [list $tail_x $tail_y 90]
 

@@ -173,14 +173,14 @@ the 5 mV of the pedestal_driven row.
 benches/pedestal_driven.sp runs the extracted column_strip16 from an ideal
 1 ns SMP at the strip's port, with the column bus on column 15 and the other
 columns at 1.25 V with RD open. It takes the skew on the strip's rails.
-The figures are from `signoff run signoff/slice.toml` on commit 97207c0.
+The figures are from `signoff run signoff/slice.toml` on commit 8d3e9d8.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| skew_ns | clock_skew | 0 to 0.5 ns | 0.228 | 0.295 | 0.166 |
-| driven_max_mv | pedestal_driven | 5 mV max | 1.59 | 1.77 | 1.39 |
-| low_mv (0.5 V) | | | -1.59 | -1.77 | -0.83 |
-| high_mv (2.0 V) | | | +0.89 | +0.47 | +1.39 |
+| skew_ns | clock_skew | 0 to 0.5 ns | 0.219 | 0.272 | 0.156 |
+| driven_max_mv | pedestal_driven | 5 mV max | 2.90 | 2.77 | 3.75 |
+| low_mv (0.5 V) | | | +0.21 | -0.22 | +0.97 |
+| high_mv (2.0 V) | | | +2.90 | +2.77 | +3.75 |
 
 Both sample edges of a run give the same skew within 2 ps. The bench takes
 the worse edge as the one nearer an end of the window and prints the
@@ -208,20 +208,18 @@ carries the pedestal through the drivers, the coupling of every COL move
 onto the held nodes, the previous column's level on OUT, and the clock
 rails' kick into all sixteen columns at once.
 
-From `signoff run signoff/slice.toml` on commit 97207c0
-(build/signoff/slice/spec/values.csv), which took 103 s of one thread at tt:
+From `signoff run signoff/slice.toml` on commit 8d3e9d8
+(build/signoff/slice/spec/values.csv):
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain_error_pct | strip_gain_error | 1.0% max | 0.67 | 0.58 | 0.75 |
-| offset_mv | strip_offset | 20 mV max | 5.92 | 4.84 | 8.15 |
-| worst column for gain | | | 15 | 15 | 15 |
-| worst column for offset | | | 0 | 15 | 0 |
+| gain_error_pct | strip_gain_error | 1.0% max | 0.83 | 0.70 | 0.98 |
+| offset_mv | strip_offset | 20 mV max | 9.99 | 8.24 | 12.72 |
 
-Column 15 is the far end of the clock rails from edge_left. Its gain error
-at tt is 0.22% above the 0.45% of the gain row on a single slice, whose
-SMPB switches with SMP from ideal sources. We have not separated the shares
-of the drivers' skew, the COL sources and the shared OUT in that difference.
+The strip gain error at ff_cold keeps 2% of its limit. On C0 (commit
+97207c0) it was 0.75% there, and the COL coupling of this floor plan (below)
+accounts for most of the rise. We have not separated the shares of the
+drivers' skew, the COL sources and the shared OUT.
 
 ## Benches
 
@@ -296,50 +294,50 @@ SR tau, instead. The hand model in sizing/settling.tcl uses the same form.
 
 ## Measured figures
 
-From `signoff run signoff/slice.toml` in `.ci/run` on a clean clone of
-commit 5ddabbd, pinned to two cores (build/signoff/slice/spec/values.csv).
+From `signoff run signoff/slice.toml` on commit 8d3e9d8 (build/signoff/slice/spec/values.csv).
 Crossings run the settling, gain and noise benches over the whole 0.5 to
 2.0 V range.
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| settling | Settling (ns) | 1000 max | 464 | 497 | 433 |
+| settling | Settling (ns) | 1000 max | 472 | 505 | 441 |
 | supply_current | Supply current (uA) | 2.0 max | 1.001 | 1.001 | 1.002 |
 | tail_current | Tail current (uA) | 0.5 to 2.0 | 1.001 | 1.001 | 1.002 |
-| gain_error | Gain error (%) | 1.0 max | 0.45 | 0.40 | 0.54 |
-| gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.46 | 0.41 | 0.54 |
-| offset_late_read | Offset, late read (mV) | 20 max | 7.55 | 6.83 | 7.10 |
-| noise | Noise (uV rms) | 500 max | 425 | 459 | 383 |
-| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 4.59 | 4.71 | 4.09 |
-| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -4.61 | -4.41 | -4.44 |
-| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.039 | 0.814 | 0.089 |
-| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.186 | +0.209 | +0.137 |
-| coupling | COL coupling (V/V) | 0.005 max | 0.0025 | 0.0023 | 0.0028 |
+| gain_error | Gain error (%) | 1.0 max | 0.53 | 0.49 | 0.60 |
+| gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.54 | 0.50 | 0.60 |
+| offset_late_read | Offset, late read (mV) | 20 max | 6.26 | 5.79 | 6.56 |
+| noise | Noise (uV rms) | 500 max | 423 | 458 | 381 |
+| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 3.93 | 3.82 | 3.81 |
+| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -3.00 | -2.70 | -3.12 |
+| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.018 | 0.800 | 0.093 |
+| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.287 | +0.282 | +0.269 |
+| coupling | COL coupling (V/V) | 0.005 max | 0.0034 | 0.0032 | 0.0037 |
 | supply_current_held | Supply current over a hold (uA) | 2.0 max | 1.001 | 1.001 | 1.002 |
-| settling_linear | Linear time constant (ns) | 201 max | 41.1 | 49.8 | 32.9 |
-| settling_slew | Slew rate (V/us) | 1.5 min | 3.53 | 3.39 | 3.68 |
+| settling_linear | Linear time constant (ns) | 201 max | 41.7 | 50.5 | 33.4 |
+| settling_slew | Slew rate (V/us) | 1.5 min | 3.46 | 3.33 | 3.60 |
 | gain_error_track | Track-mode gain error (%) | -1.0 to 1.0 | -0.130 | -0.140 | -0.118 |
 | noise_static | Switch into array, .noise (uV rms) | 500 max (stretch) | 280 | 293 | 258 |
 | noise_random | Switch into array, random source (uV rms) | 500 max (stretch) | 275 | 283 | 253 |
-| droop_hold | Droop from the holding current (mV) | 1.0 max (stretch) | 0.044 | 0.828 | 0.087 |
+| droop_hold | Droop from the holding current (mV) | 1.0 max (stretch) | 0.021 | 0.812 | 0.086 |
 
 | Crossing | Row | Limit | Figure |
 |---|---|---|---|
-| ss, -40 C, 2.97 V | settling_ss_cold_low | 1000 ns max | 470 ns |
-| ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.38% |
-| ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 465 ns |
-| ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.42% |
-| ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low | 500 uV max | 496.9 uV |
+| ss, -40 C, 2.97 V | settling_ss_cold_low | 1000 ns max | 478 ns |
+| ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.47% |
+| ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 473 ns |
+| ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.55% |
+| ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low | 500 uV max | 494.3 uV |
 
 The pedestal misses the 2 mV stretch row at every corner and is worst at
 0.5 V. The dummies were sized on the schematic bench of doc/pedestal.md, with
-an ideal source on A, where the worst case was 3.0 mV and 0.5 V gave +0.4 mV
-at tt. The extracted slice sees the column bus on A and 0.24 fF from SMP and
-0.21 fF from SMPB to the held node in its wiring. We have not separated the
-shares of the two. The COL coupling of
-0.0023 to 0.0028 V/V agrees with the 0.15 fF that the plan's probe found
-from COL to the held node against about 57 fF on the node. It costs about
-0.5% of the 1% gain error, so the gain rows keep about half their limit.
+an ideal source on A, where the worst case was 3.0 mV. The extracted slice
+sees the column bus on A and 0.215 fF from SMP and 0.235 fF from SMPB to the
+held node in its wiring, balanced as described under Wiring. The COL
+coupling of 0.0032 to 0.0037 V/V, against 0.0023 to 0.0028 V/V on C0, comes
+from the 0.21 fF that the extraction finds from COL to the held node (0.15 fF
+on C0), most of it along the 29 um of COL beside the pair. It costs about
+In the gain confirmation it enters as 2 x 100% x the coupling, 0.7
+percentage points of the gain error at ff_cold.
 
 ## Offset
 
@@ -347,13 +345,15 @@ The offset rows come from 40 mismatch samples at tt, with signoff's fixed
 seeds. Each sample of the offset bench holds 1.25 V and then moves COL, so
 the held output carries the pair and load mismatch, the pedestal and the COL
 coupling. Over the 40 samples the held output less input
-(COL moving up) has a mean of -3.34 mV and a sigma of 2.49 mV, so the offset row
-reads 4.1 mV for the mean plus 3 sigma and -10.8 mV for the mean less 3 sigma,
+(COL moving up) has a mean of -0.28 mV and a sigma of 2.23 mV, so the offset row
+reads 6.4 mV for the mean plus 3 sigma and -7.0 mV for the mean less 3 sigma,
 against 20 mV. With COL moving down the held output sits 1.5 V times the
 coupling lower, and offset_each, the worse of the two directions in each
-sample, reaches 12.00 mV in its worst sample. The track-mode offset on the
-same seeds has a mean of -0.62 mV and a sigma of 2.52 mV, so the pedestal and the
-coupling move the mean by about -2.7 mV and leave the spread alone.
+sample, reaches 10.67 mV in its worst sample. The track-mode offset on the
+same seeds has a mean of +0.16 mV and a sigma of 2.21 mV, so the pedestal and the
+coupling move the mean by about -0.4 mV and leave the spread alone.
+These are from signoff run signoff/slice.toml on commit 8d3e9d8, whose offset
+transient prints every 20 ns (doc/ci.md).
 
 The per-sample confirmation adds the track-mode offset on the same seed, the
 pedestal at 1.25 V and 0.75 V of COL step times the coupling. It agrees
@@ -390,19 +390,20 @@ power. Both halves need care on this slice.
 
 | Corner | R_on (kohm) | Held node (uV) | Hold gain | kT/C at OUT (uV) | Buffer (uV) | Total (uV) |
 |---|---|---|---|---|---|---|
-| tt | 4.19 | 200.1 | 1.445 | 289.1 | 310.9 | 424.6 |
-| ss_hot | 5.81 | 216.6 | 1.405 | 304.4 | 344.2 | 459.5 |
-| ff_cold | 2.82 | 178.1 | 1.493 | 265.8 | 276.2 | 383.4 |
-| ff, 85 C, 2.97 V | 5.68 | 227.4 | 1.485 | 337.6 | 364.5 | 496.9 |
+| tt | 4.19 | 198.6 | 1.453 | 288.7 | 308.8 | 422.8 |
+| ss_hot | 5.81 | 215.1 | 1.414 | 304.2 | 342.0 | 457.7 |
+| ff_cold | 2.82 | 176.5 | 1.501 | 265.0 | 274.2 | 381.3 |
+| ff, 85 C, 2.97 V | 5.68 | 225.7 | 1.493 | 336.9 | 361.8 | 494.3 |
 
-From the same run as the table above (build/signoff/slice/spec/noise/).
+From the same run as the table above (build/signoff/slice/spec/noise/), on
+commit 8d3e9d8.
 
 The noise_floating row of the plan measured the same figure as noise once
 the buffer's .noise is taken with the floating node, so the two rows are one
 (doc/design_review.rst, R9).
 
 Noise is the row with the least margin. At the crossing ff, 85 C and 2.97 V
-with fast passives it is 496.9 uV against 500 uV. The crossing ss, 85 C and
+with fast passives it is 494.3 uV against 500 uV (496.9 uV on C0). The crossing ss, 85 C and
 3.3 V with fast passives cannot be set as a row, because a row can move the
 temperature and supply of a corner but not its passives. It was run outside
 CI on commit 22c5aa8 with an extra corner in a scratch configuration:
@@ -448,7 +449,7 @@ The droop bench holds 0.5 V and 2.0 V for 100 us with COL at the other end
 and reads OUT at both ends of the hold. At 0.5 V the held node leaks up at
 every corner, toward COL 1.5 V above it. At 2.0 V it leaks up at ss_hot and
 slightly down at tt and ff_cold. The stretch row is met at every
-corner, by the least margin at ss_hot (0.81 mV against 1 mV). The confirming
+corner, by the least margin at ss_hot (0.80 mV against 1 mV). The confirming
 bench holds the node at the same levels from a source and divides its current
 times 100 us by the node's capacitance, which the same source gives at 10 kHz
 (55 to 66 fF over the corners, the array with the gate and wiring). The two agree
