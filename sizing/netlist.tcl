@@ -181,6 +181,35 @@ proc coitile::netlist::bus_segment {table} {
         ".ends"]
 }
 
+proc coitile::netlist::bitcell_8t {table} {
+    set down [entry $table bitcell_pull_down]
+    set up [entry $table bitcell_pull_up]
+    set access [entry $table bitcell_access]
+    set read [entry $table bitcell_read]
+    return [list ".subckt bitcell_8t WWL RWL WBL WBLB RBL VDD VSS" \
+        [device XPUA Q QB VDD VDD $up] \
+        [device XPDA Q QB VSS VSS $down] \
+        [device XPUB QB Q VDD VDD $up] \
+        [device XPDB QB Q VSS VSS $down] \
+        [device XACA WBL WWL Q VSS $access] \
+        [device XACB WBLB WWL QB VSS $access] \
+        [device XRDL MID QB VSS VSS $read] \
+        [device XRDU RBL RWL MID VSS $read] \
+        ".ends"]
+}
+
+# Two words of two bits
+proc coitile::netlist::bitcell_tile2x2 {table} {
+    set lines [list ".subckt bitcell_tile2x2 WWL0 WWL1 RWL0 RWL1 WBL0 WBLB0 RBL0 WBL1 WBLB1 RBL1 VDD VSS"]
+    foreach word {0 1} {
+        foreach bit {0 1} {
+            lappend lines "XC$word$bit WWL$word RWL$word WBL$bit WBLB$bit RBL$bit VDD VSS bitcell_8t"
+        }
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
 proc coitile::netlist::write {cell table_path out_path} {
     set table [read_table $table_path]
     if {[info commands ::coitile::netlist::$cell] eq "" || $cell in {read_table um device entry write capacitor}} {

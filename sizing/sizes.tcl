@@ -132,3 +132,34 @@ driver_smpb_p {
     l 0.4
     nf 1
 }
+
+# 8T bitcell. Every device is 0.3 um wide, the width of a diffusion under one
+# contact, so that each row of the cell is a straight strip. Reads never touch
+# the latch, so the cell ratio is 1 (doc/bitcell.md).
+bitcell_pull_down {
+    model sg13_lv_nmos
+    w 0.3
+    l 0.13
+    nf 1
+}
+
+bitcell_pull_up {
+    model sg13_lv_pmos
+    w 0.3
+    l 0.13
+    nf 1
+}
+
+bitcell_access {
+    model sg13_lv_nmos
+    w 0.3
+    l 0.13
+    nf 1
+}
+
+bitcell_read {
+    model sg13_lv_nmos
+    w 0.3
+    l 0.13
+    nf 1
+}
