@@ -159,16 +159,18 @@ tapcheck: $(DEVICELESS:%=build/schematic/%.spice)
 footprint:
 	tclsh tools/footprint.tcl mag/column_slice.mag build/signoff/slice/report.json column_slice
 
-# The confirming figures against the primary ones, on the report of the last
-# sign-off run and the hand analysis of build/sizing
+# The confirming figures against the primary ones, on the reports of the last
+# sign-off runs and the hand analysis of build/sizing
 confirm:
 	tclsh tools/confirm.tcl build/signoff/slice build/sizing/model.tcl signoff/slice.limits.toml
+	tclsh tools/confirm.tcl --linebuf build/signoff/linebuf signoff/linebuf.limits.toml
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 signoff: all
 	signoff run signoff/slice.toml
+	signoff run signoff/linebuf.toml
 
 clean:
 	rm -rf build

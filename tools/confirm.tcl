@@ -1,4 +1,4 @@
-# Usage: tclsh tools/confirm.tcl RUN_FOLDER MODEL_FILE LIMITS_FILE
+# Usage: tclsh tools/confirm.tcl RUN_FOLDER MODEL_FILE LIMITS_FILE, or --linebuf RUN_FOLDER LIMITS_FILE
 package require Tcl 8.6
 package require json
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizing]
@@ -31,6 +31,20 @@ namespace eval coitile::confirm {
         noise_confirm      {uV rms} all     relative 0.10 {[row noise_static {uV rms}]} {[row noise_random {uV rms}]}
         noise_repeat       {uV rms} tt      relative 1e-6 {[row noise {uV rms}]} {[row noise_repeat {uV rms}]}
         droop              mV       all     factor   2.0  {[row droop mV]} {[row droop_hold mV]}
+    }
+
+    # LINE BUFFER PAIRS
+    # Both hold margins come from DC sweeps in 1 mV steps. The write pulse
+    # counts a level that ends the 5 ns with Q below half of VDD, the ramp the
+    # level at which Q falls through QB, and the latch's own delay lies between
+    # them. The read transient starts its time while RWL still rises and RBL
+    # stands above VDD after the precharge device turns off, which the
+    # operating points leave out.
+    variable linebuf_pairs {
+        hold_margin        mV       all     absolute 2.0  {[row_at hold_margin mV vdd=0.9]}
+            {[row_at hold_margin_loop mV vdd=0.9]}
+        write_margin       mV       all     absolute 20.0 {[row write_margin mV]} {[row write_margin_ramp mV]}
+        read_time          ns       all     relative 0.20 {[row read_time ns]} {[row read_time_op ns]}
     }
 }
 
@@ -135,6 +149,12 @@ proc coitile::confirm::row {name unit} {
     return [lookup $context $name [dict get $context corner] $unit]
 }
 
+# A row run at a setting of its own, such as vdd=0.9
+proc coitile::confirm::row_at {name unit setting} {
+    upvar 1 context context
+    return [lookup $context $name "[dict get $context corner] $setting" $unit]
+}
+
 proc coitile::confirm::sample {name unit} {
     upvar 1 context context
     return [lookup $context $name "[dict get $context corner] sample [dict get $context sample]" $unit]
@@ -194,12 +214,18 @@ proc coitile::confirm::places {name at formulas corners contexts limits} {
     return $found
 }
 
-proc coitile::confirm::compare {run model_path limits} {
-    variable pairs
+# A pair set without a model, such as the line buffer's, is given an empty
+# model path.
+proc coitile::confirm::compare {run model_path limits {set slice}} {
+    switch -- $set {
+        slice {variable pairs}
+        linebuf {variable linebuf_pairs; set pairs $linebuf_pairs}
+        default {error "no pairs for the configuration $set"}
+    }
     read_report [file join $run report.json]
     set values_path [file join $run spec values.csv]
     set values [read_values $values_path]
-    set model [read_model $model_path]
+    set model [expr {$model_path eq "" ? {} : [read_model $model_path]}]
     set corners [lmap corner [coitile::sizing::spice::corners $limits] {
         if {![dict exists $corner name]} {error "$limits has a corner without a name"}
         dict get $corner name
@@ -229,7 +255,7 @@ proc coitile::confirm::compare {run model_path limits} {
         }
         dict set plan $name $found
         foreach {label context} $found {
-            foreach {- call} [regexp -all -inline {\[((?:row|sample|model) [^\]]*)\]} "$primary $confirm"] {
+            foreach {- call} [regexp -all -inline {\[((?:row|row_at|sample|model) [^\]]*)\]} "$primary $confirm"] {
                 if {[catch {evaluate "\[$call\]" $context} message]} {
                     set where [expr {[string match "sample *" $call] ? $label : [dict get $context corner]}]
                     if {![dict exists $missing $message] || $where ni [dict get $missing $message]} {
@@ -336,11 +362,15 @@ proc coitile::confirm::lines {results} {
 
 # MAIN
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 3} {
-        puts stderr "usage: confirm.tcl RUN_FOLDER MODEL_FILE LIMITS_FILE"
+    if {[lindex $argv 0] eq "--linebuf" && [llength $argv] == 3} {
+        set arguments [list [lindex $argv 1] "" [lindex $argv 2] linebuf]
+    } elseif {[llength $argv] == 3 && [string index [lindex $argv 0] 0] ne "-"} {
+        set arguments $argv
+    } else {
+        puts stderr "usage: confirm.tcl RUN_FOLDER MODEL_FILE LIMITS_FILE, or --linebuf RUN_FOLDER LIMITS_FILE"
         exit 2
     }
-    if {[catch {coitile::confirm::compare {*}$argv} results]} {
+    if {[catch {coitile::confirm::compare {*}$arguments} results]} {
         foreach message [split $results \n] {puts stderr "confirm: $message"}
         exit 1
     }
