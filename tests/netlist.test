@@ -43,5 +43,22 @@ test unknown-cell {a cell without a writer fails} -body {
     coitile::netlist::write load_mirror [file join $cases sizes_known.tcl] $out
 } -returnCodes error -match glob -result "*no entry for load_mirror"
 
+# BITCELL
+# Every device of the cell takes its own entry, so that a swap of two
+# entries in the writer shows in the known netlist.
+test bitcell-known {the 8T cell takes each of its four entries} -body {
+    coitile::netlist::write bitcell_8t [file join $cases sizes_bitcell.tcl] $out
+    expr {[slurp $out] eq [slurp [file join $cases bitcell_8t_known.spice]]}
+} -result 1
+
+test bitcell-entry-missing {an 8T cell without its read stack entry fails} -body {
+    coitile::netlist::write bitcell_8t [file join $cases sizes_known.tcl] $out
+} -returnCodes error -match glob -result "*no entry for bitcell_*"
+
+test tile-ports {the tile names two words and two bits} -body {
+    coitile::netlist::write bitcell_tile2x2 [file join $cases sizes_bitcell.tcl] $out
+    lrange [split [slurp $out] \n] 1 2
+} -result {{.subckt bitcell_tile2x2 WWL0 WWL1 RWL0 RWL1 WBL0 WBLB0 RBL0 WBL1 WBLB1 RBL1 VDD VSS} {XC00 WWL0 RWL0 WBL0 WBLB0 RBL0 VDD VSS bitcell_8t}}
+
 file delete -force $out
 cleanupTests
