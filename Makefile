@@ -160,10 +160,13 @@ footprint:
 	tclsh tools/footprint.tcl mag/column_slice.mag build/signoff/slice/report.json column_slice
 
 # The confirming figures against the primary ones, on the reports of the last
-# sign-off runs and the hand analysis of build/sizing
+# sign-off runs and the hand analysis of build/sizing. Both are checked
+# when the first disagrees.
 confirm:
-	tclsh tools/confirm.tcl build/signoff/slice build/sizing/model.tcl signoff/slice.limits.toml
-	tclsh tools/confirm.tcl --linebuf build/signoff/linebuf signoff/linebuf.limits.toml
+	status=0; \
+	tclsh tools/confirm.tcl build/signoff/slice build/sizing/model.tcl signoff/slice.limits.toml || status=1; \
+	tclsh tools/confirm.tcl --linebuf build/signoff/linebuf signoff/linebuf.limits.toml || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
