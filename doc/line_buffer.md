@@ -1,8 +1,10 @@
 # Line buffer
 
 The line buffer is an 8T SRAM of 16 words by 8 bits at 1.2 V below the strip,
-one word for each column. It is not drawn yet. The pattern test it will be
-signed off with follows the rules below.
+one word for each column. Its 8T bitcell is drawn and signed off in the line
+buffer configuration, with its own note. The array and its periphery are not
+drawn yet. The pattern test they will be signed off with follows the rules
+below.
 
 ## Pattern test
 
