@@ -14,235 +14,280 @@ proc coitile::bitcell_8t_defaults {} {
         l_up       [dict get $up l] \
         l_access   [dict get $access l] \
         l_read     [dict get $read l] \
-        pitch      0.42 \
-        stack_gap  0.45 \
-        bit_gap    0.60 \
-        edge_x     0.35 \
-        rail       0.26 \
-        tap        0.30 \
-        word_line  0.30 \
-        bit_line   0.30 \
-        line_space 0.21 \
+        row        0.44 \
+        pair_gap   0.84 \
+        well_gap   0.92 \
+        gate_gap   0.37 \
+        stack_gap  0.46 \
+        read_x     0.72 \
+        tie_w      0.40 \
+        tie_h      0.52 \
+        tie_y      0.58 \
+        tap        0.36 \
+        end_gap    0.42 \
+        bit_line   0.20 \
+        word_line  0.20 \
+        rail       0.24 \
         well       0.31 \
     ]
 }
 
-# Plan of the 8T cell, in um from the lower left corner. Gates are vertical
-# poly lines on an x grid, and the devices sit in two horizontal strips: the
-# nmos strip (read stack, pull-down and access of side A, then access and
-# pull-down of side B) and the pmos strip above it. VSS runs along the bottom
-# edge and VDD along the top, each over its tap, and the cell is mirrored
-# about both so that neighbours share them. WWL and RWL run across on Metal2,
-# WBL, WBLB and RBL along on Metal3.
+# Plan of the 8T cell, in um from the lower left corner. The diffusion
+# strips run along the bit lines: from the left the read stack, side A
+# (pull-down and access), the two pull-ups about the column of the latch's
+# gate contacts, and side B, which is side A turned by 180 degrees. The
+# substrate tie sits on the left edge, shared with the neighbour there, and
+# the n-well tie on the bottom edge below pull-up B. The Q gate ends inside
+# the right edge, which keeps Gat.b from the mirrored neighbour's. Gates are horizontal poly lines on
+# four rows. The contacts on the bottom and top edges are shared with the
+# mirrored neighbours. Bit lines and VDD run along on Metal2, WWL and RWL
+# across on Metal3 between the VSS rails of both edges.
 proc coitile::bitcell_8t_plan {{params {}}} {
     set p [dict merge [bitcell_8t_defaults] $params]
     dict with p {}
-    set half_cut [expr {[rule contact] / 2.0}]
-    set half_pad [expr {[rule via] / 2.0 + [rule metal1_via]}]
-    set gate_space 0.14  ;# Cnt.e, contact on poly to Activ
+    set half [expr {$w / 2.0}]
 
     # COLUMNS
-    set x [dict create rbl $edge_x]
-    dict set x rwl [expr {$edge_x + $pitch}]
-    dict set x qb_read [expr {[dict get $x rwl] + $stack_gap}]
-    dict set x vss_a [expr {[dict get $x qb_read] + $pitch}]
-    dict set x down_a [expr {[dict get $x vss_a] + $pitch}]
-    dict set x q [expr {[dict get $x down_a] + $pitch}]
-    dict set x access_a [expr {[dict get $x q] + $pitch}]
-    dict set x wbl [expr {[dict get $x access_a] + $pitch}]
-    dict set x wblb [expr {[dict get $x wbl] + $bit_gap}]
-    dict set x access_b [expr {[dict get $x wblb] + $pitch}]
-    dict set x qb [expr {[dict get $x access_b] + $pitch}]
-    dict set x down_b [expr {[dict get $x qb] + $pitch}]
-    dict set x vss_b [expr {[dict get $x down_b] + $pitch}]
-    set width [dict get $x vss_b]
+    set x [dict create tie 0.0 rbl $read_x]
+    dict set x rwl [expr {[dict get $x rbl] - $stack_gap}]
+    dict set x wbl [expr {[dict get $x rbl] + $pair_gap}]
+    dict set x vss [expr {[dict get $x wbl] + $stack_gap}]
+    dict set x up_a [expr {[dict get $x wbl] + $well_gap}]
+    dict set x vdd [expr {[dict get $x up_a] + $gate_gap}]
+    dict set x up_b [expr {[dict get $x vdd] + $gate_gap}]
+    dict set x wblb [expr {[dict get $x up_b] + $well_gap}]
+    dict set x wwl_b [expr {[dict get $x wblb] - $stack_gap}]
+    dict set x wwl_a [dict get $x vss]
+    set width [expr {[dict get $x wblb] + $end_gap}]
 
     # ROWS
-    set tap_half [expr {$tap / 2.0}]
-    set y [dict create vss 0.0]
-    set pad_reach [expr {$half_cut + [rule metal1_via]}]
-    dict set y qb_gate [expr {$rail / 2.0 + [rule contact_space] + $pad_reach}]
-    set below_stack [expr {$half_cut + [rule contact_space] + $half_pad}]
-    dict set y nmos [expr {[dict get $y qb_gate] + max($half_cut + $gate_space + $w / 2.0, $below_stack)}]
-    set stack_pad [expr {[dict get $y nmos] + 0.19}]
-    dict set y wwl [expr {$stack_pad + $line_space + $word_line / 2.0}]
-    dict set y rwl [expr {[dict get $y wwl] + $word_line + $line_space}]
-    dict set y pmos [dict get $y rwl]
-    set pmos_top [expr {[dict get $y pmos] + $w / 2.0}]
-    dict set y q_gate [expr {$pmos_top + $gate_space + $half_cut}]
-    set height [expr {[dict get $y q_gate] + $pad_reach + [rule contact_space] + $rail / 2.0}]
-    dict set y vdd $height
-    dict set y well [expr {[dict get $y pmos] - $w / 2.0 - $well}]
+    set y [dict create vss 0.0 qb_gate $row q [expr {2 * $row}] q_gate [expr {3 * $row}]]
+    dict set y wwl [expr {2 * $row}]
+    dict set y rwl [expr {3 * $row}]
+    set height [expr {4 * $row}]
+    dict set y top $height
     return [dict merge $p [dict create x $x y $y width $width height $height]]
 }
 
 proc coitile::bitcell_8t_draw {{params {}}} {
     set plan [bitcell_8t_plan $params]
-    bitcell_taps $plan
     bitcell_strips $plan
     bitcell_gates $plan
     bitcell_latch $plan
+    bitcell_supplies $plan
     bitcell_lines $plan
     bitcell_ports $plan
     dict with plan {}
     return [list 0 0 $width $height]
 }
 
-# TAPS AND RAILS
-proc coitile::bitcell_taps {plan} {
-    dict with plan {}
-    set half [expr {$tap / 2.0}]
-    set top [dict get $y vdd]
-    set edge [rule diff_contact]
-    set well_top [expr {$top + $half + $well}]
-    set reach [expr {[rule contact] / 2.0 + $edge}]
-    paint_box nwell -$well [dict get $y well] [expr {$width + $reach + $well}] $well_top
-    foreach yc [list 0.0 $top] diff {psubdiff nsubdiff} cont {psubdiffcont nsubdiffcont} {
-        paint_box $diff 0 [expr {$yc - $half}] $width [expr {$yc + $half}]
-        paint_box $cont $edge [expr {$yc - $half + $edge}] [expr {$width - $edge}] [expr {$yc + $half - $edge}]
-        paint_box metal1 0 [expr {$yc - $rail / 2.0}] [expr {$width + [rule contact] / 2.0}] [expr {$yc + $rail / 2.0}]
-    }
-}
-
-# Diffusion contact with a Metal1 pad that overhangs it along x
-proc coitile::bitcell_contact {type xc yc} {
+# CONTACTS
+# Diffusion or tap contact, with a Metal1 pad along x, or a square one that
+# carries a via
+proc coitile::bitcell_contact {type xc yc {square 0}} {
     set half [expr {[rule contact] / 2.0}]
     set reach [expr {$half + [rule metal1_via]}]
     paint_box $type [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-    paint_box metal1 [expr {$xc - $reach}] [expr {$yc - $half}] [expr {$xc + $reach}] [expr {$yc + $half}]
+    set rise [expr {$square ? [bitcell_pad] + 0.01 : $half}]
+    set reach [expr {$square ? [bitcell_pad] : $reach}]
+    paint_box metal1 [expr {$xc - $reach}] [expr {$yc - $rise}] [expr {$xc + $reach}] [expr {$yc + $rise}]
 }
 
-# Poly contact with a Metal1 pad that overhangs it along y
-proc coitile::bitcell_gate_contact {xc yc} {
+# Square pads of 0.30 by 0.32 um meet the Metal1 area of M1.d (0.09 um2)
+proc coitile::bitcell_pad {} {
+    return [expr {[rule via] / 2.0 + 0.05}]
+}
+
+proc coitile::bitcell_gate_contact {xc yc {square 0}} {
     set half [expr {[rule contact] / 2.0}]
     set poly [expr {$half + [rule diff_contact]}]
-    set reach [expr {$half + [rule metal1_via]}]
     paint_box poly [expr {$xc - $poly}] [expr {$yc - $poly}] [expr {$xc + $poly}] [expr {$yc + $poly}]
-    paint_box polycont [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
-    paint_box metal1 [expr {$xc - $half}] [expr {$yc - $reach}] [expr {$xc + $half}] [expr {$yc + $reach}]
+    bitcell_contact polycont $xc $yc $square
+}
+
+# Via stack from Metal1 to the given metal, with pads of Metal2 and above
+# that run along y to meet the minimum area
+proc coitile::bitcell_stack {xc yc to} {
+    set pad [bitcell_pad]
+    set long 0.25
+    via1 $xc $yc
+    for {set level 2} {$level < $to} {incr level} {
+        paint_box metal$level [expr {$xc - $pad}] [expr {$yc - $long}] [expr {$xc + $pad}] [expr {$yc + $long}]
+        via$level $xc $yc
+    }
+}
+
+proc coitile::via3 {xc yc} {
+    set half [expr {[rule via] / 2.0}]
+    paint_box via3 [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
 }
 
 # DIFFUSION STRIPS
 proc coitile::bitcell_strips {plan} {
     dict with plan {}
-    set reach [expr {[rule contact] / 2.0 + [rule diff_contact]}]
-    set yn [dict get $y nmos]
-    set yp [dict get $y pmos]
     set half [expr {$w / 2.0}]
-    paint_box ndiff [expr {[dict get $x rbl] - $reach}] [expr {$yn - $half}] [expr {[dict get $x wbl] + $reach}] [expr {$yn + $half}]
-    paint_box ndiff [expr {[dict get $x wblb] - $reach}] [expr {$yn - $half}] [expr {$width + $reach}] [expr {$yn + $half}]
-    paint_box pdiff [expr {[dict get $x vss_a] - $reach}] [expr {$yp - $half}] [expr {[dict get $x q] + $reach}] [expr {$yp + $half}]
-    paint_box pdiff [expr {[dict get $x qb] - $reach}] [expr {$yp - $half}] [expr {$width + $reach}] [expr {$yp + $half}]
-    foreach column {rbl vss_a q wbl wblb qb vss_b} {
-        bitcell_contact ndiffc [dict get $x $column] $yn
+    set q [dict get $y q]
+    set strips [list \
+        rbl  ndiff [expr {-$half}] [expr {$height + $half}] \
+        wbl  ndiff [expr {-$half}] [expr {$height + $half}] \
+        up_a pdiff [expr {-$half}] [expr {$q + $half}] \
+        up_b pdiff [expr {$q - $half}] [expr {$height + $half}] \
+        wblb ndiff [expr {-$half}] [expr {$height + $half}]]
+    foreach {column type low high} $strips {
+        set xc [dict get $x $column]
+        paint_box $type [expr {$xc - $half}] $low [expr {$xc + $half}] $high
     }
-    foreach column {vss_a q qb vss_b} {
-        bitcell_contact pdiffc [dict get $x $column] $yp
+    set contacts [list \
+        rbl 0 ndiffc 0  rbl $height ndiffc 1 \
+        wbl 0 ndiffc 0  wbl $q ndiffc 0  wbl $height ndiffc 1 \
+        up_a 0 pdiffc 0  up_a $q pdiffc 0 \
+        up_b $q pdiffc 0  up_b $height pdiffc 0 \
+        wblb 0 ndiffc 1  wblb $q ndiffc 0  wblb $height ndiffc 0]
+    foreach {column yc type square} $contacts {
+        bitcell_contact $type [dict get $x $column] $yc $square
     }
+
+    # Ties
+    # The substrate tie keeps pSD.j (0.30 um to an nmos gate) from the read
+    # stack and is large enough for pSD.k once the implant has grown on it.
+    set tie [dict get $x tie]
+    paint_box psubdiff [expr {$tie - $tie_w / 2.0}] [expr {$tie_y - $tie_h / 2.0}] \
+        [expr {$tie + $tie_w / 2.0}] [expr {$tie_y + $tie_h / 2.0}]
+    bitcell_contact psubdiffcont $tie $tie_y
+    paint_box metal1 [expr {$tie - [rule contact] / 2.0}] 0 [expr {$tie + [rule contact] / 2.0}] $tie_y
+    set up_b [dict get $x up_b]
+    paint_box nsubdiff [expr {$up_b - $tap / 2.0}] [expr {-$tap / 2.0}] [expr {$up_b + $tap / 2.0}] [expr {$tap / 2.0}]
+    bitcell_contact nsubdiffcont $up_b 0
+    paint_box nwell [expr {[dict get $x wbl] + $half + $well}] [expr {-$half - $well}] \
+        [expr {[dict get $x wblb] - $half - $well}] [expr {$height + $half + $well}]
 }
 
 # GATES
-# Poly lines run from below the nmos strip to above the pmos strip where a
-# gate is shared. The two QB gates of side A and the read stack are joined by
-# a poly bridge under the nmos strip, below the VSS contact between them.
+# QB runs from the read stack through side A and its pull-up to a contact
+# beside the n-well tie, Q from side B through its pull-up to the contact
+# above. Each word line gate ends in a contact of its own.
 proc coitile::bitcell_gates {plan} {
     dict with plan {}
-    set cap 0.18  ;# Gat.c
-    set yn [dict get $y nmos]
-    set yp [dict get $y pmos]
     set half [expr {$w / 2.0}]
-    set n_low [expr {$yn - $half - $cap}]
-    set n_high [expr {$yn + $half + $cap}]
-    set p_high [expr {$yp + $half + $cap}]
-    set y_qb [dict get $y qb_gate]
-    set y_q [dict get $y q_gate]
-    set bridge [expr {[rule contact] / 2.0 + [rule diff_contact]}]
-    set gates [list \
-        rwl      $l_read   $n_low $n_high $yn \
-        qb_read  $l_read   $y_qb  $n_high $yn \
-        down_a   $l        $y_qb  $p_high {} \
-        access_a $l_access $n_low $n_high $yn \
-        access_b $l_access $n_low $n_high $yn \
-        down_b   $l        $n_low $y_q    {}]
-    foreach {column length low high -} $gates {
-        set xc [dict get $x $column]
-        set half_l [expr {$length / 2.0}]
-        paint_box poly [expr {$xc - $half_l}] $low [expr {$xc + $half_l}] $high
+    set cap 0.18  ;# Gat.c
+    set poly [expr {[rule contact] / 2.0 + [rule diff_contact]}]
+    set low [dict get $y qb_gate]
+    set high [dict get $y q_gate]
+    set lines [list \
+        $low  $l      [expr {[dict get $x rbl] - $half - $cap}] [expr {[dict get $x vdd] + $poly}] \
+        $low  $l_access [expr {[dict get $x wwl_b] - $poly}] [expr {[dict get $x wblb] + $half + $cap}] \
+        $high $l_read [expr {[dict get $x rwl] - $poly}] [expr {[dict get $x rbl] + $half + $cap}] \
+        $high $l_access [expr {[dict get $x wbl] - $half - $cap}] [expr {[dict get $x wwl_a] + $poly}] \
+        $high $l      [expr {[dict get $x vdd] - $poly}] [expr {[dict get $x wblb] + $half + $cap}]]
+    foreach {yc length x1 x2} $lines {
+        paint_box poly $x1 [expr {$yc - $length / 2.0}] $x2 [expr {$yc + $length / 2.0}]
     }
-    paint_box poly [dict get $x qb_read] [expr {$y_qb - $bridge}] [dict get $x down_a] [expr {$y_qb + $bridge}]
 
     # Channels
-    foreach {column length} [list rwl $l_read qb_read $l_read down_a $l access_a $l_access access_b $l_access down_b $l] {
+    set devices [list \
+        rbl $low nmos $l_read  wbl $low nmos $l  up_a $low pmos $l_up  wblb $low nmos $l_access \
+        rbl $high nmos $l_read  wbl $high nmos $l_access  up_b $high pmos $l_up  wblb $high nmos $l]
+    foreach {column yc type length} $devices {
         set xc [dict get $x $column]
-        set half_l [expr {$length / 2.0}]
-        paint_box nmos [expr {$xc - $half_l}] [expr {$yn - $half}] [expr {$xc + $half_l}] [expr {$yn + $half}]
-    }
-    foreach {column length} [list down_a $l_up down_b $l_up] {
-        set xc [dict get $x $column]
-        set half_l [expr {$length / 2.0}]
-        paint_box pmos [expr {$xc - $half_l}] [expr {$yp - $half}] [expr {$xc + $half_l}] [expr {$yp + $half}]
+        paint_box $type [expr {$xc - $half}] [expr {$yc - $length / 2.0}] [expr {$xc + $half}] [expr {$yc + $length / 2.0}]
     }
 }
 
 # LATCH WIRING
-# Q rises from both strips and crosses above the pmos strip to the side B
-# gate. QB falls from both strips and crosses under the nmos strip to the
-# side A gate, which the bridge carries on to the read stack.
+# Q leaves side A and its pull-up along the middle row, then rises to the Q
+# gate contact. QB leaves side B and its pull-up, then falls to the QB gate
+# contact, so that the two never cross.
 proc coitile::bitcell_latch {plan} {
     dict with plan {}
     set line [expr {[rule contact] / 2.0}]
-    set yn [dict get $y nmos]
-    set yp [dict get $y pmos]
-    set y_qb [dict get $y qb_gate]
-    set y_q [dict get $y q_gate]
-    set xq [dict get $x q]
-    set xqb [dict get $x qb]
+    set q [dict get $y q]
+    set low [dict get $y qb_gate]
+    set high [dict get $y q_gate]
+    set xa [dict get $x up_a]
+    set xb [dict get $x up_b]
+    set xm [dict get $x vdd]
 
-    bitcell_gate_contact [dict get $x down_b] $y_q
-    paint_box metal1 [expr {$xq - $line}] $yn [expr {$xq + $line}] [expr {$y_q + $line}]
-    paint_box metal1 [expr {$xq - $line}] [expr {$y_q - $line}] [dict get $x down_b] [expr {$y_q + $line}]
+    bitcell_gate_contact $xm $low
+    bitcell_gate_contact $xm $high
+    paint_box metal1 [dict get $x wbl] [expr {$q - $line}] [expr {$xa + $line}] [expr {$q + $line}]
+    paint_box metal1 [expr {$xa - $line}] $q [expr {$xa + $line}] [expr {$high + $line}]
+    paint_box metal1 [expr {$xa - $line}] [expr {$high - $line}] $xm [expr {$high + $line}]
+    paint_box metal1 [expr {$xb - $line}] [expr {$q - $line}] [dict get $x wblb] [expr {$q + $line}]
+    paint_box metal1 [expr {$xb - $line}] $low [expr {$xb + $line}] $q
+    paint_box metal1 $xm [expr {$low - $line}] [expr {$xb + $line}] [expr {$low + $line}]
 
-    bitcell_gate_contact [dict get $x down_a] $y_qb
-    paint_box metal1 [expr {$xqb - $line}] [expr {$y_qb - $line}] [expr {$xqb + $line}] $yp
-    paint_box metal1 [dict get $x down_a] [expr {$y_qb - $line}] [expr {$xqb + $line}] [expr {$y_qb + $line}]
-
-    # Supplies
-    paint_box metal1 [expr {[dict get $x vss_a] - $line}] 0 [expr {[dict get $x vss_a] + $line}] $yn
-    paint_box metal1 [expr {$width - $line}] 0 [expr {$width + $line}] $yn
-    paint_box metal1 [expr {[dict get $x vss_a] - $line}] $yp [expr {[dict get $x vss_a] + $line}] $height
-    paint_box metal1 [expr {$width - $line}] $yp [expr {$width + $line}] $height
-
-    box values [expr {$xq - $line}]um [expr {$yn + 0.2}]um [expr {$xq + $line}]um [expr {$yn + 0.3}]um
+    box values [expr {$xa - $line}]um [expr {$q + 0.1}]um [expr {$xa + $line}]um [expr {$q + 0.2}]um
     label Q c metal1
-    box values [expr {$xqb - $line}]um [expr {$yn - 0.1}]um [expr {$xqb + $line}]um [expr {$yn}]um
+    box values [expr {$xb - $line}]um [expr {$q - 0.2}]um [expr {$xb + $line}]um [expr {$q - 0.1}]um
     label QB c metal1
 }
 
+# SUPPLIES
+# VSS is taken from both edges onto the Metal3 rails, and a Metal4 strap
+# joins the two rails inside the cell. VDD is taken from both pull-ups and
+# the n-well tie onto its Metal2 line.
+proc coitile::bitcell_supplies {plan} {
+    dict with plan {}
+    set half_rail [expr {[rule contact] / 2.0 + 0.05}]
+    set pad [bitcell_pad]
+    set xs [dict get $x vss]
+    set xt [expr {[dict get $x wblb] - $stack_gap}]
+    set xm [dict get $x vdd]
+    set cut [expr {[rule contact] / 2.0 + [rule metal1_via]}]
+
+    paint_box metal1 [expr {[dict get $x tie] - $cut}] [expr {-$half_rail}] [expr {$xs + $pad}] $half_rail
+    paint_box metal1 [expr {[dict get $x wblb] - $stack_gap - $pad}] [expr {$height - $half_rail}] \
+        [expr {[dict get $x wblb] + $cut}] [expr {$height + $half_rail}]
+    foreach xc [list $xs $xt] yc [list 0 $height] {
+        paint_box metal1 [expr {$xc - $pad}] [expr {$yc - $pad}] [expr {$xc + $pad}] [expr {$yc + $pad}]
+        bitcell_stack $xc $yc 3
+    }
+    foreach yc [list 0 $height] {
+        paint_box metal3 0 [expr {$yc - $rail / 2.0}] $width [expr {$yc + $rail / 2.0}]
+        via3 $xs $yc
+    }
+    paint_box metal4 [expr {$xs - $bit_line / 2.0}] -$pad [expr {$xs + $bit_line / 2.0}] [expr {$height + $pad}]
+
+    # The VDD bars hold the contacts' end enclosure across them, so they
+    # stop level with the pull-up contacts toward VSS.
+    set side [expr {[rule contact] / 2.0}]
+    paint_box metal1 [expr {[dict get $x up_a] - $side}] [expr {-$half_rail}] [expr {[dict get $x up_b] + $cut}] $half_rail
+    paint_box metal1 [expr {$xm - $pad}] [expr {$height - $half_rail}] [expr {[dict get $x up_b] + $side}] [expr {$height + $half_rail}]
+    foreach yc [list 0 $height] {
+        paint_box metal1 [expr {$xm - $pad}] [expr {$yc - $pad}] [expr {$xm + $pad}] [expr {$yc + $pad}]
+        via1 $xm $yc
+    }
+    paint_box metal2 [expr {$xm - $bit_line / 2.0}] -$pad [expr {$xm + $bit_line / 2.0}] [expr {$height + $pad}]
+}
+
 # WORD AND BIT LINES
-# Word line gates take a poly contact above the nmos strip with a via onto
-# their Metal2 line. Bit line contacts carry a via stack up to Metal3.
+# WWL gates take their contacts in the gaps beside the well, RWL its contact
+# left of the stack. WWL of side A falls and that of side B rises on Metal2
+# to the Metal3 word line on the middle row.
 proc coitile::bitcell_lines {plan} {
     dict with plan {}
-    set yn [dict get $y nmos]
-    set half_via [expr {[rule via] / 2.0}]
-    set half_pad [expr {$half_via + [rule metal1_via]}]
-    foreach column {access_a access_b rwl} row {wwl wwl rwl} {
+    set pad [bitcell_pad]
+    set wwl [dict get $y wwl]
+    foreach column {wwl_a wwl_b rwl} row {q_gate qb_gate rwl} {
         set xc [dict get $x $column]
         set yc [dict get $y $row]
-        set half_l [expr {$l_access / 2.0}]
-        paint_box poly [expr {$xc - $half_l}] $yn [expr {$xc + $half_l}] $yc
-        bitcell_gate_contact $xc $yc
-        paint_box metal1 [expr {$xc - $half_pad}] [expr {$yc - $half_pad}] [expr {$xc + $half_pad}] [expr {$yc + $half_pad}]
+        bitcell_gate_contact $xc $yc 1
         via1 $xc $yc
+        if {$column eq "rwl"} {
+            bitcell_stack $xc $yc 3
+        } else {
+            paint_box metal2 [expr {$xc - $pad}] [expr {min($yc, $wwl) - $pad}] [expr {$xc + $pad}] [expr {max($yc, $wwl) + $pad}]
+            via2 $xc $wwl
+        }
     }
     foreach row {wwl rwl} {
         set yc [dict get $y $row]
-        paint_box metal2 0 [expr {$yc - $word_line / 2.0}] $width [expr {$yc + $word_line / 2.0}]
+        paint_box metal3 0 [expr {$yc - $word_line / 2.0}] $width [expr {$yc + $word_line / 2.0}]
     }
-    foreach column {rbl wbl wblb} {
+    foreach column {rbl wbl wblb} yc [list $height $height 0] {
         set xc [dict get $x $column]
-        stack $xc $yn 1 3 $half_pad
-        paint_box metal3 [expr {$xc - $bit_line / 2.0}] 0 [expr {$xc + $bit_line / 2.0}] $height
+        via1 $xc $yc
+        paint_box metal2 [expr {$xc - $bit_line / 2.0}] -$pad [expr {$xc + $bit_line / 2.0}] [expr {$height + $pad}]
     }
 }
 
@@ -252,12 +297,11 @@ proc coitile::bitcell_ports {plan} {
     set edge 0.3
     foreach net {WWL RWL} {
         set yc [dict get $y [string tolower $net]]
-        label_box $net metal2 0 [expr {$yc - $word_line / 2.0}] $edge [expr {$yc + $word_line / 2.0}]
+        label_box $net metal3 0 [expr {$yc - $word_line / 2.0}] $edge [expr {$yc + $word_line / 2.0}]
     }
-    foreach net {WBL WBLB RBL} {
+    foreach net {WBL WBLB RBL VDD} {
         set xc [dict get $x [string tolower $net]]
-        label_box $net metal3 [expr {$xc - $bit_line / 2.0}] 0 [expr {$xc + $bit_line / 2.0}] $edge
+        label_box $net metal2 [expr {$xc - $bit_line / 2.0}] [expr {$height / 2.0 - 0.15}] [expr {$xc + $bit_line / 2.0}] [expr {$height / 2.0 + 0.15}]
     }
-    label_box VSS metal1 0 [expr {-$rail / 2.0}] $edge [expr {$rail / 2.0}]
-    label_box VDD metal1 0 [expr {$height - $rail / 2.0}] $edge [expr {$height + $rail / 2.0}]
+    label_box VSS metal3 0 [expr {-$rail / 2.0}] $edge [expr {$rail / 2.0}]
 }

@@ -7,9 +7,9 @@ proc coitile::bitcell_tile2x2_defaults {} {
 }
 
 # Two words of two bits by abutment. The second bit is the cell mirrored about
-# its right edge, which holds the shared VSS and VDD contacts, and the second
-# word is mirrored about the VDD rail. Each port is labelled on a piece of its
-# own metal over the cell's line.
+# its right edge and the second word the cell mirrored about its top edge, so
+# that both share the contacts and VSS rail of those edges. Each port is
+# labelled on a piece of its own metal over the cell's line.
 proc coitile::bitcell_tile2x2_draw {{params {}}} {
     set p [dict merge [bitcell_tile2x2_defaults] $params]
     dict with p {}
@@ -33,8 +33,8 @@ proc coitile::bitcell_tile2x2_draw {{params {}}} {
             set yc [dict get $y [string tolower $net]]
             if {$word == 1} {set yc [expr {2 * $height - $yc}]}
             set box [list 0 [expr {$yc - $word_half}] $label [expr {$yc + $word_half}]]
-            paint_box metal2 {*}$box
-            label_box $net$word metal2 {*}$box
+            paint_box metal3 {*}$box
+            label_box $net$word metal3 {*}$box
         }
     }
     foreach bit {0 1} {
@@ -42,14 +42,17 @@ proc coitile::bitcell_tile2x2_draw {{params {}}} {
             set xc [dict get $x [string tolower $net]]
             if {$bit == 1} {set xc [expr {2 * $width - $xc}]}
             set box [list [expr {$xc - $bit_half}] 0 [expr {$xc + $bit_half}] $label]
-            paint_box metal3 {*}$box
-            label_box $net$bit metal3 {*}$box
+            paint_box metal2 {*}$box
+            label_box $net$bit metal2 {*}$box
         }
     }
-    set rail [expr {[dict get $plan rail] / 2.0}]
-    foreach net {VSS VDD VSS} yc [list 0 $height [expr {2 * $height}]] {
-        set box [list 0 [expr {$yc - $rail}] $label [expr {$yc + $rail}]]
-        paint_box metal1 {*}$box
-        label_box $net metal1 {*}$box
+    foreach xc [list [dict get $x vdd] [expr {2 * $width - [dict get $x vdd]}]] {
+        set box [list [expr {$xc - $bit_half}] 0 [expr {$xc + $bit_half}] $label]
+        paint_box metal2 {*}$box
+        label_box VDD metal2 {*}$box
     }
+    set rail [expr {[dict get $plan rail] / 2.0}]
+    set box [list 0 [expr {-$rail}] $label $rail]
+    paint_box metal3 {*}$box
+    label_box VSS metal3 {*}$box
 }
