@@ -134,8 +134,8 @@ driver_smpb_p {
 }
 
 # 8T bitcell. Every device is 0.3 um wide, the width of a diffusion under one
-# contact, so that each row of the cell is a straight strip. Reads never touch
-# the latch, so the cell ratio is 1 (doc/bitcell.md).
+# contact, so that each diffusion strip of the cell is straight. Reads never
+# touch the latch, so the cell ratio is 1 (doc/bitcell.md).
 bitcell_pull_down {
     model sg13_lv_nmos
     w 0.3
