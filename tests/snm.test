@@ -107,6 +107,32 @@ test curve-rising {a forced-Q curve that rises fails} -body {
     coitile::snm::margins $rows
 } -returnCodes error -match glob -result {QB less the forced Q does not fall*}
 
+# A forced-QB cell whose source missed its node holds Q at 0.9 V
+test node-missed {a curve that does not swing fails} -body {
+    set rows {}
+    foreach row [butterfly 0.45 0.45] {
+        lappend rows [lreplace $row 2 2 0.9]
+    }
+    coitile::snm::margins $rows
+} -returnCodes error -result {Q of the forced-QB cell goes from 0.9 to 0.9 V over a sweep to 0.9 V, so its node was not forced}
+
+# The forced-Q curve falls to a floor 0.1 mV either side of a tenth of the
+# 0.9 V sweep
+proc floored {floor} {
+    lmap row [butterfly 0.45 0.45] {
+        lassign $row level qb q
+        list $level [expr {max($qb, $floor)}] $q
+    }
+}
+
+test swing-inside {a curve that ends just inside the bottom tenth is taken} -body {
+    llength [coitile::snm::margins [floored 0.0899]]
+} -result 3
+
+test swing-past {a curve that ends just past the bottom tenth fails} -body {
+    coitile::snm::margins [floored 0.0901]
+} -returnCodes error -match glob -result {QB of the forced-Q cell goes from 0.9 to 0.0901 V*}
+
 # COMMAND
 test command-figures {the command prints the three figures} -body {
     exec tclsh $tool [write_rows command.txt [butterfly 0.40 0.50]]

@@ -83,6 +83,18 @@ proc coitile::snm::margins {rows} {
     strictly falling $forced_q_offsets "QB less the forced Q"
     strictly rising $forced_qb_offsets "the forced QB less Q"
 
+    # A source that missed its node leaves the other node where the latch
+    # stood, which still counts as falling against the sweep, so each curve
+    # must also swing from the top tenth to the bottom tenth of the sweep.
+    set top [lindex $level end]
+    foreach column {1 2} name {"QB of the forced-Q cell" "Q of the forced-QB cell"} {
+        set first [lindex $rows 0 $column]
+        set last [lindex $rows end $column]
+        if {$first < 0.9 * $top || $last > 0.1 * $top} {
+            error "$name goes from $first to $last V over a sweep to $top V, so its node was not forced"
+        }
+    }
+
     set low [expr {max([lindex $forced_q_offsets end], [lindex $forced_qb_offsets 0])}]
     set high [expr {min([lindex $forced_q_offsets 0], [lindex $forced_qb_offsets end])}]
     set one 0.0
