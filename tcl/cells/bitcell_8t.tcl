@@ -35,13 +35,13 @@ proc coitile::bitcell_8t_defaults {} {
 # Plan of the 8T cell, in um from the lower left corner. The diffusion
 # strips run along the bit lines: from the left the read stack, side A
 # (pull-down and access), the two pull-ups about the column of the latch's
-# gate contacts, and side B, which is side A turned by 180 degrees. The
-# substrate tie sits on the left edge, shared with the neighbour there, and
-# the n-well tie on the bottom edge below pull-up B. The Q gate ends inside
-# the right edge, which keeps Gat.b from the mirrored neighbour's. Gates are horizontal poly lines on
-# four rows. The contacts on the bottom and top edges are shared with the
-# mirrored neighbours. Bit lines and VDD run along on Metal2, WWL and RWL
-# across on Metal3 between the VSS rails of both edges.
+# gate contacts, and side B, which is side A turned by 180 degrees. Gates are
+# horizontal poly lines on the first and third of four rows, and the
+# contacts on the bottom and top edges are shared with the mirrored
+# neighbours. The substrate tie sits on the left edge and the n-well tie on
+# the bottom edge below pull-up B. The Q gate ends inside the right edge, so
+# that it keeps Gat.b from the mirrored neighbour's. Bit lines and VDD run
+# along on Metal2, WWL and RWL across on Metal3 between the VSS rails.
 proc coitile::bitcell_8t_plan {{params {}}} {
     set p [dict merge [bitcell_8t_defaults] $params]
     dict with p {}
@@ -86,10 +86,9 @@ proc coitile::bitcell_8t_draw {{params {}}} {
 # carries a via
 proc coitile::bitcell_contact {type xc yc {square 0}} {
     set half [expr {[rule contact] / 2.0}]
-    set reach [expr {$half + [rule metal1_via]}]
     paint_box $type [expr {$xc - $half}] [expr {$yc - $half}] [expr {$xc + $half}] [expr {$yc + $half}]
     set rise [expr {$square ? [bitcell_pad] + 0.01 : $half}]
-    set reach [expr {$square ? [bitcell_pad] : $reach}]
+    set reach [expr {$square ? [bitcell_pad] : $half + [rule metal1_via]}]
     paint_box metal1 [expr {$xc - $reach}] [expr {$yc - $rise}] [expr {$xc + $reach}] [expr {$yc + $rise}]
 }
 
@@ -164,8 +163,8 @@ proc coitile::bitcell_strips {plan} {
 
 # GATES
 # QB runs from the read stack through side A and its pull-up to a contact
-# beside the n-well tie, Q from side B through its pull-up to the contact
-# above. Each word line gate ends in a contact of its own.
+# between the pull-ups, Q from side B through its pull-up to the contact
+# above it. Each word line gate ends in a contact of its own.
 proc coitile::bitcell_gates {plan} {
     dict with plan {}
     set half [expr {$w / 2.0}]
@@ -248,8 +247,8 @@ proc coitile::bitcell_supplies {plan} {
     }
     paint_box metal4 [expr {$xs - $bit_line / 2.0}] -$pad [expr {$xs + $bit_line / 2.0}] [expr {$height + $pad}]
 
-    # The VDD bars hold the contacts' end enclosure across them, so they
-    # stop level with the pull-up contacts toward VSS.
+    # The VDD bars give the contacts their end enclosure across the bar, so
+    # they stop level with the pull-up contacts on the side toward VSS.
     set side [expr {[rule contact] / 2.0}]
     paint_box metal1 [expr {[dict get $x up_a] - $side}] [expr {-$half_rail}] [expr {[dict get $x up_b] + $cut}] $half_rail
     paint_box metal1 [expr {$xm - $pad}] [expr {$height - $half_rail}] [expr {[dict get $x up_b] + $side}] [expr {$height + $half_rail}]
