@@ -107,7 +107,7 @@ A first drawing with horizontal strips and vertical gates measured 5.60 by
 
 ## Figures
 
-From `signoff run -j 3 signoff/linebuf.toml` at commit 1caabbd, on the
+From `signoff run -j 3 signoff/linebuf.toml` at commit 2c063c6, on the
 extracted cell (parasitics "c"). The hold margins are at 0.9 V at each
 corner's process and temperature.
 
@@ -124,11 +124,14 @@ same run. The area row is missed and stands in signoff/pending.
 
 ## Benches
 
-- hold (bitcell_hold.sp) forces Q of one extracted cell and QB of another
-  through a DC sweep, with both word lines low and the bit lines at the
-  supply. tools/snm.tcl reads both curves and takes, in each wing of the
-  butterfly, the longest chord of slope 1 between them, which is the side of
-  the largest square. The figure is the smaller wing.
+- hold (bitcell_hold.sp) forces Q and then QB of the extracted cell through
+  a 1 mohm link in two DC sweeps, with both word lines low and the bit lines
+  at the supply, so that each sweep gives one inverter of the same cell.
+  tools/snm.tcl reads both curves and takes, in each wing of the butterfly,
+  the longest chord of slope 1 between them, which is the side of the
+  largest square. The figure is the smaller wing. The tool refuses a curve
+  that does not swing over the sweep, which is what a link that missed its
+  node gives.
 - write (bitcell_write.sp) writes a one at full WWL, then holds WWL at a
   trial level for the 5 ns high half of the cycle with WBL low. Twelve
   halvings find the lowest level that leaves Q below half of VDD, and the
@@ -155,8 +158,11 @@ a level just past the static trip point still flips the cell within 5 ns.
 
 ## Not run
 
-- Mismatch. The rows run on nominal devices, and the hold margin of a cell
-  with 0.30 um devices will spread under the kit's mismatch models.
+- Mismatch. The rows run on nominal devices. One probe of the hold bench over
+  30 mismatch samples (`signoff sim -j 3 signoff/linebuf.toml hold --corner tt
+  --at vdd=0.9 --samples 30` at commit 2c063c6) gave 361.4 to 383.7 mV with a
+  sigma of 5.4 mV, and no row holds it. The confirming loop bench closes two
+  cells' inverters into one loop, so it stands for the nominal cell only.
 - The cell in its array. The pattern rows and the line_buffer cell stay
   pending until the array and its periphery exist, and RBL leakage of the
   off cells is seen only in the read_op sweep.

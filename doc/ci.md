@@ -17,7 +17,7 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | the same, commit 5ddabbd | offset over 40 mismatch samples (three rows on the offset bench and one on offset_track), noise with its 400-sample transient, droop, their confirming benches, the noise crossing, and the capacitor and pair faults: 964 s of the spec check and 858 s of the faults check, of which pair_widened repeats the 40 offset samples | 1897 s |
 | 2026-12-23 | the same, commit 1387fac, while two other jobs ran on the machine's other cores | pedestal_driven and strip_read on the extracted strip (three corners each), clock drivers in edge_left: 2643 s of the spec check and 2513 s of the faults check | 5364 s |
 | 2026-12-23 | the same, commit 1387fac, with one other job on the machine | the same: 2222 s of the spec check and 2647 s of the faults check | 5029 s |
-| 2026-12-23 | this machine, `signoff run -j 3 signoff/linebuf.toml` alone at commit 1caabbd | the line buffer configuration: bitcell_8t and bitcell_tile2x2 in DRC, LVS and extraction, six bitcell benches at three corners (18 ngspice runs) | 15 s |
+| 2026-12-23 | this machine, `signoff run -j 3 signoff/linebuf.toml` alone at commit 2c063c6 | the line buffer configuration: bitcell_8t and bitcell_tile2x2 in DRC, LVS and extraction, six bitcell benches at three corners (18 ngspice runs) | 15 s |
 
 The line buffer row times its sign-off alone, and the whole of `.ci/run`
 was not run with it. Its 15 s add little to the slice's time.
