@@ -140,6 +140,12 @@ same run. The area row is missed and stands in signoff/pending.
   precharges RBL through the pmos and times RBL from RWL0 at half of VDD to
   RBL at half of VDD.
 
+`make test` runs the control blocks of these benches at tt on the schematic
+cell and on stand-ins: a cell with its access gates on VSS must give a write
+margin of 0, a read port of 20 kohm behind a switch must give R C ln 2 from
+read_op and the same RC discharge from read, and a cell without a latch must
+be refused by the hold bench.
+
 ## Confirmations
 
 `make confirm` runs tools/confirm.tcl on the run's spec/values.csv. Each
