@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard tcl/cells/*.tcl)))
 DRAW_SOURCES := $(wildcard tcl/*.tcl tcl/lib/*.tcl tcl/cells/*.tcl) sizing/sizes.tcl
 NETLIST_SOURCES := sizing/netlist.tcl sizing/write_netlist.tcl sizing/sizes.tcl
 NETLISTED := input_pair load_mirror tail_source cascode_mirror edge_left edge_right column_buffer \
-    tgate cap_unit cap_array tap_n tap_p bus_segment
+    tgate cap_unit cap_array tap_n tap_p bus_segment bitcell_8t bitcell_tile2x2
 SIZING_SOURCES := $(filter-out sizing/area%,$(wildcard sizing/*.tcl)) benches/buffer_op.sp benches/switch_ron.sp signoff/slice.limits.toml
 
 GDS := $(LEAVES:%=build/gds/%.gds)
@@ -159,16 +159,21 @@ tapcheck: $(DEVICELESS:%=build/schematic/%.spice)
 footprint:
 	tclsh tools/footprint.tcl mag/column_slice.mag build/signoff/slice/report.json column_slice
 
-# The confirming figures against the primary ones, on the report of the last
-# sign-off run and the hand analysis of build/sizing
+# The confirming figures against the primary ones, on the reports of the last
+# sign-off runs and the hand analysis of build/sizing. Both are checked
+# when the first disagrees.
 confirm:
-	tclsh tools/confirm.tcl build/signoff/slice build/sizing/model.tcl signoff/slice.limits.toml
+	status=0; \
+	tclsh tools/confirm.tcl build/signoff/slice build/sizing/model.tcl signoff/slice.limits.toml || status=1; \
+	tclsh tools/confirm.tcl --linebuf build/signoff/linebuf signoff/linebuf.limits.toml || status=1; \
+	exit $$status
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 signoff: all
 	signoff run signoff/slice.toml
+	signoff run signoff/linebuf.toml
 
 clean:
 	rm -rf build
