@@ -231,7 +231,7 @@ proc coitile::sizing::area::kinds_gap {lower upper t} {
         foreach b $upper {lappend gaps [edge_gap $a $b $t]}
     }
     if {[llength $gaps] == 0} {error "area model: a part with no edge kinds"}
-    return [tcl::mathfunc::max {*}$gaps]
+    return [expr {[tcl::mathfunc::max {*}$gaps] + 0.0}]
 }
 
 # Room between a part and the slice side. Abutting slices keep the

@@ -38,12 +38,26 @@ test drawn-parts {every leaf box of the model is within 5% of the drawn leaf} -b
     set off
 } -result {}
 
-test drawn-slice {the five-row plan is within 5% of the tiled slice's height and area} -body {
+test drawn-slice {the drawn plan is within 5% of the tiled slice's height and area} -body {
     lassign [mag_box [file join $root mag column_slice.mag]] x1 y1 x2 y2
-    set model [coitile::sizing::area::candidate {plan stack} $sizes]
+    set model [coitile::sizing::area::candidate {plan stacked_beside_tail} $sizes]
     list [within [dict get $model height] [expr {$y2 - $y1}]] \
         [within [dict get $model area] [expr {($x2 - $x1) * ($y2 - $y1)}]]
 } -result {1 1}
+
+test first-slice {the five-row plan gives the 44.23 um of the slice drawn at commit 5ddabbd} -body {
+    format %.2f [dict get [coitile::sizing::area::candidate {plan stack} $sizes] height]
+} -result 44.23
+
+test tie-space-limit {the turned-switch row fits at a tie space of 0.35 um and is refused at 0.36 um} -body {
+    set fits [dict get [coitile::sizing::area::candidate {plan stacked_beside_tail} $sizes [coitile::sizing::area::with {tie_space 0.35}]] height]
+    list [format %.2f $fits] [catch {coitile::sizing::area::candidate {plan stacked_beside_tail} $sizes [coitile::sizing::area::with {tie_space 0.36}]} message] \
+        [string match {row of tgate over tgate beside tail_source is 12.01 um wide*} $message]
+} -result {34.45 1 1}
+
+test turned-tail-fingers {the turned tail is drawn with one finger, and two are refused} -body {
+    coitile::sizing::area::candidate {plan stacked_beside_tail tail {nf 2}} $sizes
+} -returnCodes error -result {the turned tail is drawn with one finger}
 
 test drawn-rules {values shared with tcl/lib/rules.tcl agree with it} -body {
     namespace eval ::coitile {}
@@ -85,7 +99,7 @@ proc signature {table} {
         set box [coitile::sizing::area::$cell $::sizes $table {*}$args]
         lappend result [format %.4f [dict get $box width]] [format %.4f [dict get $box height]]
     }
-    foreach plan [list {plan stack} $::plan_two] {
+    foreach plan [list {plan stack} $::plan_two {plan stacked_beside_tail}] {
         set rows [coitile::sizing::area::plan_rows [dict get $plan plan] $::sizes $table {} [expr {[dict exists $plan tail] ? [dict get $plan tail] : {}}]]
         foreach row $rows {lappend result [format %.4f [coitile::sizing::area::row_width $row $table]]}
         lappend result [format %.4f [dict get [coitile::sizing::area::slice $rows $table] height]]
@@ -318,7 +332,7 @@ proc signoff_file {text} {
 }
 
 test signoff-committed {the committed file reads, with the drawn slice's noise} -body {
-    set figures [coitile::sizing::figures::read_signoff [file join $root sizing area_signoff.csv] {C0 C6} {noise settling supply_current tail_current gain_error offset offset_each pedestal_mid coupling pedestal droop width area}]
+    set figures [coitile::sizing::figures::read_signoff [file join $root sizing area_signoff.csv] {C0 C6 C8} {noise settling supply_current tail_current gain_error offset offset_each pedestal_mid coupling pedestal droop width area}]
     dict get $figures C0 "signoff run signoff/slice.toml, commit 5ddabbd" noise
 } -result 496.9
 

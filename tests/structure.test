@@ -151,7 +151,7 @@ test unbuilt-cells {without a cell list every listed cell is checked and an unbu
     file mkdir [file join $work only_pair]
     file copy -force [file join $built input_pair.gds] [file join $work only_pair input_pair.gds]
     structure [file join $work only_pair]
-} -result {1 {{cap_array gds} {column_slice gds} {load_mirror gds}}}
+} -result {1 {{cap_array gds} {column_slice gds} {column_strip16 gds} {load_mirror gds}}}
 
 test unlisted-cell {a cell with no listed checks fails} -body {
     structure $built tgate
