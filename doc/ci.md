@@ -18,23 +18,24 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | the same, commit 1387fac, while two other jobs ran on the machine's other cores | pedestal_driven and strip_read on the extracted strip (three corners each), clock drivers in edge_left: 2643 s of the spec check and 2513 s of the faults check | 5364 s |
 | 2026-12-23 | the same, commit 1387fac, with one other job on the machine | the same: 2222 s of the spec check and 2647 s of the faults check | 5029 s |
 | 2026-12-23 | this machine, `signoff run -j 3 signoff/linebuf.toml` alone at commit 2c063c6 | the line buffer configuration: bitcell_8t and bitcell_tile2x2 in DRC, LVS and extraction, six bitcell benches at three corners (18 ngspice runs) | 15 s |
+| 2026-12-23 | this machine with the run pinned to 2 cores (taskset -c 0,1), clean clone, empty HOME, commit c3372d3 | the slice at 12 by 34.45 um (the turned-switch floor plan), the offset transient at a 20 ns print step, and the line buffer configuration with the 8T bitcell: 1131 s of the slice's spec check, 766 s of its faults check, 41 s of the line buffer sign-off | 2075 s |
 
-The line buffer row times its sign-off alone, and the whole of `.ci/run`
-was not run with it. Its 15 s add little to the slice's time.
+The row of commit 2c063c6 times the line buffer's sign-off alone. In the
+run of commit c3372d3 it took 41 s on the two cores.
 
 The budget is 60 minutes on a machine that may have only 2 cores. Every run
 uses one ngspice thread, so the slice benches scale with the corner and sample
 counts rather than with the core count. A transient of the slice with its
 240-segment bus takes about 6 to 15 s on one thread, for 4 to 12 us
-at a 5 ns print step).
+at a 5 ns print step.
 
-## Over budget
+## Over budget, and back
 
-The last two runs in the table are over the 60 minutes. Single runs on this
-machine took about twice as long as on 2026-12-23 before commit 5ddabbd: one
-nominal offset run, alone on its core, took 44 s with signoff's own steps,
-where the 40 samples of the 5ddabbd run had taken about 15 to 20 s each. We
-have not found the cause. The strip benches add little of it:
+Two runs of commit 1387fac were over the 60 minutes. Single runs on this
+machine then took about twice as long as on 2026-12-23 before commit
+5ddabbd: one nominal offset run, alone on its core, took 44 s with signoff's
+own steps, where the 40 samples of the 5ddabbd run had taken about 15 to 20 s
+each. We have not found the cause. The strip benches added little of it:
 
 | Bench or fault | Runs | Thread time in the spec or faults check of the second 1387fac run (s) |
 |---|---|---|
@@ -59,13 +60,12 @@ gave these figures:
 | Print step (ns) | Time (s) | offset.vos_mv | offset.vos_abs_mv | offset.late_read_mv |
 |---|---|---|---|---|
 | 2 | 130 | -3.347 | 7.618 | 7.171 |
-| 5 (the bench) | 44 | -3.347 | 7.185 | 7.552 |
+| 5 (the bench until commit 0289c6d) | 44 | -3.347 | 7.185 | 7.552 |
 | 20 | 22 | -3.347 | 7.149 | 7.151 |
 
 The held levels move by up to 0.4 mV with the step and not in one
-direction, so 20 ns is no further from 2 ns than 5 ns is. Taking 20 ns would
-halve the offset bench and the pair_widened fault, but it has not been run
-through signoff and the confirmation tool, whose offset comparison allows
-1 mV a sample. Until the time is back under the budget, CI is not within the
-60 minutes on this machine.
-
+direction, so 20 ns is no further from 2 ns than 5 ns is. The offset bench
+prints every 20 ns from commit 0289c6d on (merged in c3372d3). In the CI
+run of c3372d3 the confirmation tool found the per-sample offset within 0.46 mV of
+its confirmation (tolerance 1 mV), and the whole of `.ci/run` took 2075 s on
+two cores.

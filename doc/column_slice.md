@@ -357,7 +357,8 @@ transient prints every 20 ns (doc/ci.md).
 
 The per-sample confirmation adds the track-mode offset on the same seed, the
 pedestal at 1.25 V and 0.75 V of COL step times the coupling. It agrees
-within 0.47 mV in every sample, against a tolerance of 1 mV.
+within 0.46 mV in every sample, against a tolerance of 1 mV (`make confirm`
+in the CI run of commit c3372d3).
 
 ## Noise
 
