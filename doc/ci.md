@@ -19,6 +19,7 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | the same, commit 1387fac, with one other job on the machine | the same: 2222 s of the spec check and 2647 s of the faults check | 5029 s |
 | 2026-12-23 | this machine, `signoff run -j 3 signoff/linebuf.toml` alone at commit 2c063c6 | the line buffer configuration: bitcell_8t and bitcell_tile2x2 in DRC, LVS and extraction, six bitcell benches at three corners (18 ngspice runs) | 15 s |
 | 2026-12-23 | this machine with the run pinned to 2 cores (taskset -c 0,1), clean clone, empty HOME, commit c3372d3 | the slice at 12 by 34.45 um (the turned-switch floor plan), the offset transient at a 20 ns print step, and the line buffer configuration with the 8T bitcell: 1131 s of the slice's spec check, 766 s of its faults check, 41 s of the line buffer sign-off | 2075 s |
+| 2026-12-23 | the same, commit ab781c5 | the same, with the documents of this table: 1038 s of the slice's spec check | 1944 s |
 
 The row of commit 2c063c6 times the line buffer's sign-off alone. In the
 run of commit c3372d3 it took 41 s on the two cores.
