@@ -3,7 +3,7 @@ proc coitile::column_slice_wiring_uses {} {
 }
 
 proc coitile::column_slice_wiring_defaults {} {
-    return [dict create col_x 0.25 out_x 3.9 vdd_x 9.5 vss_x 2.0 vbp_x 10.4 shield_vdd_x 11.01 \
+    return [dict create col_x 0.25 out_x 3.9 vdd_x 9.5 vss_x 2.0 vbp_x 10.4 \
         shield_x1 0.64 shield_x2 1.5 guard_x1 10.95 guard_x2 11.85]
 }
 
@@ -20,14 +20,11 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
 
     # LEAF PORTS
     foreach {name instance cell port} {
-        sample_a sample tgate A  sample_b sample tgate B  sample_ck sample tgate CK  sample_ckb sample tgate CKB
-        sample_vss sample tgate VSS
-        read_a read tgate A  read_b read tgate B  read_ck read tgate CK  read_ckb read tgate CKB
-        read_vss read tgate VSS
-        tail_cs tail tail_source CS  tail_vbp tail tail_source VBP  tail_vdd tail tail_source VDD
+        sample_ck sample tgate CK  sample_ckb sample tgate CKB
+        read_a read tgate A  read_ck read tgate CK  read_ckb read tgate CKB  read_vss read tgate VSS
+        tail_cs tail tail_source CS  tail_vbp tail tail_source VBP
         pair_inp pair input_pair INP  pair_inn pair input_pair INN  pair_cs pair input_pair CS
-        pair_dp pair input_pair DP  pair_dn pair input_pair DN
-        load_d1 load load_mirror D1  load_d2 load load_mirror D2  load_vss load load_mirror VSS
+        pair_dp pair input_pair DP  pair_dn pair input_pair DN  load_d2 load load_mirror D2
     } {
         set at($name) [slice_port $plan $instance $cell $port]
     }
@@ -39,7 +36,8 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     set pair_bottom [dict get $plan pair_bottom]
     set gap_y [dict get $plan gap_y]
     set link_y [dict get $plan link_y]
-    set switch_x [lindex $at(read_a) 0]
+    # A and B of both switches lie on one column of Metal1 bars
+    set bar_x [lindex $at(read_a) 0]
 
     # RAILS AND SPINE
     set shield_y [dict get $plan shield_y]
@@ -58,14 +56,15 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     paint_box metal1 $tap_x1 [expr {$switch_top - 0.1}] $tap_x2 [expr {$load_bottom + 0.1}]
     stack $vss_x $VSS 1 4
     lassign [dict get $plan tail] tail_x tail_y
-    lassign [oriented_box 90 [cell_box tail_source]] tail_x1
+    lassign [oriented_box 90 [cell_box tail_source]] tail_x1 -> tail_x2
     set ring_x [expr {$tail_x + $tail_x1 + [rule well_tie_hv]}]
     set ntap_x [lindex [slice_port $plan read tgate VDD] 4]
     foreach y [list [expr {$read_top - 2.0}] [expr {$read_top + 1.5}]] {
         paint_box metal1 [expr {$ntap_x - 0.1}] [expr {$y - 0.15}] [expr {$ring_x + 0.1}] [expr {$y + 0.15}]
     }
     stack $vdd_x $VDD 1 4
-    stack $shield_vdd_x $shield_y 1 4
+    set ring_right [expr {$tail_x + $tail_x2 - [rule well_tie_hv] - 0.15}]
+    stack $ring_right $shield_y 1 4
 
     # SWITCH WELLS
     # The n-wells of the two switches are closed across the gap between them.
@@ -89,13 +88,13 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     paint_box metal3 [expr {$rdb_x - 0.15}] 0 [expr {$rdb_x + 0.15}] 0.3
 
     # READ SWITCH
-    stack $switch_x $OUT 1 4
+    stack $bar_x $OUT 1 4
 
     # COLUMN BUS
     set col_y [expr {$read_top + 0.67}]
-    stack $switch_x $col_y 1 3
+    stack $bar_x $col_y 1 3
     paint_box metal3 [expr {$col_x - 0.15}] [expr {$col_y - 0.15}] [expr {$col_x + 0.15}] $top
-    wire metal3 $col_x $col_y $switch_x $col_y
+    wire metal3 $col_x $col_y $bar_x $col_y
 
     # COLUMN BUS SHIELDS
     # VSS on Metal3 beside COL and along the right side keeps this column's
@@ -119,13 +118,13 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     # the strip's drivers pushes it the other way, and this balance keeps both
     # the pedestal at 1.25 V and the driven pedestal inside their rows.
     set held_y [expr {$switch_top - 0.26}]
-    stack $switch_x [expr {$read_top + 2.52}] 1 2
+    stack $bar_x [expr {$read_top + 2.52}] 1 2
     set held_land [dict get $plan held_land]
     set inp_x [lindex $at(pair_inp) 0]
     set inp_y [expr {$pair_bottom + 5.25}]
-    stack $switch_x $held_y 1 3
-    wire metal3 $switch_x $held_y $switch_x $held_land
-    wire metal3 $switch_x $held_land $inp_x $held_land
+    stack $bar_x $held_y 1 3
+    wire metal3 $bar_x $held_y $bar_x $held_land
+    wire metal3 $bar_x $held_land $inp_x $held_land
     stack $inp_x $held_land 3 6
     wire metal3 $inp_x $held_land $inp_x $inp_y
     stack $inp_x $inp_y 2 3 0.15
@@ -142,8 +141,8 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     paint_box metal3 [expr {$d2_x - 0.15}] $link_y [expr {$d2_x + 0.15}] [expr {$load_bottom + 0.3}]
     stack $out_x $link_y 2 3
     wire metal3 $out_x $link_y $out_x $read_y
-    wire metal3 $out_x $read_y $switch_x $read_y
-    stack $switch_x $read_y 1 3
+    wire metal3 $out_x $read_y $bar_x $read_y
+    stack $bar_x $read_y 1 3
     wire metal2 [lindex $at(pair_dn) 0] $pair_bottom [lindex $at(pair_dn) 0] $gap_y
     wire metal2 [lindex $at(pair_dn) 0] $gap_y $d2_x $gap_y
     stack $d2_x $gap_y 2 3

@@ -120,7 +120,6 @@ proc coitile::oriented {orient x y} {
         0   {return [list $x $y]}
         90  {return [list $y [expr {-$x}]]}
         90v {return [list $y $x]}
-        h   {return [list [expr {-$x}] $y]}
         default {error "oriented: orientation '$orient' is not used here"}
     }
 }
