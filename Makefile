@@ -7,7 +7,8 @@ LEAVES := $(basename $(notdir $(wildcard tcl/cells/*.tcl)))
 DRAW_SOURCES := $(wildcard tcl/*.tcl tcl/lib/*.tcl tcl/cells/*.tcl) sizing/sizes.tcl
 NETLIST_SOURCES := sizing/netlist.tcl sizing/write_netlist.tcl sizing/sizes.tcl
 NETLISTED := input_pair load_mirror tail_source cascode_mirror edge_left edge_right column_buffer \
-    tgate cap_unit cap_array tap_n tap_p bus_segment bitcell_8t bitcell_tile2x2
+    tgate cap_unit cap_array tap_n tap_p bus_segment bitcell_8t bitcell_tile2x2 \
+    wl_driver write_driver rbl_precharge read_buffer lb_control
 SIZING_SOURCES := $(filter-out sizing/area%,$(wildcard sizing/*.tcl)) benches/buffer_op.sp benches/switch_ron.sp signoff/slice.limits.toml
 
 GDS := $(LEAVES:%=build/gds/%.gds)

@@ -210,9 +210,96 @@ proc coitile::netlist::bitcell_tile2x2 {table} {
     return $lines
 }
 
+# LINE BUFFER PERIPHERY
+# Gates of the periphery, as device lines named from a prefix
+proc coitile::netlist::inverter {name in out n p} {
+    return [list [device ${name}N $out $in VSS VSS $n] [device ${name}P $out $in VDD VDD $p]]
+}
+
+# NAND2 with input a next to the output in the nmos stack
+proc coitile::netlist::nand2 {name a b out n p} {
+    return [list [device ${name}NA $out $a ${name}_s VSS $n] [device ${name}NB ${name}_s $b VSS VSS $n] \
+        [device ${name}PA $out $a VDD VDD $p] [device ${name}PB $out $b VDD VDD $p]]
+}
+
+# NOR2 with input a next to the output in the pmos stack
+proc coitile::netlist::nor2 {name a b out n p} {
+    return [list [device ${name}NA $out $a VSS VSS $n] [device ${name}NB $out $b VSS VSS $n] \
+        [device ${name}PA $out $a ${name}_s VDD $p] [device ${name}PB ${name}_s $b VDD VDD $p]]
+}
+
+# Word line drivers of two words: WWLk = SELk and WCLK, RWLk = SELk and RCLK
+proc coitile::netlist::wl_driver {table} {
+    set nand_n [entry $table wl_nand_n]
+    set nand_p [entry $table wl_nand_p]
+    set inv_n [entry $table wl_inv_n]
+    set inv_p [entry $table wl_inv_p]
+    set lines [list ".subckt wl_driver SEL0 SEL1 WCLK RCLK WWL0 RWL0 WWL1 RWL1 VDD VSS"]
+    foreach word {0 1} {
+        foreach line {W R} {
+            lappend lines {*}[nand2 X${line}N$word SEL$word ${line}CLK ${line}N$word $nand_n $nand_p]
+            lappend lines {*}[inverter X${line}I$word ${line}N$word ${line}WL$word $inv_n $inv_p]
+        }
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
+# Write driver of one bit: WBL = D and WBLB = not D while WE is high, both
+# high otherwise
+proc coitile::netlist::write_driver {table} {
+    set lines [list ".subckt write_driver D WE WBL WBLB VDD VSS"]
+    lappend lines {*}[inverter XI D DB [entry $table wd_inv_n] [entry $table wd_inv_p]]
+    lappend lines {*}[nand2 XT WE DB WBL [entry $table wd_nand_n] [entry $table wd_nand_p]]
+    lappend lines {*}[nand2 XC WE D WBLB [entry $table wd_nand_n] [entry $table wd_nand_p]]
+    lappend lines ".ends"
+    return $lines
+}
+
+# RBL precharge of one bit, on while PCB is low
+proc coitile::netlist::rbl_precharge {table} {
+    return [list ".subckt rbl_precharge RBL PCB VDD" \
+        [device XP RBL PCB VDD VDD [entry $table rbl_precharge_p]] \
+        ".ends"]
+}
+
+# Read buffer of one bit: the skewed inverter SO = not RBL, then a latch open
+# while RCLK is high, whose output Q follows RBL
+proc coitile::netlist::read_buffer {table} {
+    set pass_n [entry $table rb_pass_n]
+    set pass_p [entry $table rb_pass_p]
+    set lines [list ".subckt read_buffer RBL RCLK RCLKB Q VDD VSS"]
+    lappend lines {*}[inverter XS RBL SO [entry $table rb_sense_n] [entry $table rb_sense_p]]
+    lappend lines [device XTN X RCLK SO VSS $pass_n] [device XTP X RCLKB SO VDD $pass_p]
+    lappend lines {*}[inverter XO X Q [entry $table rb_out_n] [entry $table rb_out_p]]
+    lappend lines {*}[inverter XK Q XF [entry $table rb_keep_n] [entry $table rb_keep_p]]
+    lappend lines [device XFN X RCLKB XF VSS $pass_n] [device XFP X RCLK XF VDD $pass_p]
+    lappend lines ".ends"
+    return $lines
+}
+
+# Clock control: WCLK = CLK and WE, RCLK = CLK and not WE, and PCB = CLK or
+# RCLK, so that the precharge starts only after RCLK has closed the latches
+proc coitile::netlist::lb_control {table} {
+    set nand_n [entry $table ctl_nand_n]
+    set nand_p [entry $table ctl_nand_p]
+    set drive_n [entry $table ctl_drive_n]
+    set drive_p [entry $table ctl_drive_p]
+    set lines [list ".subckt lb_control CLK WE WCLK RCLK RCLKB PCB VDD VSS"]
+    lappend lines {*}[inverter XE WE WEB [entry $table ctl_inv_n] [entry $table ctl_inv_p]]
+    lappend lines {*}[nand2 XW CLK WE WCLKB $nand_n $nand_p]
+    lappend lines {*}[inverter XWD WCLKB WCLK $drive_n $drive_p]
+    lappend lines {*}[nand2 XR CLK WEB RCLKB $nand_n $nand_p]
+    lappend lines {*}[inverter XRD RCLKB RCLK $drive_n $drive_p]
+    lappend lines {*}[nor2 XP RCLK CLK PCN [entry $table ctl_nor_n] [entry $table ctl_nor_p]]
+    lappend lines {*}[inverter XPD PCN PCB $drive_n $drive_p]
+    lappend lines ".ends"
+    return $lines
+}
+
 proc coitile::netlist::write {cell table_path out_path} {
     set table [read_table $table_path]
-    if {[info commands ::coitile::netlist::$cell] eq "" || $cell in {read_table um device entry write capacitor}} {
+    if {[info commands ::coitile::netlist::$cell] eq "" || $cell in {read_table um device entry write capacitor inverter nand2 nor2}} {
         error "no netlist writer for cell $cell"
     }
     set lines [list "* $cell, written by sizing/netlist.tcl from the sizing table"]
