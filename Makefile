@@ -8,7 +8,7 @@ DRAW_SOURCES := $(wildcard tcl/*.tcl tcl/lib/*.tcl tcl/cells/*.tcl) sizing/sizes
 NETLIST_SOURCES := sizing/netlist.tcl sizing/write_netlist.tcl sizing/sizes.tcl
 NETLISTED := input_pair load_mirror tail_source cascode_mirror edge_left edge_right column_buffer \
     tgate cap_unit cap_array tap_n tap_p bus_segment bitcell_8t bitcell_tile2x2 \
-    wl_driver write_driver rbl_precharge read_buffer lb_control
+    lb_array wl_driver write_driver rbl_precharge read_buffer lb_control
 SIZING_SOURCES := $(filter-out sizing/area%,$(wildcard sizing/*.tcl)) benches/buffer_op.sp benches/switch_ron.sp signoff/slice.limits.toml
 
 GDS := $(LEAVES:%=build/gds/%.gds)
@@ -18,7 +18,7 @@ SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
 TILES := column_slice column_strip16
 LEF := $(TILES:%=build/lef/%.lef)
-TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
+TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice) build/xschem/line_buffer.spice
 
 REPORTS := sizing pedestal area
 
@@ -50,7 +50,8 @@ build/mag/.drawn: $(DRAW_SOURCES) | build
 # folder can exit 1 without a netlist. The kit's xschemrc appends
 # XSCHEM_USER_LIBRARY_PATH to the symbol path, which is how xschem/ is found.
 XSCHEM_SOURCES := $(wildcard xschem/*.sch xschem/*.sym)
-XSCHEM_LEAVES := tgate tail_source input_pair load_mirror cap_array edge_left edge_right
+XSCHEM_LEAVES := tgate tail_source input_pair load_mirror cap_array edge_left edge_right \
+    bitcell_8t wl_driver write_driver rbl_precharge read_buffer lb_control
 XSCHEM := HOME=$(CURDIR)/build/xschem_home XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
     xschem -n -s -q -x --rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc \
     --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1'

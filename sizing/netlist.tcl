@@ -210,6 +210,25 @@ proc coitile::netlist::bitcell_tile2x2 {table} {
     return $lines
 }
 
+# Bitcell array of the line buffer, one word to a row
+proc coitile::netlist::lb_array {table} {
+    set ports {}
+    foreach net {WWL RWL} {
+        for {set word 0} {$word < 16} {incr word} {lappend ports $net\[$word\]}
+    }
+    foreach net {WBL WBLB RBL} {
+        for {set bit 0} {$bit < 8} {incr bit} {lappend ports $net\[$bit\]}
+    }
+    set lines [list ".subckt lb_array [join $ports] VDD VSS"]
+    for {set word 0} {$word < 16} {incr word} {
+        for {set bit 0} {$bit < 8} {incr bit} {
+            lappend lines "XC${word}_$bit WWL\[$word\] RWL\[$word\] WBL\[$bit\] WBLB\[$bit\] RBL\[$bit\] VDD VSS bitcell_8t"
+        }
+    }
+    lappend lines ".ends"
+    return $lines
+}
+
 # LINE BUFFER PERIPHERY
 # Gates of the periphery, as device lines named from a prefix
 proc coitile::netlist::inverter {name in out n p} {
