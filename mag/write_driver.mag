@@ -1,12 +1,12 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798073197
+timestamp 1798073322
 << checkpaint >>
 rect -1330 2682 2710 2700
 rect -1782 2666 2754 2682
 rect -1850 2646 2754 2666
-rect -2000 2640 2822 2646
+rect -1972 2640 2822 2646
 rect -2000 -1940 2912 2640
 rect -1708 -2000 2848 -1940
 << nwell >>
@@ -87,17 +87,17 @@ rect 572 184 604 216
 rect 674 136 706 168
 rect 776 196 808 228
 << psubdiff >>
-rect 0 632 108 646
-rect 0 600 38 632
-rect 70 600 108 632
-rect 0 526 108 600
+rect 38 632 108 646
+rect 38 600 57 632
+rect 89 600 108 632
+rect 38 526 108 600
 << nsubdiff >>
 rect 48 168 108 242
 rect 48 136 62 168
 rect 94 136 108 168
 rect 48 122 108 136
 << psubdiffcont >>
-rect 38 600 70 632
+rect 57 600 89 632
 << nsubdiffcont >>
 rect 62 136 94 168
 << poly >>
@@ -141,8 +141,8 @@ rect 674 368 706 400
 rect 28 636 716 646
 rect 28 632 160 636
 rect 200 632 716 636
-rect 28 600 38 632
-rect 70 600 160 632
+rect 28 600 57 632
+rect 89 600 160 632
 rect 200 600 674 632
 rect 706 600 716 632
 rect 28 596 160 600

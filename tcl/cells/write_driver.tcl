@@ -20,7 +20,8 @@ proc coitile::write_driver_defaults {} {
         tie        0.30 \
         tie_h      0.60 \
         tie_well   0.24 \
-        tie_gap    0.21 \
+        tie_edge   0.19 \
+        diff_gap   0.21 \
         gate_cap   0.18 \
         bit_line   0.20 \
         rail       0.24 \
@@ -48,10 +49,10 @@ proc coitile::write_driver_plan {{params {}}} {
     set end [expr {$l / 2.0 + $to_gate + $cut + $space}]
 
     # COLUMNS
-    set first [expr {$tie_well + $tie + $tie_gap + $end}]
+    set first [expr {$tie_well + $tie + $diff_gap + $end}]
     set x [dict create g1 $first]
     dict set x g2 [expr {$first + $pitch}]
-    dict set x g3 [expr {[dict get $x g2] + 2 * $end + $tie_gap}]
+    dict set x g3 [expr {[dict get $x g2] + 2 * $end + $diff_gap}]
     dict set x g4 [expr {[dict get $x g3] + $pitch}]
     dict set x g5 [expr {[dict get $x g4] + $pitch}]
     set half [expr {$pitch / 2.0}]
@@ -62,7 +63,7 @@ proc coitile::write_driver_plan {{params {}}} {
     dict set x left [expr {$first - $end}]
     dict set x right [expr {[dict get $x g5] + $end}]
     dict set x step [expr {[dict get $x g5] - $l / 2.0 - 0.07}]  ;# Gat.d
-    dict set x tie [expr {($tie_well + $tie) / 2.0}]
+    dict set x tie [expr {($tie_edge + $tie_well + $tie) / 2.0}]
     dict set x ntap [expr {$tie_well + $tie / 2.0}]
 
     # ROWS
@@ -155,13 +156,13 @@ proc coitile::write_driver_rows {plan} {
     }
 
     # Ties
-    # The substrate tie reaches the left edge, where it merges with the
-    # mirrored neighbour's, and is tall enough for pSD.k on its own.
+    # The substrate tie's implant keeps half of pSD.b from the left edge, so
+    # that it stays apart from the mirrored neighbour's, and still meets pSD.k.
     paint_box nwell 0 $clear $width [dict get $y gate]
     set ntap [dict get $x ntap]
     paint_box nsubdiff [expr {$ntap - $tie / 2.0}] $p_low [expr {$ntap + $tie / 2.0}] [expr {$p_low + $tie_h}]
     write_driver_cut nsubdiffcont $ntap $vdd
-    paint_box psubdiff 0 [expr {$n_high - $tie_h}] [expr {$tie_well + $tie}] $n_high
+    paint_box psubdiff $tie_edge [expr {$n_high - $tie_h}] [expr {$tie_well + $tie}] $n_high
     write_driver_cut psubdiffcont [dict get $x tie] $vss
 }
 
