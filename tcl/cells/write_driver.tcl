@@ -75,12 +75,14 @@ proc coitile::write_driver_plan {{params {}}} {
     set edge [expr {$cut / 2.0 + $space}]
     dict set y vdd_rail [expr {$clear + 0.15}]
     dict set y vdd [expr {[dict get $y p_low] + $edge}]
-    dict set y p_line 1.00
     dict set y p_db [expr {[dict get $y p_low] + $w_inv_p - $edge}]
+    dict set y vss [expr {[dict get $y n_high] - $edge}]
+
+    # Bit line pads and the DB track, between the supply contacts and the gate row
+    dict set y p_line 1.00
     dict set y track 1.48
     dict set y n_line 2.57
-    dict set y vss [expr {[dict get $y n_high] - $edge}]
-    set height [expr {[dict get $y n_high] + $gate_cap + 0.09}]
+    set height [expr {[dict get $y n_high] + $gate_cap + 0.09}]  ;# half of Gat.b above the caps
     return [dict merge $p [dict create x $x y $y height $height]]
 }
 
@@ -106,7 +108,7 @@ proc coitile::write_driver_pad {layer xc yc} {
     paint_box $layer [expr {$xc - 0.15}] [expr {$yc - 0.16}] [expr {$xc + 0.15}] [expr {$yc + 0.16}]
 }
 
-# Vertical Metal1 line over the cut, with its end enclosure
+# Vertical Metal1 line as wide as a cut
 proc coitile::write_driver_riser {xc y1 y2} {
     set half [expr {[rule contact] / 2.0}]
     paint_box metal1 [expr {$xc - $half}] $y1 [expr {$xc + $half}] $y2
