@@ -1,6 +1,3 @@
-# Shapes of the hand-drawn logic rows of the line buffer's periphery. Gates
-# run along y, and every size is in um.
-
 proc coitile::snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
 }
