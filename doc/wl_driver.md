@@ -80,6 +80,8 @@ starting at x = 9.97 um. The Metal1 rails run from x = 0.15 to 12.30 um.
 ## Checks
 
 `signoff run signoff/linebuf.toml --only drc,lvs,pex` passes both cells (24
-and 20 devices matched). A scratch assembly of lb_control with wl_driver
-cells stacked above it as the tiler places them (odd cells mirrored), and bitcell_tile2x2 across
-the 1.0 um gap, is clean in the kit's deck, whose runner also runs the maximal rules. Its extraction joins WCLK, RCLK, VDD and VSS of lb_control and all eight drivers.
+and 20 devices matched). A scratch assembly of lb_control with wl_driver cells
+stacked above it as the tiler places them (odd cells mirrored), and
+bitcell_tile2x2 across the 1.0 um gap, is clean in the kit's deck, whose
+runner also runs the maximal rules. Its extraction joins WCLK, RCLK, VDD and
+VSS of lb_control and all eight drivers.
