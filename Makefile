@@ -16,9 +16,9 @@ SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
 .PHONY: all mag netlists benches docs confirm test tapcheck structure symcheck footprint lock signoff clean
 
-TILES := column_slice column_strip16
+TILES := column_slice column_strip16 line_buffer
 LEF := $(TILES:%=build/lef/%.lef)
-TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice) build/xschem/line_buffer.spice
+TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
 
 REPORTS := sizing pedestal area
 
