@@ -1,133 +1,123 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798073908
+timestamp 1798074376
 << checkpaint >>
-rect -1876 2286 2590 2346
-rect -1876 2214 2912 2286
-rect -2000 -1928 2912 2214
-rect -1876 -2000 2912 -1928
+rect -1876 2224 2590 2284
+rect -1876 2222 2912 2224
+rect -2000 -1980 2912 2222
+rect -1876 -2000 2912 -1980
 << nwell >>
-rect 258 0 912 286
+rect 178 0 912 224
 << pmos >>
-rect 320 130 520 156
+rect 308 62 334 162
+rect 410 62 436 162
 << pdiff >>
-rect 320 210 520 224
-rect 320 178 334 210
-rect 366 178 402 210
-rect 434 178 470 210
-rect 502 178 520 210
-rect 320 156 520 178
-rect 320 108 520 130
-rect 320 76 334 108
-rect 366 76 402 108
-rect 434 76 470 108
-rect 502 76 520 108
-rect 320 62 520 76
+rect 240 128 308 162
+rect 240 96 254 128
+rect 286 96 308 128
+rect 240 62 308 96
+rect 334 128 410 162
+rect 334 96 356 128
+rect 388 96 410 128
+rect 334 62 410 96
+rect 436 128 504 162
+rect 436 96 458 128
+rect 490 96 504 128
+rect 436 62 504 96
 << pdiffc >>
-rect 334 178 366 210
-rect 402 178 434 210
-rect 470 178 502 210
-rect 334 76 366 108
-rect 402 76 434 108
-rect 470 76 502 108
+rect 254 96 286 128
+rect 356 96 388 128
+rect 458 96 490 128
 << nsubdiff >>
-rect 755 108 825 127
-rect 755 76 774 108
-rect 806 76 825 108
-rect 755 57 825 76
+rect 685 128 755 147
+rect 685 96 704 128
+rect 736 96 755 128
+rect 685 77 755 96
 << nsubdiffcont >>
-rect 774 76 806 108
+rect 704 96 736 128
 << poly >>
-rect 640 159 700 173
-rect 640 156 654 159
-rect 284 130 320 156
-rect 520 130 654 156
-rect 640 127 654 130
-rect 686 127 700 159
-rect 640 113 700 127
+rect 308 162 334 198
+rect 410 162 436 198
+rect 308 26 334 62
+rect 410 26 436 62
+rect 536 56 596 70
+rect 536 26 550 56
+rect 308 24 550 26
+rect 582 24 596 56
+rect 308 10 596 24
+rect 308 0 566 10
 << polycont >>
-rect 654 127 686 159
+rect 550 24 582 56
 << metal1 >>
-rect 320 214 380 216
-rect 320 174 330 214
-rect 370 210 380 214
-rect 370 178 402 210
-rect 434 178 470 210
-rect 502 178 512 210
-rect 370 174 380 178
-rect 320 172 380 174
-rect 640 163 700 174
-rect 640 123 650 163
-rect 690 123 700 163
-rect 460 112 520 114
-rect 640 112 700 123
-rect 760 112 820 124
-rect 460 108 470 112
-rect 324 76 334 108
-rect 366 76 402 108
-rect 434 76 470 108
-rect 460 72 470 76
-rect 510 72 520 112
-rect 460 70 520 72
-rect 760 72 770 112
-rect 810 72 820 112
-rect 760 60 820 72
+rect 540 212 600 214
+rect 540 208 550 212
+rect 254 176 550 208
+rect 254 128 286 176
+rect 342 132 402 134
+rect 244 96 254 128
+rect 286 96 296 128
+rect 254 86 286 96
+rect 342 92 352 132
+rect 392 92 402 132
+rect 458 128 490 176
+rect 540 172 550 176
+rect 590 208 600 212
+rect 590 176 750 208
+rect 590 172 600 176
+rect 540 170 600 172
+rect 690 128 750 176
+rect 448 96 458 128
+rect 490 96 500 128
+rect 690 96 704 128
+rect 736 96 750 128
+rect 342 71 402 92
+rect 458 86 490 96
+rect 690 80 750 96
+rect 536 60 596 72
+rect 536 20 546 60
+rect 586 20 596 60
+rect 536 10 596 20
 << via1 >>
-rect 330 210 370 214
-rect 330 178 334 210
-rect 334 178 366 210
-rect 366 178 370 210
-rect 330 174 370 178
-rect 650 159 690 163
-rect 650 127 654 159
-rect 654 127 686 159
-rect 686 127 690 159
-rect 650 123 690 127
-rect 470 108 510 112
-rect 470 76 502 108
-rect 502 76 510 108
-rect 470 72 510 76
-rect 770 108 810 112
-rect 770 76 774 108
-rect 774 76 806 108
-rect 806 76 810 108
-rect 770 72 810 76
+rect 352 128 392 132
+rect 352 96 356 128
+rect 356 96 388 128
+rect 388 96 392 128
+rect 352 92 392 96
+rect 550 172 590 212
+rect 546 56 586 60
+rect 546 24 550 56
+rect 550 24 582 56
+rect 582 24 586 56
+rect 546 20 586 24
 << metal2 >>
-rect 124 214 164 346
-rect 124 174 330 214
-rect 370 174 380 214
-rect 124 0 164 174
-rect 550 112 590 346
-rect 640 214 700 224
-rect 640 174 650 214
-rect 690 174 700 214
-rect 640 163 700 174
-rect 640 123 650 163
-rect 690 123 700 163
-rect 640 113 700 123
-rect 460 72 470 112
-rect 510 72 550 112
-rect 550 62 590 72
-rect 760 112 820 142
-rect 760 72 770 112
-rect 810 72 820 112
-rect 760 42 820 72
+rect 124 132 164 284
+rect 550 224 590 284
+rect 540 222 600 224
+rect 540 172 550 222
+rect 590 172 600 222
+rect 540 162 600 172
+rect 124 92 352 132
+rect 392 92 402 132
+rect 124 0 164 92
+rect 536 60 596 107
+rect 536 20 546 60
+rect 586 20 596 60
+rect 536 11 596 20
 << via2 >>
-rect 650 174 690 214
-rect 550 72 590 112
-rect 770 72 810 112
+rect 550 212 590 222
+rect 550 182 590 212
+rect 546 20 586 60
 << metal3 >>
-rect 0 174 650 214
-rect 690 174 912 214
-rect 0 72 550 112
-rect 590 72 770 112
-rect 810 72 912 112
+rect 0 182 550 222
+rect 590 182 912 222
+rect 0 20 546 60
+rect 586 20 912 60
 << labels >>
-rlabel metal2 124 286 164 346 0 RBL
+rlabel metal2 124 224 164 284 0 RBL
 port 1 nsew
-rlabel metal2 550 286 590 346 0 VDD
+rlabel metal2 550 224 590 284 0 VDD
 port 2 nsew
-rlabel metal3 0 174 60 214 0 PCB
+rlabel metal3 0 20 60 60 0 PCB
 port 3 nsew
 << end >>
