@@ -1,11 +1,11 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798074376
+timestamp 1798074609
 << checkpaint >>
 rect -1876 2224 2590 2284
-rect -1876 2222 2912 2224
-rect -2000 -1980 2912 2222
+rect -1876 2212 2912 2224
+rect -2000 -1980 2912 2212
 rect -1876 -2000 2912 -1980
 << nwell >>
 rect 178 0 912 224
@@ -93,9 +93,9 @@ rect 546 20 586 24
 << metal2 >>
 rect 124 132 164 284
 rect 550 224 590 284
-rect 540 222 600 224
-rect 540 172 550 222
-rect 590 172 600 222
+rect 540 212 600 224
+rect 540 172 550 212
+rect 590 172 600 212
 rect 540 162 600 172
 rect 124 92 352 132
 rect 392 92 402 132
@@ -105,12 +105,11 @@ rect 536 20 546 60
 rect 586 20 596 60
 rect 536 11 596 20
 << via2 >>
-rect 550 212 590 222
-rect 550 182 590 212
+rect 550 172 590 212
 rect 546 20 586 60
 << metal3 >>
-rect 0 182 550 222
-rect 590 182 912 222
+rect 0 172 550 212
+rect 590 172 912 212
 rect 0 20 546 60
 rect 586 20 912 60
 << labels >>

@@ -50,7 +50,7 @@ proc coitile::rbl_precharge_draw {{params {}}} {
     set side [expr {$via_half + 0.01}]
     set end [expr {$via_half + 0.05}]
     set pad [bitcell_pad]
-    set bar [expr {$row + $side + 0.21 + $half}]
+    set bar [expr {$row + $side + 0.21 + $half}]  ;# M1.b above the drain pad
     set gate_y [expr {$half + [rule diff_contact] + 0.05}]
 
     # DEVICE
@@ -85,9 +85,8 @@ proc coitile::rbl_precharge_draw {{params {}}} {
     via1 $vdd_x $bar
     paint_box metal2 [expr {$vdd_x - $pad}] [expr {$bar - $end}] [expr {$vdd_x + $pad}] $well_top
     paint_box metal2 [expr {$vdd_x - $line / 2.0}] [expr {$bar - $end}] [expr {$vdd_x + $line / 2.0}] $height
-    set vdd_line [expr {$bar + 0.05}]
-    via2 $vdd_x $vdd_line
-    paint_box metal3 0 [expr {$vdd_line - $line / 2.0}] $width [expr {$vdd_line + $line / 2.0}]
+    via2 $vdd_x $bar
+    paint_box metal3 0 [expr {$bar - $line / 2.0}] $width [expr {$bar + $line / 2.0}]
 
     # RBL
     set drain [lindex $columns $fingers]
