@@ -34,10 +34,10 @@ proc coitile::read_buffer_defaults {} {
 # pmos strips run along y, with the gates across them on eleven rows at
 # 0.255 um: from the bottom Q, the output gate (X), VSS and VDD, the keeper
 # gate (Q), XF, the feedback gate, X, the pass gate, SO, the sense gate (RBL)
-# and VSS and VDD. The strips are narrow, with the output devices widened
-# below the VSS row and the sense pmos above the SO row. The clock lines run
-# on Metal3 over the two clock gate rows, so that each gate contact drops onto
-# its line or reaches it with one Metal2 jog.
+# and VSS and VDD. The strips are narrow, and widen only around the output
+# gate and the sense gate. The clock lines run on Metal3 over the two clock
+# gate rows, so that each gate contact drops onto its line or reaches it
+# with one Metal2 jog.
 proc coitile::read_buffer_plan {{params {}}} {
     set p [dict merge [read_buffer_defaults] $params]
     dict with p {}
@@ -73,21 +73,18 @@ proc coitile::read_buffer_draw {{params {}}} {
     return [list 0 0 $width $height]
 }
 
-# Gate contact with a via to Metal2, its Metal1 pad widened along x to the
-# minimum area
-proc coitile::read_buffer_gate_via {xc yc {grow 0.16}} {
+# Gate contact with a via to Metal2, its Metal1 pad run on to the right
+# for the minimum area
+proc coitile::read_buffer_gate_via {xc yc} {
     bitcell_gate_contact $xc $yc
     set half [expr {[rule via] / 2.0}]
     set cap [expr {$half + [rule metal1_via]}]
     set side [expr {$half + 0.01}]
-    set x1 [expr {$xc - $cap}]
-    set x2 [expr {$xc + $cap}]
-    if {$grow > 0} {set x2 [expr {$x2 + $grow}]} else {set x1 [expr {$x1 + $grow}]}
-    paint_box metal1 $x1 [expr {$yc - $side}] $x2 [expr {$yc + $side}]
+    paint_box metal1 [expr {$xc - $cap}] [expr {$yc - $side}] [expr {$xc + $cap + 0.16}] [expr {$yc + $side}]
     via1 $xc $yc
 }
 
-# Contact row across a wide strip, at 0.34 um from the first contact
+# Contacts across a wide strip at the contact pitch, joined on Metal1
 proc coitile::read_buffer_row {type x1 x2 yc} {
     set pitch [expr {[rule contact] + [rule contact_space]}]
     set edge [expr {[rule contact] / 2.0 + [rule diff_contact]}]
@@ -187,6 +184,8 @@ proc coitile::read_buffer_gates {plan} {
     foreach row {sense pass feedback keep} {
         read_buffer_gate_via $gate_x [dict get $y $row]
     }
+    # The pmos pass gate contact sits a little low, to keep Cnt.e from the
+    # widened sense pmos.
     read_buffer_gate_via $right_gate [expr {[dict get $y pass] - $drop}]
     read_buffer_gate_via $far_gate [dict get $y feedback]
     bitcell_gate_contact $link_x [dict get $y out]
@@ -241,6 +240,7 @@ proc coitile::read_buffer_links {plan} {
     set pass [dict get $y pass]
     set feedback [dict get $y feedback]
     foreach yc [list $pass $feedback] {
+        # Pads of 0.30 by 0.48 um meet M2.d
         paint_box metal2 [expr {$gate_x - 0.15}] [expr {$yc - 0.15}] [expr {$gate_x + 0.33}] [expr {$yc + 0.15}]
         via2 $gate_x $yc
     }
@@ -288,6 +288,8 @@ proc coitile::read_buffer_supplies {plan} {
     via2 $vdd_x $top
 
     # Substrate tie
+    # Its Metal2 pad hangs below the VSS line, clear of the keeper gate's
+    # Metal2 above, and is 0.72 um long for M2.d.
     set tie_y [dict get $y q]
     set rise 0.26
     paint_box metal1 [expr {$rise - $side}] [expr {$tie_y - $half}] [expr {$rise + $side}] [expr {$supply + $end}]
