@@ -14,7 +14,7 @@ SIZING_SOURCES := $(filter-out sizing/area%,$(wildcard sizing/*.tcl)) benches/bu
 GDS := $(LEAVES:%=build/gds/%.gds)
 SCHEMATICS := $(NETLISTED:%=build/schematic/%.spice)
 
-.PHONY: all mag netlists benches docs confirm test tapcheck structure symcheck footprint lock signoff clean
+.PHONY: all mag netlists benches pattern-full docs confirm test tapcheck structure symcheck footprint lock signoff clean
 
 TILES := column_slice column_strip16
 LEF := $(TILES:%=build/lef/%.lef)
@@ -22,7 +22,7 @@ TILE_SCHEMATICS := $(TILES:%=build/xschem/%.spice)
 
 REPORTS := sizing pedestal area
 
-GENERATED_BENCHES := column_bus.inc strip_read.sp
+GENERATED_BENCHES := column_bus.inc strip_read.sp pattern.sp pattern_full.sp
 
 all: $(GDS) $(SCHEMATICS) $(TILE_SCHEMATICS) $(LEF) $(REPORTS:%=build/doc/%.md) $(GENERATED_BENCHES:%=build/benches/%)
 
@@ -78,17 +78,27 @@ build/schematic/%.spice: $(NETLIST_SOURCES) | build/schematic
 	tclsh sizing/write_netlist.tcl $* sizing/sizes.tcl $@
 
 # BENCHES
-# The 240-segment column bus of the slice benches and the strip read bench
-# are generated. signoff reads the committed copies; `make benches` refreshes
-# them and `make test` compares.
+# The 240-segment column bus of the slice benches, the strip read bench and
+# the line buffer's pattern benches are generated. signoff reads the
+# committed copies; `make benches` refreshes them and `make test` compares.
 build/benches/column_bus.inc: benches/column_bus.tcl | build/benches
 	tclsh benches/column_bus.tcl $@
 
 build/benches/strip_read.sp: benches/strip_read.tcl | build/benches
 	tclsh benches/strip_read.tcl $@
 
+build/benches/pattern.sp: benches/pattern.tcl | build/benches
+	tclsh benches/pattern.tcl $@
+
+build/benches/pattern_full.sp: benches/pattern.tcl | build/benches
+	tclsh benches/pattern.tcl --full $@
+
 benches: $(GENERATED_BENCHES:%=build/benches/%)
 	for bench in $(GENERATED_BENCHES); do cp build/benches/$$bench benches/$$bench; done
+
+# The full pattern list runs outside CI, on the extracted line buffer.
+pattern-full: build/benches/pattern_full.sp
+	cp build/benches/pattern_full.sp benches/pattern_full.sp
 
 # HAND ANALYSIS
 # The hand analysis reads the segment load from the extracted bus_segment.
