@@ -45,14 +45,14 @@ if {$log eq ""} {
 
 # FIGURES
 # signoff sim prints one line for each point, "pattern ss_hot period=5n
-# temp=85.0 vdd=1.08: errors=0 aliased_words=0", or the fault of the run.
+# temp=85.0 vdd=1.08: errors=0, aliased_words=0", or the fault of the run.
 set results {}
 set faults {}
 foreach period $periods {
     set pattern "^pattern ss_hot period=${period}n temp=85(?:\\.0)? vdd=1\\.08: (.*)$"
     if {![regexp -line $pattern $output -> summary]} {
         lappend faults "no run at $period ns"
-    } elseif {![regexp {(?:^| )errors=([0-9.eE+-]+)(?: |$)} $summary -> errors]
+    } elseif {![regexp {(?:^| )errors=([^ ,]+)(?:,|$)} $summary -> errors]
             || ![string is double -strict $errors]} {
         lappend faults "no error count at $period ns: $summary"
     } else {
