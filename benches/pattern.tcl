@@ -191,8 +191,10 @@ lappend lines ""
 
 # Output only on the sample grid, so that Q is read by index. The internal
 # step is capped at half the grid because at 1 ns steps the trapezoidal
-# rule stopped on a too small timestep at the first rising edge (tt).
-lappend lines ".options interp"
+# rule stopped on a too small timestep at the first rising edge (tt). KLU
+# took the extracted line buffer at tt from 285 to 178 s on one thread with
+# the same figures.
+lappend lines ".options interp klu"
 lappend lines ".tran {0.1*period} [at [expr {$count + 0.5}]] 0 {0.05*period}"
 lappend lines ""
 
