@@ -1,10 +1,99 @@
 # Line buffer
 
 The line buffer is an 8T SRAM of 16 words by 8 bits at 1.2 V below the strip,
-one word for each column. Its 8T bitcell is drawn and signed off in the line
-buffer configuration, with its own note. The array and its periphery are not
-drawn yet. The pattern test they will be signed off with follows the rules
-below.
+one word for each column. This first stage takes one-hot word selects as
+pins. The array of bitcell_8t (doc/bitcell.md) is tiled with its periphery
+into line_buffer, 53.47 by 38.55 um (2062 um2), well inside the 192 um of
+the strip. Every leaf is drawn by its own Magic Tcl procedure, its schematic
+comes from the sizing table, and the macro's schematic is the xschem drawing
+xschem/line_buffer.sch.
+
+| Port | Direction | Layer | Description |
+|---|---|---|---|
+| CLK | input | Metal3, left edge of the control | clock, precharge while low, write or read while high |
+| WE | input | Metal3, left edge of the control | write enable, a read when low |
+| SEL[15:0] | input | Metal3, left edge of the driver column | one-hot word select, held through the high half |
+| D[7:0] | input | Metal2, top edge of the write drivers | write data |
+| Q[7:0] | output | Metal2, bottom edge of the read buffers | read data, held from the falling edge of a read cycle to the next read |
+| VDD, VSS | supply | Metal3, right edge of the control | 1.2 V and ground |
+
+## Circuit
+
+The clock control makes three clocks from CLK and WE. WCLK is CLK and WE,
+RCLK is CLK and not WE (with its complement RCLKB), and the precharge gate
+PCB is CLK or RCLK. Each word has a NAND2 and an inverter for WWL (SEL and
+WCLK) and the same for RWL (SEL and RCLK). So in a write cycle only the
+selected word's WWL rises, and in a read cycle only its RWL.
+
+- RBL of each bit is precharged by a 1.0/0.13 um pmos while PCB is low.
+  Because PCB follows RCLK at the falling edge, the precharge starts two
+  gate delays after the read latches have closed rather than with CLK.
+- The write driver of each bit drives WBL = D and WBLB = not D through two
+  NAND2 gates while WE is high, and holds both lines high otherwise. It is
+  gated by WE rather than by WCLK, so that the bit lines release only after
+  the word line has fallen. With WCLK the lines would return high one gate
+  delay before WWL falls, and a cell of ratio 1.0 would see a read-like
+  disturb at the end of every write.
+- The read buffer of each bit is an inverter on RBL skewed high (pmos 1.0 um,
+  nmos 0.3 um), so that it turns as soon as RBL leaves VDD, and a
+  transmission-gate latch that is open while RCLK is high. Q keeps the last
+  read through write cycles.
+
+| Leaf | Contents | Size (um) | Devices |
+|---|---|---|---|
+| lb_array | 16 by 8 bitcell_8t | 36.48 by 28.16 (pitch) | 1024 |
+| wl_driver | word line drivers of two words | 12.60 by 3.52 | 24 |
+| lb_control | clock control | 12.60 by 5.32 | 20 |
+| write_driver | write driver of one bit | 4.56 by 3.50 | 10 |
+| rbl_precharge | RBL precharge of one bit, two fingers of 0.5 um | 4.56 by 1.42 | 1 |
+| read_buffer | skewed inverter and latch of one bit | 4.56 by 3.47 | 10 |
+
+The word line drivers and the clock control are described in
+doc/wl_driver.md.
+
+## Floor plan
+
+The array's lower left corner is the origin. Odd bits are mirrored about
+their left edge and odd words about their lower edge, so that neighbours
+share contacts, VSS rails and n-wells.
+
+- The eight wl_driver cells stand in a column 3.0 um left of the array, one
+  to a pair of words, with odd pairs mirrored so that the supply rails are
+  shared. The word lines cross the gap on Metal3. The lower slot of an even
+  pair and the upper slot of an odd pair drive the pair's lower word, and
+  the tiler labels SEL accordingly.
+- lb_control sits below the column. WCLK, RCLK and the column's Metal2
+  supplies join it by abutment. RCLK, RCLKB, PCB, VDD and VSS cross the
+  3.0 um gap to the lower rows, each on a Metal2 jog of its own (PCB, whose
+  two levels lie 0.23 um apart, on a Metal3 one).
+- The write drivers form a row 1.0 um above the array, and the precharge and
+  read buffer rows stand 1.0 um below it. The bit lines and each bit's VDD
+  line cross the gaps on Metal2 at the bitcell's positions.
+- The array's VSS mesh (Metal3 rails and Metal4 straps) meets the periphery
+  through Metal4 straps at each bit's strap column, onto the VSS lines of the
+  read buffers and the write drivers. The column's Metal2 supplies rise past
+  the array to the write drivers' rails, and WE climbs on Metal2 left of the
+  column to the write drivers' line.
+
+## Sign-off
+
+`signoff run signoff/linebuf.toml` at commit b7afa53 ended SIGNOFF PASS in
+5 min 44 s on eight cores. line_buffer and every leaf are clean in DRC, LVS
+(1404 devices and 36 ports for the macro), extraction (917 fF of wiring in
+the macro, parasitics "c") and LEF.
+
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| pattern, pattern.errors | 0 bits | 0 | 0 | 0 |
+| pattern_address, pattern.aliased_words | 0 words | 0 | 0 | 0 |
+| pattern_supply_ends_low, ss at -40 C and 1.08 V | 0 bits | | 0 | |
+| pattern_supply_ends_high, ff at 85 C and 1.32 V | 0 bits | | | 0 |
+
+The fault rbl_opened cuts the RBL of bit 3 so that words 8 to 15 no longer
+reach the read buffer. In the same run it gave 8 wrong bits at each corner.
+By hand, bit 3 holds a zero in words 8 to 15 only in the first half of the
+short form (the low nibble is 15 - i), and each of those eight reads returns
+a one, so 8 is the expected count.
 
 ## Pattern test
 
