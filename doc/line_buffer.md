@@ -156,6 +156,17 @@ given) and prints the shortest period down to which every run gives 0
 errors. It exits non-zero when a run fails, a figure is missing, or the
 longest period already has errors.
 
+On the extracted line buffer (`tclsh tools/cycle_time.tcl` at commit b7afa53,
+eight runs of 120 to 170 s on two threads) the cycle time is 3 ns:
+
+| Period (ns) | 10 | 8 | 6 | 5 | 4 | 3 | 2.5 | 2 |
+|---|---|---|---|---|---|---|---|---|
+| Wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | 104 | 128 |
+
+The schematic reached 2.5 ns (below), so the extracted wiring costs less
+than half a nanosecond of the read path. The 10 ns cycle of the
+specification leaves more than three times this figure.
+
 ## Schematic-level run
 
 Before the array is drawn, the short form was run on a flat line buffer made
