@@ -163,8 +163,8 @@ eight runs of 120 to 170 s on two threads) the cycle time is 3 ns:
 |---|---|---|---|---|---|---|---|---|
 | Wrong bits | 0 | 0 | 0 | 0 | 0 | 0 | 104 | 128 |
 
-The schematic reached 2.5 ns (below), so the extracted wiring costs less
-than half a nanosecond of the read path. The 10 ns cycle of the
+The schematic still read every bit at 2.5 ns (below), so the extracted
+wiring moves the limit from 2.5 ns to somewhere between 2.5 and 3 ns. The 10 ns cycle of the
 specification leaves more than three times this figure.
 
 ## Schematic-level run
