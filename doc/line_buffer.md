@@ -56,7 +56,9 @@ patterns to all 16 words and then reads every word:
 - a walking zero through the words, 16 patterns
 - the address pattern again, with every word read twice in a row for read disturb
 
-This is 640 reads in 1265 cycles, about 20 times the short form.
+This is 640 reads in 1265 cycles, about 20 times the short form. On the
+schematic-level line buffer below it read no wrong bit at tt, in 44 minutes
+on one thread through `signoff sim`.
 
 ## Cycle time
 
