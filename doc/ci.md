@@ -20,6 +20,8 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | this machine, `signoff run -j 3 signoff/linebuf.toml` alone at commit 2c063c6 | the line buffer configuration: bitcell_8t and bitcell_tile2x2 in DRC, LVS and extraction, six bitcell benches at three corners (18 ngspice runs) | 15 s |
 | 2026-12-23 | this machine with the run pinned to 2 cores (taskset -c 0,1), clean clone, empty HOME, commit c3372d3 | the slice at 12 by 34.45 um (the turned-switch floor plan), the offset transient at a 20 ns print step, and the line buffer configuration with the 8T bitcell: 1131 s of the slice's spec check, 766 s of its faults check, 41 s of the line buffer sign-off | 2075 s |
 | 2026-12-23 | the same, commit ab781c5 | the same, with the documents of this table: 1038 s of the slice's spec check | 1944 s |
+| 2026-12-23 | the same, commit 802adcd | the same, after a review of the slice wiring | 1915 s |
+| 2026-12-24 | the same, commit c62c437, while eight other jobs ran on the machine's other six cores | the line buffer drawn, with the short pattern at three corners and two supply ends and the rbl_opened fault (eight pattern runs): 1101 s of the slice's spec check, 684 s of its faults check, 523 s of the line buffer's spec check and 366 s of its faults check | 2795 s |
 
 The row of commit 2c063c6 times the line buffer's sign-off alone. In the
 run of commit c3372d3 it took 41 s on the two cores.
@@ -70,3 +72,28 @@ prints every 20 ns from commit 0289c6d on (merged in c3372d3). In the CI
 run of c3372d3 the confirmation tool found the per-sample offset within 0.46 mV of
 its confirmation (tolerance 1 mV), and the whole of `.ci/run` took 2075 s on
 two cores.
+
+## Line buffer runs
+
+The line buffer's sign-off simulates its extracted netlist (1404 devices,
+parasitics "c", so capacitance only) in eight runs of the short pattern, each
+of 65 cycles at 10 ns. The deck uses ngspice's KLU solver, which took a run at
+tt from 285 to 178 s on one thread with the same figures.
+
+| Run | Corner and conditions | Time in the CI run of c62c437 (s) |
+|---|---|---|
+| pattern | tt | 171 |
+| pattern | ss_hot | 182 |
+| pattern | ff_cold | 184 |
+| pattern_supply_ends_low | ss, -40 C, 1.08 V | 192 |
+| pattern_supply_ends_high | ff, 85 C, 1.32 V | 163 |
+| rbl_opened (pattern under the fault) | tt | 196 |
+| rbl_opened | ss_hot | 202 |
+| rbl_opened | ff_cold | 165 |
+
+The times are the differences between the write times of each run's deck
+and log. The eighteen bitcell runs take seconds. The whole CI run stayed
+under 50 minutes on two cores although the machine was loaded, so the fault
+and the supply ends run on the full array. Its extraction is already
+capacitance only. The full pattern list (about 20 times the short form) and
+the cycle-time sweep run outside CI.
