@@ -193,10 +193,8 @@ lappend lines ""
 # step is capped at half the grid because at 1 ns steps the trapezoidal
 # rule stopped on a too small timestep at the first rising edge (tt). KLU
 # took the extracted line buffer at tt from 285 to 178 s on one thread with
-# the same figures. The trapezoidal rule also stopped on a too small timestep
-# in a cell's latch after 3.5 us of the full list at tt and ss_hot, and Gear
-# integration runs through it in the same time.
-lappend lines ".options interp klu method=gear"
+# the same figures.
+lappend lines ".options interp klu"
 lappend lines ".tran {0.1*period} [at [expr {$count + 0.5}]] 0 {0.05*period}"
 lappend lines ""
 

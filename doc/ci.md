@@ -78,10 +78,7 @@ two cores.
 The line buffer's sign-off simulates its extracted netlist (1404 devices,
 parasitics "c", so capacitance only) in eight runs of the short pattern, each
 of 65 cycles at 10 ns. The deck uses ngspice's KLU solver, which took a run at
-tt from 285 to 178 s on one thread with the same figures. It has used Gear
-integration since the CI run below, because the trapezoidal rule stopped on
-a too small timestep in the longer full list; two copies of the tt run side
-by side took 140 s with the trapezoidal rule and 139 s with Gear.
+tt from 285 to 178 s on one thread with the same figures.
 
 | Run | Corner and conditions | Time in the CI run of c62c437 (s) |
 |---|---|---|
