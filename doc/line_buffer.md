@@ -149,6 +149,26 @@ This is 640 reads in 1265 cycles, about 20 times the short form. On the
 schematic-level line buffer below it read no wrong bit at tt, in 44 minutes
 on one thread through `signoff sim`.
 
+On the extracted line buffer, `signoff sim signoff/linebuf.toml pattern_full
+-j 3` at commit 7548003 gave this:
+
+| Corner | Wrong bits | Aliased words | Run |
+|---|---|---|---|
+| ff_cold | 0 | 0 | completed |
+| tt | none | none | ngspice stopped at 3.79 us, "timestep too small" |
+| ss_hot | none | none | ngspice stopped at 3.47 us, "timestep too small" |
+
+So the full list is run through only at ff_cold, and the miss stands in
+signoff/pending. Both stops came about 0.7 ns after a falling clock edge,
+where the precharge turns on, and both name the same bitcell node, which is
+the first node of the netlist and says little about where the trouble lies.
+We tried the integration options on copies of the failing decks. Gear
+integration ran through these two stops but stopped in two short-form runs
+that the trapezoidal rule completes (ff at 85 C and 1.32 V after 365 ns, and
+ss_hot under rbl_opened after 6 ns), and rshunt = 1e12 or gmin = 1e-13 moved
+nothing. The committed decks keep the trapezoidal rule, with which every run
+of the short form in sign-off and CI has completed.
+
 ## Cycle time
 
 The cycle time is the shortest period at which the short form reads no wrong
