@@ -159,14 +159,16 @@ On the extracted line buffer, `signoff sim signoff/linebuf.toml pattern_full
 | ss_hot | none | none | ngspice stopped at 3.47 us, "timestep too small" |
 
 So the full list is run through only at ff_cold, and the miss stands in
-signoff/pending. Both stops came about 0.7 ns after a falling clock edge,
-where the precharge turns on, and both name the same bitcell node, which is
-the first node of the netlist and says little about where the trouble lies.
+signoff/pending. The stops came 0.7 and 1.1 ns after a falling clock edge,
+around the time the precharge turns on, and both name the same bitcell
+node, which belongs to the netlist's first device and says little about
+where the trouble lies.
 We tried the integration options on copies of the failing decks. Gear
 integration ran through these two stops but stopped in two short-form runs
 that the trapezoidal rule completes (ff at 85 C and 1.32 V after 365 ns, and
-ss_hot under rbl_opened after 6 ns), and rshunt = 1e12 or gmin = 1e-13 moved
-nothing. The committed decks keep the trapezoidal rule, with which every run
+ss_hot under rbl_opened after 6 ns). rshunt = 1e12 stopped the run at ff,
+85 C and 1.32 V after 5 ns, which completes without it, and gmin = 1e-13
+left a stop of the second stage's deck where it was. The committed decks keep the trapezoidal rule, with which every run
 of the short form in sign-off and CI has completed.
 
 ## Cycle time
