@@ -168,7 +168,8 @@ integration ran through these two stops but stopped in two short-form runs
 that the trapezoidal rule completes (ff at 85 C and 1.32 V after 365 ns, and
 ss_hot under rbl_opened after 6 ns). rshunt = 1e12 stopped the run at ff,
 85 C and 1.32 V after 5 ns, which completes without it, and gmin = 1e-13
-did not move a stop of the same kind in a copy of the tt deck. The committed decks keep the trapezoidal rule, with which every run
+did not move a stop of the same kind in the tt pattern deck of the
+second stage (on its branch, not yet in this line buffer). The committed decks keep the trapezoidal rule, with which every run
 of the short form in sign-off and CI has completed.
 
 ## Cycle time
