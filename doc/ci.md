@@ -22,6 +22,7 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | the same, commit ab781c5 | the same, with the documents of this table: 1038 s of the slice's spec check | 1944 s |
 | 2026-12-23 | the same, commit 802adcd | the same, after a review of the slice wiring | 1915 s |
 | 2026-12-24 | the same, commit c62c437, while eight other jobs ran on the machine's other six cores | the line buffer drawn, with the short pattern at three corners and two supply ends and the rbl_opened fault (eight pattern runs): 1101 s of the slice's spec check, 684 s of its faults check, 523 s of the line buffer's spec check and 366 s of its faults check | 2795 s |
+| 2026-12-24 | the same, commit 4f1b836, while up to six other jobs ran on the machine's other six cores | the same, with the line buffer's notes: 553 s of the line buffer's spec check and 380 s of its faults check | 2932 s |
 
 The row of commit 2c063c6 times the line buffer's sign-off alone. In the
 run of commit c3372d3 it took 41 s on the two cores.
@@ -80,20 +81,22 @@ parasitics "c", so capacitance only) in eight runs of the short pattern, each
 of 65 cycles at 10 ns. The deck uses ngspice's KLU solver, which took a run at
 tt from 285 to 178 s on one thread with the same figures.
 
-| Run | Corner and conditions | Time in the CI run of c62c437 (s) |
-|---|---|---|
-| pattern | tt | 171 |
-| pattern | ss_hot | 182 |
-| pattern | ff_cold | 184 |
-| pattern_supply_ends_low | ss, -40 C, 1.08 V | 192 |
-| pattern_supply_ends_high | ff, 85 C, 1.32 V | 163 |
-| rbl_opened (pattern under the fault) | tt | 196 |
-| rbl_opened | ss_hot | 202 |
-| rbl_opened | ff_cold | 165 |
+| Run | Corner and conditions | CI run of c62c437 (s) | CI run of 4f1b836 (s) |
+|---|---|---|---|
+| pattern | tt | 171 | 201 |
+| pattern | ss_hot | 182 | 213 |
+| pattern | ff_cold | 184 | 181 |
+| pattern_supply_ends_low | ss, -40 C, 1.08 V | 192 | 197 |
+| pattern_supply_ends_high | ff, 85 C, 1.32 V | 163 | 164 |
+| rbl_opened (pattern under the fault) | tt | 196 | 187 |
+| rbl_opened | ss_hot | 202 | 197 |
+| rbl_opened | ff_cold | 165 | 187 |
 
 The times are the differences between the write times of each run's deck
-and log. The eighteen bitcell runs take seconds. The whole CI run stayed
-under 50 minutes on two cores although the machine was loaded, so the fault
-and the supply ends run on the full array. Its extraction is already
-capacitance only. The full pattern list (about 20 times the short form) and
+and log. The eighteen bitcell runs take seconds. Both CI runs stayed under
+50 minutes on two cores although the machine was loaded (2795 and 2932 s),
+so the fault and the supply ends run on the full array. Its extraction is
+already capacitance only. The margin is small: the second stage of the line
+buffer adds registers, a decoder and a fault of its own, and will need a
+trimmed array or fewer runs to stay inside the budget. The full pattern list (about 20 times the short form) and
 the cycle-time sweep run outside CI.
