@@ -163,14 +163,15 @@ signoff/pending. The stops came 0.7 and 1.1 ns after a falling clock edge,
 around the time the precharge turns on, and both name the same bitcell
 node, which belongs to the netlist's first device and says little about
 where the trouble lies.
-We tried the integration options on copies of the failing decks. Gear
-integration ran through these two stops but stopped in two short-form runs
-that the trapezoidal rule completes (ff at 85 C and 1.32 V after 365 ns, and
-ss_hot under rbl_opened after 6 ns). rshunt = 1e12 stopped the run at ff,
-85 C and 1.32 V after 5 ns, which completes without it, and gmin = 1e-13
-did not move a stop of the same kind in the tt pattern deck of the
-second stage (on its branch, not yet in this line buffer). The committed decks keep the trapezoidal rule, with which every run
-of the short form in sign-off and CI has completed.
+We tried the integration options on copies of decks. Gear integration ran
+through a stop of the same kind in the second stage's tt deck (on its
+branch, not yet in this line buffer), but it was not run through the full
+list here, and it stopped in two short-form runs that the trapezoidal rule
+completes (ff at 85 C and 1.32 V after 365 ns, and ss_hot under rbl_opened
+after 6 ns). rshunt = 1e12 stopped the run at ff, 85 C and 1.32 V after
+5 ns, which completes without it, and gmin = 1e-13 did not move the stop in
+the second stage's tt deck. The committed decks keep the trapezoidal rule,
+with which every run of the short form in sign-off and CI has completed.
 
 ## Cycle time
 
