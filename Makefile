@@ -97,9 +97,10 @@ build/benches/pattern_full.sp: benches/pattern.tcl | build/benches
 benches: $(GENERATED_BENCHES:%=build/benches/%)
 	for bench in $(GENERATED_BENCHES); do cp build/benches/$$bench benches/$$bench; done
 
-# The full pattern list runs outside CI, on the extracted line buffer.
-pattern-full: build/benches/pattern_full.sp
-	cp build/benches/pattern_full.sp benches/pattern_full.sp
+# The full pattern list runs outside CI, on the extracted line buffer; its
+# deck is kept current by `make benches` like the others.
+pattern-full:
+	signoff sim signoff/linebuf.toml pattern_full -j 3
 
 # HAND ANALYSIS
 # The hand analysis reads the segment load from the extracted bus_segment.

@@ -134,7 +134,7 @@ line buffer without Q, prints no figure, so signoff fails the run.
 
 ## Full list
 
-benches/pattern_full.sp (`make pattern-full`) is run outside CI with
+benches/pattern_full.sp is run outside CI by `make pattern-full`, which calls
 `signoff sim signoff/linebuf.toml pattern_full`. It writes each of these
 patterns to all 16 words and then reads every word:
 
