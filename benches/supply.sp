@@ -1,4 +1,4 @@
-slice supply and tail current at 1.25 V input
+column supply and tail current at 1.25 V input
 .include column_bus.inc
 .include slice_fixture.inc
 .include bus_fixture.inc
@@ -22,10 +22,14 @@ xoff coloff outoff smp smpb rd rdb vddoff vddoff vss column_slice
 
 .control
 op
-let idd_ua = -i(vdd) * 1e6
+* A column also carries a sixteenth of vdde, which feeds the strip's bias
+* branch and its idle sample-clock drivers.
+let slice_ua = -i(vdd) * 1e6
+let edge_share_ua = -i(vdde) * 1e6 / 16
+let idd_ua = slice_ua + edge_share_ua
 let leak_ua = -i(vddoff) * 1e6
-let itail_ua = idd_ua - leak_ua
+let itail_ua = slice_ua - leak_ua
 let out_v = v(out)
-print idd_ua leak_ua itail_ua out_v
+print idd_ua slice_ua edge_share_ua leak_ua itail_ua out_v
 .endc
 .end

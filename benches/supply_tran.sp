@@ -1,4 +1,4 @@
-slice supply current averaged over a held period
+column supply current averaged over a held period
 .include column_bus.inc
 .include slice_fixture.inc
 .include bus_fixture.inc
@@ -13,9 +13,13 @@ vpix pix 0 1.25
 
 .control
 tran 5n 4000n
-let supply = -i(vdd)
-meas tran idd_avg avg supply from=2000n to=4000n
-let idd_avg_ua = idd_avg * 1e6
-print idd_avg_ua
+let slice = -i(vdd)
+let edge_share = -i(vdde) / 16
+meas tran slice_avg avg slice from=2000n to=4000n
+meas tran edge_share_avg avg edge_share from=2000n to=4000n
+let slice_avg_ua = slice_avg * 1e6
+let edge_share_avg_ua = edge_share_avg * 1e6
+let idd_avg_ua = slice_avg_ua + edge_share_avg_ua
+print idd_avg_ua slice_avg_ua edge_share_avg_ua
 .endc
 .end
