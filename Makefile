@@ -186,6 +186,7 @@ lock:
 
 signoff: all
 	signoff run signoff/slice.toml
+	signoff run signoff/slice_noise.toml
 	signoff run signoff/linebuf.toml
 
 clean:

@@ -32,9 +32,11 @@ The project needs the IHP SG13G2 kit under `PDK_ROOT` (default /opt/pdk), Magic
 8.3, ngspice, KLayout, xschem 3.4, Netgen, tclsh with tcllib, and the machine's
 `signoff` command. `signoff run signoff/slice.toml` judges the slice, and only a
 last line of `SIGNOFF PASS` is signed off. Items not met yet stand in
-signoff/pending with their reasons. `signoff run signoff/linebuf.toml` judges the
-line buffer, of which only the 8T bitcell is drawn so far. The xschem here is 3.4.7, a later release
-of 3.4.
+signoff/pending with their reasons. `signoff run signoff/slice_noise.toml` judges
+the noise of the extracted strip at the slice's corners and at the two hot
+crossings with fast passives, which need corners of their own.
+`signoff run signoff/linebuf.toml` judges the line buffer. The xschem here is
+3.4.7, a later release of 3.4.
 
 CI runs `.ci/run`, which installs what is missing, builds, tests, runs the
 sign-off and prints signoff/pending.
