@@ -1,6 +1,6 @@
 checks of the noise bench's charge method: kT/C of an RC, and a charge kick into CS before the opening
 * The strip is the one of benches/noise.sp, clocked by its own drivers.
-.options pivtol=1e-20 reltol=1e-5
+.options pivtol=1e-20
 .param kick=0 kick_end=1000n smp_high=0
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -61,6 +61,9 @@ alterparam smp_high = $supply
 reset
 
 * PLAIN SAMPLE
+* The kick moves the output by about 1.4 mV, so the transients run at a
+* tighter reltol than the operating points need.
+option reltol=1e-5
 * The switch opens where SMP on the strip's rail falls through 1.0 V. The
 * charge is read from 50 ns before the opening to 20 ns after it.
 tran 0.1n 2000n 0 0.5n

@@ -287,3 +287,8 @@ bus_segment and tgate.
      - The budget is counted in runs with measured times in doc/ci.md.
      - Comes with the line buffer. doc/ci.md holds the time of each CI run
        so far, now with the slice benches.
+   * - R27
+     - The sampled share counted only the switch's kT/C, so the strip read
+       546 uV at ff, 85 C, 2.97 V with fast passives.
+     - Charge-probe .noise in track; pair shortened to 8/1.25 um.
+     - 474.3 uV there (doc/column_slice.md, Noise).

@@ -1,9 +1,9 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798057483
+timestamp 1798146687
 << checkpaint >>
-rect -1980 7527 4370 8890
+rect -1980 7527 4370 8580
 rect -1988 4194 4370 7527
 rect -2000 -1940 4400 4194
 rect -1860 -1978 3024 -1940
@@ -67,10 +67,10 @@ rect 2182 504 2222 544
 rect 1880 194 1920 234
 rect 558 70 598 110
 << metal2 >>
-rect 868 6640 928 6650
-rect 868 6600 878 6640
-rect 918 6600 928 6640
-rect 868 6590 928 6600
+rect 868 6330 928 6370
+rect 868 6290 878 6330
+rect 918 6290 928 6330
+rect 868 5930 928 6290
 rect 974 4516 1034 4526
 rect 974 4476 984 4516
 rect 1024 4476 1034 4516
@@ -153,7 +153,7 @@ rect 1006 40 1024 80
 rect 948 22 1024 40
 rect 956 0 1016 22
 << via2 >>
-rect 878 6600 918 6640
+rect 878 6290 918 6330
 rect 984 4476 1024 4516
 rect 1488 3676 1528 3716
 rect 380 2144 420 2184
@@ -172,25 +172,25 @@ rect 1098 344 1138 384
 rect 1880 194 1920 234
 rect 966 40 1006 80
 << metal3 >>
-rect 20 1090 80 6890
-rect 128 6810 300 6890
-rect 128 6770 194 6810
-rect 234 6770 300 6810
-rect 128 4597 300 6770
-rect 2190 6810 2370 6890
-rect 2190 6770 2250 6810
-rect 2290 6770 2370 6810
-rect 860 6640 936 6658
-rect 860 6600 878 6640
-rect 918 6600 936 6640
-rect 860 6582 936 6600
-rect 128 4557 194 4597
-rect 234 4557 300 4597
-rect 128 2384 300 4557
+rect 20 1090 80 6580
+rect 128 6500 300 6580
+rect 128 6460 194 6500
+rect 234 6460 300 6500
+rect 128 4442 300 6460
+rect 2190 6500 2370 6580
+rect 2190 6460 2250 6500
+rect 2290 6460 2370 6500
+rect 860 6330 936 6348
+rect 860 6290 878 6330
+rect 918 6290 936 6330
+rect 860 6272 936 6290
 rect 966 4516 1042 4534
 rect 966 4476 984 4516
 rect 1024 4476 1042 4516
 rect 966 4458 1042 4476
+rect 128 4402 194 4442
+rect 234 4402 300 4442
+rect 128 2384 300 4402
 rect 128 2344 194 2384
 rect 234 2344 300 2384
 rect 128 2264 300 2344
@@ -241,7 +241,7 @@ rect 540 830 810 840
 rect 540 822 616 830
 rect 1080 394 1156 402
 rect 1478 394 1538 3658
-rect 2190 3566 2370 6770
+rect 2190 3566 2370 6460
 rect 2190 3526 2250 3566
 rect 2290 3526 2370 3566
 rect 2190 3446 2370 3526
@@ -289,10 +289,10 @@ rect 1006 40 1024 80
 rect 948 22 1024 40
 rect 956 0 1016 22
 << via3 >>
-rect 194 6770 234 6810
-rect 2250 6770 2290 6810
-rect 878 6600 918 6640
-rect 194 4557 234 4597
+rect 194 6460 234 6500
+rect 2250 6460 2290 6500
+rect 878 6290 918 6330
+rect 194 4402 234 4442
 rect 194 2344 234 2384
 rect 984 2284 1024 2324
 rect 380 2144 420 2184
@@ -304,25 +304,25 @@ rect 2060 344 2100 384
 rect 1880 194 1920 234
 rect 558 70 598 110
 << metal4 >>
-rect 20 6810 300 6890
-rect 20 6770 194 6810
-rect 234 6770 300 6810
-rect 20 5505 300 6770
-rect 2190 6810 2350 6890
-rect 2190 6770 2250 6810
-rect 2290 6770 2350 6810
-rect 860 6640 936 6658
-rect 860 6600 878 6640
-rect 918 6600 936 6640
-rect 860 6582 936 6600
+rect 20 6500 300 6580
+rect 20 6460 194 6500
+rect 234 6460 300 6500
+rect 20 5505 300 6460
+rect 2190 6500 2350 6580
+rect 2190 6460 2250 6500
+rect 2290 6460 2350 6500
+rect 860 6330 936 6348
+rect 860 6290 878 6330
+rect 918 6290 936 6330
+rect 860 6272 936 6290
 rect 12 5487 300 5505
 rect 12 5447 30 5487
 rect 70 5447 300 5487
 rect 12 5429 300 5447
-rect 20 4597 300 5429
-rect 20 4557 194 4597
-rect 234 4557 300 4597
-rect 20 4385 300 4557
+rect 20 4442 300 5429
+rect 20 4402 194 4442
+rect 234 4402 300 4442
+rect 20 4385 300 4402
 rect 12 4367 300 4385
 rect 12 4327 30 4367
 rect 70 4327 300 4367
@@ -336,7 +336,7 @@ rect 20 2384 300 3109
 rect 20 2344 194 2384
 rect 234 2344 300 2384
 rect 20 2194 300 2344
-rect 2190 3566 2350 6770
+rect 2190 3566 2350 6460
 rect 2190 3526 2250 3566
 rect 2290 3526 2350 3566
 rect 966 2324 1042 2342
@@ -387,7 +387,7 @@ rect 598 70 2400 110
 rect 0 60 2400 70
 rect 540 52 616 60
 << via4 >>
-rect 878 6600 918 6640
+rect 878 6290 918 6330
 rect 30 5447 70 5487
 rect 30 4327 70 4367
 rect 30 3127 70 3167
@@ -406,21 +406,21 @@ rect 12 3127 30 3167
 rect 70 3127 440 3167
 rect 12 3087 440 3127
 << via5 >>
-rect 836 6640 960 6682
-rect 836 6600 878 6640
-rect 878 6600 918 6640
-rect 918 6600 960 6640
-rect 836 6558 960 6600
+rect 836 6330 960 6372
+rect 836 6290 878 6330
+rect 878 6290 918 6330
+rect 918 6290 960 6330
+rect 836 6248 960 6290
 rect 942 2324 1066 2366
 rect 942 2284 984 2324
 rect 984 2284 1024 2324
 rect 1024 2284 1066 2324
 rect 942 2242 1066 2284
 << metal6 >>
-rect 734 6682 1062 6784
-rect 734 6558 836 6682
-rect 960 6558 1062 6682
-rect 734 5730 1062 6558
+rect 734 6372 1062 6474
+rect 734 6248 836 6372
+rect 960 6248 1062 6372
+rect 734 5730 1062 6248
 rect 540 4610 2192 5204
 rect 840 2366 1168 2884
 rect 840 2242 942 2366

@@ -1,28 +1,26 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798057483
+timestamp 1798146687
 << checkpaint >>
-rect -2228 7678 1848 8334
-rect -4130 6868 1848 7678
-rect -4718 4258 1848 6868
-rect -4718 4202 1840 4258
-rect -4718 4194 1848 4202
+rect -2228 7368 1848 8024
+rect -4130 6558 1848 7368
+rect -4718 4194 1848 6558
 rect 36822 4194 40898 4202
-rect -4718 2792 2030 4194
-rect -4710 -1816 2030 2792
+rect -4718 2482 2030 4194
+rect -4710 -1816 2030 2482
 rect 36400 -1816 40898 4194
 rect 36622 -1824 40898 -1816
 rect 36822 -2132 40898 -1824
 << metal1 >>
-rect -220 6316 -160 6326
-rect -220 6276 -210 6316
-rect -170 6276 -160 6316
-rect -220 6266 -160 6276
-rect -2710 4850 -2650 4860
-rect -2710 4810 -2700 4850
-rect -2660 4810 -2650 4850
-rect -2710 4800 -2650 4810
+rect -220 6006 -160 6016
+rect -220 5966 -210 6006
+rect -170 5966 -160 6006
+rect -220 5956 -160 5966
+rect -2710 4540 -2650 4550
+rect -2710 4500 -2700 4540
+rect -2660 4500 -2650 4540
+rect -2710 4490 -2650 4500
 rect 38630 234 38690 244
 rect 38630 194 38640 234
 rect 38680 194 38690 234
@@ -32,23 +30,23 @@ rect 38830 -114 38840 -74
 rect 38880 -114 38890 -74
 rect 38830 -124 38890 -114
 << via1 >>
-rect -210 6276 -170 6316
-rect -2700 4810 -2660 4850
+rect -210 5966 -170 6006
+rect -2700 4500 -2660 4540
 rect 38640 194 38680 234
 rect 38840 -114 38880 -74
 << metal2 >>
-rect -228 6316 -152 6334
-rect -228 6276 -210 6316
-rect -170 6276 -152 6316
-rect -228 6258 -152 6276
-rect -2130 5660 -2054 5678
-rect -2130 5620 -2112 5660
-rect -2072 5620 -2054 5660
-rect -2130 5602 -2054 5620
-rect -2718 4850 -2642 4868
-rect -2718 4810 -2700 4850
-rect -2660 4810 -2642 4850
-rect -2718 4792 -2642 4810
+rect -228 6006 -152 6024
+rect -228 5966 -210 6006
+rect -170 5966 -152 6006
+rect -228 5948 -152 5966
+rect -2130 5350 -2054 5368
+rect -2130 5310 -2112 5350
+rect -2072 5310 -2054 5350
+rect -2130 5292 -2054 5310
+rect -2718 4540 -2642 4558
+rect -2718 4500 -2700 4540
+rect -2660 4500 -2642 4540
+rect -2718 4482 -2642 4500
 rect 38622 234 38698 252
 rect 38622 194 38640 234
 rect 38680 194 38698 234
@@ -58,31 +56,31 @@ rect 38822 -114 38840 -74
 rect 38880 -114 38898 -74
 rect 38822 -132 38898 -114
 << via2 >>
-rect -210 6276 -170 6316
-rect -2112 5620 -2072 5660
-rect -2700 4810 -2660 4850
+rect -210 5966 -170 6006
+rect -2112 5310 -2072 5350
+rect -2700 4500 -2660 4540
 rect 38640 194 38680 234
 rect 38840 -114 38880 -74
 << metal3 >>
-rect -228 6316 -152 6334
-rect -228 6276 -210 6316
-rect -170 6276 -152 6316
-rect -228 6258 -152 6276
-rect -2130 5660 -2054 5678
-rect -2130 5620 -2112 5660
-rect -2072 5620 -2054 5660
-rect -2130 5602 -2054 5620
-rect -2718 4850 -2642 4868
-rect -2718 4810 -2700 4850
-rect -2660 4810 -2642 4850
-rect -2718 4792 -2642 4810
-rect -989 1218 -929 3986
+rect -228 6006 -152 6024
+rect -228 5966 -210 6006
+rect -170 5966 -152 6006
+rect -228 5948 -152 5966
+rect -2130 5350 -2054 5368
+rect -2130 5310 -2112 5350
+rect -2072 5310 -2054 5350
+rect -2130 5292 -2054 5310
+rect -2718 4540 -2642 4558
+rect -2718 4500 -2700 4540
+rect -2660 4500 -2642 4540
+rect -2718 4482 -2642 4500
+rect -989 1218 -929 3676
 rect -997 1200 -921 1218
 rect -997 1160 -979 1200
 rect -939 1160 -921 1200
 rect -997 1142 -921 1160
-rect -509 1058 -449 3986
-rect -220 2202 -160 6258
+rect -509 1058 -449 3676
+rect -220 2202 -160 5948
 rect -228 2184 -152 2202
 rect -228 2144 -210 2184
 rect -170 2144 -152 2184
@@ -105,24 +103,24 @@ rect 38822 -114 38840 -74
 rect 38880 -114 38898 -74
 rect 38822 -132 38898 -114
 << via3 >>
-rect -2112 5620 -2072 5660
-rect -2700 4810 -2660 4850
+rect -2112 5310 -2072 5350
+rect -2700 4500 -2660 4540
 rect -979 1160 -939 1200
 rect -210 2144 -170 2184
 rect 38840 2144 38880 2184
 rect -499 1000 -459 1040
 rect 38640 194 38680 234
 << metal4 >>
-rect -2130 5660 -2054 5678
-rect -2130 5620 -2112 5660
-rect -2072 5620 -2054 5660
-rect -2130 5602 -2054 5620
-rect -2718 4850 -2642 4868
-rect -2718 4810 -2700 4850
-rect -2660 4810 -2642 4850
-rect -2718 4792 -2642 4810
-rect -2710 244 -2650 4792
-rect -2122 394 -2062 5602
+rect -2130 5350 -2054 5368
+rect -2130 5310 -2112 5350
+rect -2072 5310 -2054 5350
+rect -2130 5292 -2054 5310
+rect -2718 4540 -2642 4558
+rect -2718 4500 -2700 4540
+rect -2660 4500 -2642 4540
+rect -2718 4482 -2642 4500
+rect -2710 244 -2650 4482
+rect -2122 394 -2062 5292
 rect -228 2194 -152 2202
 rect 38822 2194 38898 2202
 rect -228 2184 30 2194

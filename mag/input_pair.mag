@@ -1,227 +1,227 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798057483
+timestamp 1798146686
 << checkpaint >>
-rect -2000 2532 2784 2648
-rect -2604 -4912 3124 2532
+rect -2000 2457 2634 2648
+rect -2604 -4087 3124 2457
 << nwell >>
-rect -604 -2912 1124 532
+rect -604 -2087 1124 457
 << hvnsubdiff >>
-rect -480 394 1000 408
-rect -480 362 -466 394
-rect 986 362 1000 394
-rect -480 348 1000 362
-rect -480 326 -420 348
-rect -480 -2706 -466 326
-rect -434 -2706 -420 326
-rect -480 -2728 -420 -2706
-rect 940 326 1000 348
-rect 940 -2706 954 326
-rect 986 -2706 1000 326
-rect 940 -2728 1000 -2706
-rect -480 -2742 1000 -2728
-rect -480 -2774 -466 -2742
-rect 986 -2774 1000 -2742
-rect -480 -2788 1000 -2774
+rect -480 319 1000 333
+rect -480 287 -466 319
+rect 986 287 1000 319
+rect -480 273 1000 287
+rect -480 251 -420 273
+rect -480 -1881 -466 251
+rect -434 -1881 -420 251
+rect -480 -1903 -420 -1881
+rect 940 251 1000 273
+rect 940 -1881 954 251
+rect 986 -1881 1000 251
+rect 940 -1903 1000 -1881
+rect -480 -1917 1000 -1903
+rect -480 -1949 -466 -1917
+rect 986 -1949 1000 -1917
+rect -480 -1963 1000 -1949
 << hvnsubdiffcont >>
-rect -466 362 986 394
-rect -466 -2706 -434 326
-rect 954 -2706 986 326
-rect -466 -2774 986 -2742
+rect -466 287 986 319
+rect -466 -1881 -434 251
+rect 954 -1881 986 251
+rect -466 -1949 986 -1917
 << metal1 >>
-rect -480 394 1000 408
-rect -480 362 -466 394
-rect 986 362 1000 394
-rect -480 348 1000 362
-rect -480 326 -420 348
-rect -480 -2706 -466 326
-rect -434 30 -420 326
-rect -186 258 706 348
-rect -186 238 240 258
-rect 186 218 240 238
-rect 280 238 706 258
-rect 940 326 1000 348
-rect 280 218 334 238
-rect 186 212 334 218
-rect 940 30 954 326
+rect -480 319 1000 333
+rect -480 287 -466 319
+rect 986 287 1000 319
+rect -480 273 1000 287
+rect -480 251 -420 273
+rect -480 -1881 -466 251
+rect -434 30 -420 251
+rect -186 183 706 273
+rect -186 163 240 183
+rect 186 143 240 163
+rect 280 163 706 183
+rect 940 251 1000 273
+rect 280 143 334 163
+rect 186 137 334 143
+rect 940 30 954 251
 rect -434 -30 -228 30
 rect 748 -30 954 30
-rect -434 -2350 -420 -30
-rect -274 -456 -214 -446
-rect -274 -496 -264 -456
-rect -224 -496 -214 -456
-rect -274 -506 -214 -496
-rect 748 -456 900 -446
-rect 748 -496 850 -456
-rect 890 -496 900 -456
-rect 748 -506 900 -496
-rect 186 -694 334 -688
-rect 186 -734 240 -694
-rect 280 -734 334 -694
-rect 186 -740 334 -734
-rect -380 -932 -228 -922
-rect -380 -972 -370 -932
-rect -330 -972 -228 -932
-rect -380 -982 -228 -972
-rect 734 -932 794 -922
-rect 734 -972 744 -932
-rect 784 -972 794 -932
-rect 734 -982 794 -972
-rect -380 -1408 -228 -1398
-rect -380 -1448 -370 -1408
-rect -330 -1448 -228 -1408
-rect -380 -1458 -228 -1448
-rect 734 -1408 794 -1398
-rect 734 -1448 744 -1408
-rect 784 -1448 794 -1408
-rect 734 -1458 794 -1448
-rect 186 -1646 334 -1640
-rect 186 -1686 240 -1646
-rect 280 -1686 334 -1646
-rect 186 -1692 334 -1686
-rect -274 -1884 -214 -1874
-rect -274 -1924 -264 -1884
-rect -224 -1924 -214 -1884
-rect -274 -1934 -214 -1924
-rect 748 -1884 900 -1874
-rect 748 -1924 850 -1884
-rect 890 -1924 900 -1884
-rect 748 -1934 900 -1924
-rect 940 -2350 954 -30
-rect -434 -2410 -228 -2350
-rect 748 -2410 954 -2350
-rect -434 -2706 -420 -2410
-rect 186 -2598 334 -2592
-rect 186 -2618 240 -2598
-rect -480 -2728 -420 -2706
-rect -186 -2638 240 -2618
-rect 280 -2618 334 -2598
-rect 280 -2638 706 -2618
-rect -186 -2728 706 -2638
-rect 940 -2706 954 -2410
-rect 986 -2706 1000 326
-rect 940 -2728 1000 -2706
-rect -480 -2742 1000 -2728
-rect -480 -2774 -466 -2742
-rect 986 -2774 1000 -2742
-rect -480 -2788 1000 -2774
+rect -434 -1600 -420 -30
+rect -274 -306 -214 -296
+rect -274 -346 -264 -306
+rect -224 -346 -214 -306
+rect -274 -356 -214 -346
+rect 748 -306 900 -296
+rect 748 -346 850 -306
+rect 890 -346 900 -306
+rect 748 -356 900 -346
+rect 186 -469 334 -463
+rect 186 -509 240 -469
+rect 280 -509 334 -469
+rect 186 -515 334 -509
+rect -380 -632 -228 -622
+rect -380 -672 -370 -632
+rect -330 -672 -228 -632
+rect -380 -682 -228 -672
+rect 734 -632 794 -622
+rect 734 -672 744 -632
+rect 784 -672 794 -632
+rect 734 -682 794 -672
+rect -380 -958 -228 -948
+rect -380 -998 -370 -958
+rect -330 -998 -228 -958
+rect -380 -1008 -228 -998
+rect 734 -958 794 -948
+rect 734 -998 744 -958
+rect 784 -998 794 -958
+rect 734 -1008 794 -998
+rect 186 -1121 334 -1115
+rect 186 -1161 240 -1121
+rect 280 -1161 334 -1121
+rect 186 -1167 334 -1161
+rect -274 -1284 -214 -1274
+rect -274 -1324 -264 -1284
+rect -224 -1324 -214 -1284
+rect -274 -1334 -214 -1324
+rect 748 -1284 900 -1274
+rect 748 -1324 850 -1284
+rect 890 -1324 900 -1284
+rect 748 -1334 900 -1324
+rect 940 -1600 954 -30
+rect -434 -1660 -228 -1600
+rect 748 -1660 954 -1600
+rect -434 -1881 -420 -1660
+rect 186 -1773 334 -1767
+rect 186 -1793 240 -1773
+rect -480 -1903 -420 -1881
+rect -186 -1813 240 -1793
+rect 280 -1793 334 -1773
+rect 280 -1813 706 -1793
+rect -186 -1903 706 -1813
+rect 940 -1881 954 -1660
+rect 986 -1881 1000 251
+rect 940 -1903 1000 -1881
+rect -480 -1917 1000 -1903
+rect -480 -1949 -466 -1917
+rect 986 -1949 1000 -1917
+rect -480 -1963 1000 -1949
 << via1 >>
-rect 240 218 280 258
-rect -110 -258 -70 -218
-rect 410 -258 450 -218
-rect -264 -496 -224 -456
-rect 850 -496 890 -456
-rect 240 -734 280 -694
-rect -370 -972 -330 -932
-rect 744 -972 784 -932
-rect 70 -1210 110 -1170
-rect 590 -1210 630 -1170
-rect -370 -1448 -330 -1408
-rect 744 -1448 784 -1408
-rect 240 -1686 280 -1646
-rect -264 -1924 -224 -1884
-rect 850 -1924 890 -1884
-rect -110 -2162 -70 -2122
-rect 410 -2162 450 -2122
-rect 240 -2638 280 -2598
+rect 240 143 280 183
+rect -110 -183 -70 -143
+rect 410 -183 450 -143
+rect -264 -346 -224 -306
+rect 850 -346 890 -306
+rect 240 -509 280 -469
+rect -370 -672 -330 -632
+rect 744 -672 784 -632
+rect 70 -835 110 -795
+rect 590 -835 630 -795
+rect -370 -998 -330 -958
+rect 744 -998 784 -958
+rect 240 -1161 280 -1121
+rect -264 -1324 -224 -1284
+rect 850 -1324 890 -1284
+rect -110 -1487 -70 -1447
+rect 410 -1487 450 -1447
+rect 240 -1813 280 -1773
 << metal2 >>
-rect -380 -40 -320 532
+rect -380 -40 -320 457
 rect -380 -80 -370 -40
 rect -330 -80 -320 -40
-rect -380 -932 -320 -80
-rect -380 -972 -370 -932
-rect -330 -972 -320 -932
-rect -380 -1408 -320 -972
-rect -380 -1448 -370 -1408
-rect -330 -1448 -320 -1408
-rect -380 -2912 -320 -1448
-rect -274 80 -214 532
+rect -380 -632 -320 -80
+rect -380 -672 -370 -632
+rect -330 -672 -320 -632
+rect -380 -958 -320 -672
+rect -380 -998 -370 -958
+rect -330 -998 -320 -958
+rect -380 -2087 -320 -998
+rect -274 80 -214 457
 rect -274 40 -264 80
 rect -224 40 -214 80
-rect -274 -456 -214 40
-rect 230 258 290 532
-rect 230 218 240 258
-rect 280 218 290 258
-rect -274 -496 -264 -456
-rect -224 -496 -214 -456
-rect -274 -1884 -214 -496
-rect -274 -1924 -264 -1884
-rect -224 -1924 -214 -1884
-rect -274 -1934 -214 -1924
-rect -120 -218 -60 -208
-rect -120 -258 -110 -218
-rect -70 -258 -60 -218
-rect -120 -2122 -60 -258
-rect 230 -694 290 218
+rect -274 -306 -214 40
+rect 230 183 290 457
+rect 230 143 240 183
+rect 280 143 290 183
+rect -274 -346 -264 -306
+rect -224 -346 -214 -306
+rect -274 -1284 -214 -346
+rect -274 -1324 -264 -1284
+rect -224 -1324 -214 -1284
+rect -274 -1334 -214 -1324
+rect -120 -143 -60 -133
+rect -120 -183 -110 -143
+rect -70 -183 -60 -143
+rect -120 -1447 -60 -183
+rect 230 -469 290 143
 rect 734 80 794 90
 rect 734 40 744 80
 rect 784 40 794 80
-rect 230 -734 240 -694
-rect 280 -734 290 -694
-rect -120 -2162 -110 -2122
-rect -70 -2162 -60 -2122
-rect -120 -2300 -60 -2162
-rect -120 -2340 -110 -2300
-rect -70 -2340 -60 -2300
-rect -120 -2912 -60 -2340
-rect 60 -1170 120 -1160
-rect 60 -1210 70 -1170
-rect 110 -1210 120 -1170
-rect 60 -2420 120 -1210
-rect 60 -2460 70 -2420
-rect 110 -2460 120 -2420
-rect 60 -2912 120 -2460
-rect 230 -1646 290 -734
-rect 230 -1686 240 -1646
-rect 280 -1686 290 -1646
-rect 230 -2598 290 -1686
-rect 400 -218 460 -208
-rect 400 -258 410 -218
-rect 450 -258 460 -218
-rect 400 -2122 460 -258
-rect 734 -932 794 40
-rect 734 -972 744 -932
-rect 784 -972 794 -932
-rect 400 -2162 410 -2122
-rect 450 -2162 460 -2122
-rect 400 -2420 460 -2162
-rect 580 -1170 640 -1160
-rect 580 -1210 590 -1170
-rect 630 -1210 640 -1170
-rect 580 -2300 640 -1210
-rect 734 -1408 794 -972
-rect 734 -1448 744 -1408
-rect 784 -1448 794 -1408
-rect 734 -1934 794 -1448
+rect 230 -509 240 -469
+rect 280 -509 290 -469
+rect -120 -1487 -110 -1447
+rect -70 -1487 -60 -1447
+rect -120 -1550 -60 -1487
+rect -120 -1590 -110 -1550
+rect -70 -1590 -60 -1550
+rect -120 -2087 -60 -1590
+rect 60 -795 120 -785
+rect 60 -835 70 -795
+rect 110 -835 120 -795
+rect 60 -1670 120 -835
+rect 60 -1710 70 -1670
+rect 110 -1710 120 -1670
+rect 60 -2087 120 -1710
+rect 230 -1121 290 -509
+rect 230 -1161 240 -1121
+rect 280 -1161 290 -1121
+rect 230 -1773 290 -1161
+rect 400 -143 460 -133
+rect 400 -183 410 -143
+rect 450 -183 460 -143
+rect 400 -1447 460 -183
+rect 734 -632 794 40
+rect 734 -672 744 -632
+rect 784 -672 794 -632
+rect 400 -1487 410 -1447
+rect 450 -1487 460 -1447
+rect 400 -1670 460 -1487
+rect 580 -795 640 -785
+rect 580 -835 590 -795
+rect 630 -835 640 -795
+rect 580 -1550 640 -835
+rect 734 -958 794 -672
+rect 734 -998 744 -958
+rect 784 -998 794 -958
+rect 734 -1334 794 -998
 rect 840 -40 900 -30
 rect 840 -80 850 -40
 rect 890 -80 900 -40
-rect 840 -456 900 -80
-rect 840 -496 850 -456
-rect 890 -496 900 -456
-rect 840 -1884 900 -496
-rect 840 -1924 850 -1884
-rect 890 -1924 900 -1884
-rect 840 -1934 900 -1924
-rect 580 -2340 590 -2300
-rect 630 -2340 640 -2300
-rect 580 -2350 640 -2340
-rect 400 -2460 410 -2420
-rect 450 -2460 460 -2420
-rect 400 -2470 460 -2460
-rect 230 -2638 240 -2598
-rect 280 -2638 290 -2598
-rect 230 -2728 290 -2638
+rect 840 -306 900 -80
+rect 840 -346 850 -306
+rect 890 -346 900 -306
+rect 840 -1284 900 -346
+rect 840 -1324 850 -1284
+rect 890 -1324 900 -1284
+rect 840 -1334 900 -1324
+rect 580 -1590 590 -1550
+rect 630 -1590 640 -1550
+rect 580 -1600 640 -1590
+rect 400 -1710 410 -1670
+rect 450 -1710 460 -1670
+rect 400 -1720 460 -1710
+rect 230 -1813 240 -1773
+rect 280 -1813 290 -1773
+rect 230 -1903 290 -1813
 << via2 >>
 rect -370 -80 -330 -40
 rect -264 40 -224 80
 rect 744 40 784 80
-rect -110 -2340 -70 -2300
-rect 70 -2460 110 -2420
+rect -110 -1590 -70 -1550
+rect 70 -1710 110 -1670
 rect 850 -80 890 -40
-rect 590 -2340 630 -2300
-rect 410 -2460 450 -2420
+rect 590 -1590 630 -1550
+rect 410 -1710 450 -1670
 << metal3 >>
 rect -274 80 794 90
 rect -274 40 -264 80
@@ -233,75 +233,75 @@ rect -380 -80 -370 -40
 rect -330 -80 850 -40
 rect 890 -80 900 -40
 rect -380 -90 900 -80
-rect -120 -2300 640 -2290
-rect -120 -2340 -110 -2300
-rect -70 -2340 590 -2300
-rect 630 -2340 640 -2300
-rect -120 -2350 640 -2340
-rect 60 -2420 460 -2410
-rect 60 -2460 70 -2420
-rect 110 -2460 410 -2420
-rect 450 -2460 460 -2420
-rect 60 -2470 460 -2460
+rect -120 -1550 640 -1540
+rect -120 -1590 -110 -1550
+rect -70 -1590 590 -1550
+rect 630 -1590 640 -1550
+rect -120 -1600 640 -1590
+rect 60 -1670 460 -1660
+rect 60 -1710 70 -1670
+rect 110 -1710 410 -1670
+rect 450 -1710 460 -1670
+rect 60 -1720 460 -1710
 use input_pair_unit_left  input_pair_unit_left_0
-timestamp 1798057483
+timestamp 1798146686
 transform 0 1 -19 -1 0 0
-box -392 -305 392 343
+box -317 -305 317 343
 use input_pair_unit_left  input_pair_unit_left_1
-timestamp 1798057483
-transform 0 1 -19 -1 0 -476
-box -392 -305 392 343
+timestamp 1798146686
+transform 0 1 -19 -1 0 -326
+box -317 -305 317 343
 use input_pair_unit_left  input_pair_unit_left_2
-timestamp 1798057483
-transform 0 1 -19 -1 0 -952
-box -392 -305 392 343
+timestamp 1798146686
+transform 0 1 -19 -1 0 -652
+box -317 -305 317 343
 use input_pair_unit_left  input_pair_unit_left_3
-timestamp 1798057483
-transform 0 1 -19 -1 0 -1428
-box -392 -305 392 343
+timestamp 1798146686
+transform 0 1 -19 -1 0 -978
+box -317 -305 317 343
 use input_pair_unit_left  input_pair_unit_left_4
-timestamp 1798057483
-transform 0 1 -19 -1 0 -1904
-box -392 -305 392 343
+timestamp 1798146686
+transform 0 1 -19 -1 0 -1304
+box -317 -305 317 343
 use input_pair_unit_left  input_pair_unit_left_5
-timestamp 1798057483
-transform 0 1 -19 -1 0 -2380
-box -392 -305 392 343
+timestamp 1798146686
+transform 0 1 -19 -1 0 -1630
+box -317 -305 317 343
 use input_pair_unit_right  input_pair_unit_right_0
-timestamp 1798057483
+timestamp 1798146686
 transform 0 1 539 -1 0 0
-box -392 -343 392 305
+box -317 -343 317 305
 use input_pair_unit_right  input_pair_unit_right_1
-timestamp 1798057483
-transform 0 1 539 -1 0 -476
-box -392 -343 392 305
+timestamp 1798146686
+transform 0 1 539 -1 0 -326
+box -317 -343 317 305
 use input_pair_unit_right  input_pair_unit_right_2
-timestamp 1798057483
-transform 0 1 539 -1 0 -952
-box -392 -343 392 305
+timestamp 1798146686
+transform 0 1 539 -1 0 -652
+box -317 -343 317 305
 use input_pair_unit_right  input_pair_unit_right_3
-timestamp 1798057483
-transform 0 1 539 -1 0 -1428
-box -392 -343 392 305
+timestamp 1798146686
+transform 0 1 539 -1 0 -978
+box -317 -343 317 305
 use input_pair_unit_right  input_pair_unit_right_4
-timestamp 1798057483
-transform 0 1 539 -1 0 -1904
-box -392 -343 392 305
+timestamp 1798146686
+transform 0 1 539 -1 0 -1304
+box -317 -343 317 305
 use input_pair_unit_right  input_pair_unit_right_5
-timestamp 1798057483
-transform 0 1 539 -1 0 -2380
-box -392 -343 392 305
+timestamp 1798146686
+transform 0 1 539 -1 0 -1630
+box -317 -343 317 305
 << labels >>
-rlabel metal2 -274 472 -214 532 0 INP
+rlabel metal2 -274 397 -214 457 0 INP
 port 1 nsew
-rlabel metal2 -380 472 -320 532 0 INN
+rlabel metal2 -380 397 -320 457 0 INN
 port 2 nsew
-rlabel metal2 230 472 290 532 0 CS
+rlabel metal2 230 397 290 457 0 CS
 port 3 nsew
-rlabel metal2 -120 -2912 -60 -2852 0 DP
+rlabel metal2 -120 -2087 -60 -2027 0 DP
 port 4 nsew
-rlabel metal2 60 -2912 120 -2852 0 DN
+rlabel metal2 60 -2087 120 -2027 0 DN
 port 5 nsew
-rlabel metal2 -380 -2912 -320 -2852 0 INN
+rlabel metal2 -380 -2087 -320 -2027 0 INN
 port 2 nsew
 << end >>

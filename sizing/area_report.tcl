@@ -73,7 +73,9 @@ proc hold_condition {name} {
 
 # GEOMETRY
 set candidates [need $study candidates]
-set drawn_pair [coitile::sizing::area::device $table input_pair]
+# The anchors were measured with the pair of their run, which the scaling
+# takes as its reference whatever the sizing table holds now.
+set anchor_pair [coitile::sizing::area::device $table input_pair [need $study anchor_pair]]
 set geometry {}
 dict for {name candidate} $candidates {
     if {[catch {coitile::sizing::area::candidate $candidate $table} result]} {
@@ -118,10 +120,10 @@ proc gate_final {pair} {
 
 # Fixed capacitance of the held node at a condition, from the drawn slice
 proc hold_anchor {name} {
-    global conditions drawn_pair
+    global conditions anchor_pair
     set source [hold_condition $name]
     return [coitile::sizing::figures::hold_caps [anchor $source held] [anchor $source hold_gain] \
-        [dict get $conditions $source temp] [gate_final $drawn_pair]]
+        [dict get $conditions $source temp] [gate_final $anchor_pair]]
 }
 
 proc read_log {path} {
@@ -182,7 +184,7 @@ proc run_pair {pair name} {
 }
 
 set records {}
-set pairs [dict create [pair_key $drawn_pair] $drawn_pair]
+set pairs [dict create [pair_key $anchor_pair] $anchor_pair]
 dict for {name candidate} $candidates {
     if {[dict get $geometry $name fits]} {dict set pairs [pair_key [pair_of $candidate]] [pair_of $candidate]}
 }
@@ -202,20 +204,20 @@ proc buffer_time {pair record} {
 }
 
 proc figures_of {pair} {
-    global records conditions drawn_pair model study
+    global records conditions anchor_pair model study
     set key [pair_key $pair]
-    set drawn_key [pair_key $drawn_pair]
+    set anchor_key [pair_key $anchor_pair]
     set rows {}
     set detail {}
     foreach name [dict keys $conditions] {
         set record [dict get $records $key $name]
-        set base [dict get $records $drawn_key $name]
+        set base [dict get $records $anchor_key $name]
         set corner [parent_of $name]
 
         # HELD NODE
         set source [hold_condition $name]
         set caps0 [hold_anchor $name]
-        set sample [expr {[dict get $caps0 gate_sample] * [dict get $records $key $source cgg_pair] / [dict get $records $drawn_key $source cgg_pair]}]
+        set sample [expr {[dict get $caps0 gate_sample] * [dict get $records $key $source cgg_pair] / [dict get $records $anchor_key $source cgg_pair]}]
         set caps [coitile::sizing::figures::hold_scaled $caps0 [gate_final $pair] $sample]
         set ratio [expr {[dict get $caps0 final] / [dict get $caps final]}]
         dict set detail $name final [dict get $caps final]
@@ -223,7 +225,7 @@ proc figures_of {pair} {
         # SETTLING
         set bus [expr {[need $model bus_ns $corner] * 1e-9}]
         set time [expr {$bus + [buffer_time $pair $record]}]
-        set time0 [expr {$bus + [buffer_time $drawn_pair $base]}]
+        set time0 [expr {$bus + [buffer_time $anchor_pair $base]}]
         dict set rows settling $name [expr {[anchor $name settling] * $time / $time0}]
 
         # GAIN ERROR
@@ -262,7 +264,7 @@ proc figures_of {pair} {
     set load [coitile::sizing::area::device $::table load_mirror]
     set load_area [expr {[dict get $load w] * [dict get $load l]}]
     set sigmas {}
-    foreach candidate_pair [list $drawn_pair $pair] {
+    foreach candidate_pair [list $anchor_pair $pair] {
         set record [dict get $records [pair_key $candidate_pair] tt]
         lappend sigmas [coitile::sizing::figures::offset_sigma \
             [need $mismatch [dict get $candidate_pair model]] [need $mismatch [dict get $load model]] \

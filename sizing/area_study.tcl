@@ -24,6 +24,7 @@ drawn C8
 # buffer split the noise total of the same run. A crossing takes the passives,
 # pedestal and coupling of its parent corner.
 run "signoff run signoff/slice.toml, commit 5ddabbd"
+anchor_pair {w 8.0 l 2.0 nf 4}
 anchors {
     tt {
         settling 464  gain_error 0.45  gain_track -0.130  pedestal_slope 0.186  coupling 0.0025

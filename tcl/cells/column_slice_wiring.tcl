@@ -179,6 +179,10 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     lassign [dict get $plan band1] b1x b1y
     paint_box metal6 [expr {$b2x + $top_x1}] [expr {$b2y + $top_y2 - 0.5}] [expr {$b2x + $top_x2}] [expr {$b1y + $top_y1 + 0.5}]
     set out_land [dict get $plan out_land]
+    set pair_top [dict get $plan pair_top]
+    if {$out_land + 0.3 > $pair_top} {
+        paint_box metal2 [expr {$inn_x - 0.15}] [expr {$pair_top - 0.3}] [expr {$inn_x + 0.15}] [expr {$out_land + 0.3}]
+    }
     stack $inn_x $out_land 2 6 0.15
     paint_box metal6 [expr {$inn_x - 0.82}] [expr {$b1y + $top_y2 - 0.5}] [expr {$inn_x + 0.82}] $out_land
 }

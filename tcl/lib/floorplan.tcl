@@ -58,7 +58,8 @@ proc coitile::slice_plan {} {
     set load_top [expr {$load_y + [lindex $load 3]}]
     set pair_y [expr {$load_top + $tap_gap - [lindex $pair 1]}]
     dict set plan pair [list $pair_x $pair_y 0]
-    dict set plan height [expr {$pair_y + [lindex $pair 3]}]
+    set pair_top [expr {$pair_y + [lindex $pair 3]}]
+    dict set plan pair_top $pair_top
 
     # RAILS
     # OUT at B of the read switch and VDD on the bottom of the tail's ring.
@@ -91,7 +92,15 @@ proc coitile::slice_plan {} {
     set band1_y [expr {$band2_y + $cap_height + 0.37}]
     dict set plan band1 [list $cap_x $band1_y 0]
     dict set plan held_land $held_land
-    dict set plan out_land [expr {[dict get $plan height] - 1.35}]
+
+    # HEIGHT
+    # The output landing keeps 1.6 um above the top array, as the held node's
+    # does below the lowest, and 1.35 um below the top edge. A short pair
+    # leaves the arrays to set the height.
+    set band1_top [expr {$band1_y + [lindex $cap 3]}]
+    set out_land [expr {max($pair_top - 1.35, $band1_top + 1.6)}]
+    dict set plan out_land $out_land
+    dict set plan height [expr {$out_land + 1.35}]
 
     # NETS
     dict set plan switch_top $switch_top

@@ -26,11 +26,11 @@ the bottom, from `make mag` on this revision:
 | sample switch | tgate | turned and flipped, B at the top | 0.70 to 5.70 | 4.93 to 9.26 | 5.00 | 4.33 |
 | tail | tail_source | turned | 4.67 to 11.78 | 0.30 to 7.72 | 7.11 | 7.42 |
 | load mirror | load_mirror | as drawn | 0.70 to 10.88 | 10.67 to 16.61 | 10.18 | 5.94 |
-| input pair | input_pair | as drawn | 3.22 to 11.86 | 17.23 to 34.45 | 8.64 | 17.22 |
+| input pair | input_pair | as drawn | 3.22 to 11.86 | 17.23 to 29.95 | 8.64 | 12.72 |
 | sampling capacitor | cap_array | | 1.90 to 11.76 | 13.12 to 18.35 | 9.86 | 5.23 |
 | band-limiting capacitors | 2 x cap_array | | 1.90 to 11.76 | 19.12 to 29.95 | 9.86 | 2 x 5.23 |
 
-The slice is 12 by 34.45 um, 413.4 um2 (signoff's area figure, which
+The slice is 12 by 32.90 um, 394.8 um2 (signoff's area figure, which
 tools/footprint.tcl compares with the tiler's own box after every sign-off
 run). Both switches are turned a quarter, so that their substrate taps face
 the left side and their n-wells the tail. The n-wells of the two switches
@@ -49,7 +49,10 @@ The three capacitor arrays lie over the load and the pair on Metal5 to
 TopMetal1. Their bottom plates are VSS and shield the held node from the
 wiring below. The sampling array sits lowest, with its TopVia1 landing on
 the held node below it, clear of the VSS rail. The band-limiting arrays lie
-over the pair and land on the pair's INN line above them.
+over the pair and land on the pair's INN line above them. Since the pair's
+gate length is 1.25 um, the arrays reach higher than the pair, so the slice's
+height is set by the output landing 1.6 um above the top array, and the INN
+line continues on Metal2 from the pair's top edge up to that landing.
 
 ## Wiring
 
@@ -96,17 +99,17 @@ first and edge_right (a well tie and a substrate tie) 0.8 um right of the
 last, with a wiring cell that brings VBP, VDD, VSS and the two clock phases
 of edge_left to the Metal4 rails. edge_left holds the bias branch at its top
 and the sample clock drivers below it. It is 13.37 by 27.09 um in the tiler's
-drawing (377.3 um2 by signoff's figure) and reaches from 7.36 um to the top
-of the strip. The strip's box is 208.97 by 35.11 um (from -0.66 um, where
-edge_right's substrate tie ends, to 34.45 um), and signoff's area
-figure is 7453.1 um2, because the thick-oxide marker of the edge cells
+drawing (377.3 um2 by signoff's figure) and reaches from 5.81 um to the top
+of the strip. The strip's box is 208.97 by 33.56 um (from -0.66 um, where
+edge_right's substrate tie ends, to 32.90 um), and signoff's area
+figure is 7128.8 um2, because the thick-oxide marker of the edge cells
 reaches past their drawn edges.
 
 | Port | Direction | Place | Description |
 |---|---|---|---|
 | COL[15:0] | input | top edge of each slice | column buses |
 | OUT | output | Metal4 rail, left end | output bus |
-| SMP | input | edge_left, Metal2 at y = 7.36 um | sample clock, high while the slices track |
+| SMP | input | edge_left, Metal2 at y = 5.81 um | sample clock, high while the slices track |
 | RD[15:0], RDB[15:0] | input | bottom edge of each slice | read select of each column and its complement |
 | IBIAS | input | edge_left, Metal2 at the top edge | 1 uA reference current |
 | VDD, VSS | supply | Metal4 rails, left end | 3.3 V and ground |
@@ -124,10 +127,12 @@ tiled layout. They share no code with the tiler.
 
 The first slice (C0) stacked its five rows to 44.23 um (530.8 um2), with
 about 7 um of each switch row empty. The area study in doc/area.md compares
-the floor plans, and this slice is its candidate C8, 413.4 um2, which meets
-the 420 um2 row area_target. The hand analysis there picks C9, the same
-floor plan with a pair of two 3.4/1.5 um fingers, at 332.3 um2. C9 is not
-drawn in this revision.
+the floor plans, and this slice is its candidate C8 with an 8/1.25 um pair,
+394.8 um2, which meets the 420 um2 row area_target. The study's hand model
+lets the pair set the height and gives C8 29.95 um, where the drawn slice is
+32.90 um high because the capacitor arrays set it. The hand analysis there
+picks C9, the same floor plan with a pair of two 3.4/1.5 um fingers, at
+332.3 um2. C9 is not drawn in this revision.
 
 ## Sample clock drivers
 
@@ -208,15 +213,18 @@ carries the pedestal through the drivers, the coupling of every COL move
 onto the held nodes, the previous column's level on OUT, and the clock
 rails' kick into all sixteen columns at once.
 
-From `signoff run signoff/slice.toml` on commit 8d3e9d8
+From `signoff run signoff/slice.toml` on the commit that shortened the pair to 8/1.25 um
 (build/signoff/slice/spec/values.csv):
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain_error_pct | strip_gain_error | 1.0% max | 0.83 | 0.70 | 0.98 |
-| offset_mv | strip_offset | 20 mV max | 9.99 | 8.24 | 12.72 |
+| gain_error_pct | strip_gain_error | 1.0% max | 0.835 | 0.747 | 0.983 |
+| offset_mv | strip_offset | 20 mV max | 10.89 | 8.94 | 13.80 |
 
-The strip gain error at ff_cold keeps 2% of its limit. On C0 (commit
+The strip gain error at ff_cold keeps 2% of its limit. With a pair of 8/1 um
+it read 1.019%, over the limit, because the shorter pair lowers the loop gain
+(track-mode gain error -0.164% against -0.118% at 8/2 um), so the pair stays
+at 1.25 um. On C0 (commit
 97207c0) it was 0.75% there, and the COL coupling of this floor plan (below)
 accounts for most of the rise. We have not separated the shares of the
 drivers' skew, the COL sources and the shared OUT.
@@ -255,8 +263,10 @@ the plan:
 | gain_track | .dc of the pixel at 0.5 and 2.0 V in track mode | gain_track.signed_error_pct |
 | offset | samples 1.25 V with RD closed, COL moving up (vos_mv) and then down after SMP falls, and twice more with RD open and OUT preset to 0.5 and 2.0 V | offset.vos_mv, offset.vos_abs_mv (worse direction), offset.late_read_mv |
 | offset_track | operating point in track mode at 1.25 V, on the same seeds | offset_track.vos_mv |
-| noise | the sampled kT/C from 400 samples with a seeded random source in series with COL, times the hold gain, added in power to the buffer's .noise at OUT from 1 Hz to 1 GHz with the held node floating | noise.total_uv |
-| noise_rc | the tgate on into the cap_array, .noise against the same random source, 1000 samples | noise_rc.ac_uv, noise_rc.tran_uv |
+| noise | sixteen extracted slices on edge_left: the charge through the sample switch in track over the hold capacitance, added in power to the buffer's .noise at OUT in hold, 1 kHz to 100 GHz, worst of 0.5, 1.25 and 2.0 V (see Noise) | noise.sampled_uv, noise.hold_uv, noise.total_uv |
+| noise_strip | the same on the extracted strip (signoff/slice_noise.toml, also at the two hot crossings with fast passives) | noise_strip.total_uv |
+| noise_check | the noise bench's probe on a 10 kohm, 50 fF RC, and a 200 nA, 1.5 ns kick into CS ending 0.2 ns before the opening, on the extracted strip at tt | noise_check.rc_ratio, noise_check.kick_ratio |
+| noise_rc | the tgate on into the cap_array, .noise against a seeded random source sized from the on-resistance, 1000 samples | noise_rc.ac_uv, noise_rc.tran_uv |
 | noise_again | the noise bench once more at tt | noise_again.total_uv |
 | droop | holds 0.5 V and 2.0 V for 100 us with COL at the other end | droop.mv_100us |
 | droop_hold | holds the held node at 0.5 V and 2.0 V from a source, current and 10 kHz capacitance | droop_hold.estimate_mv |
@@ -284,6 +294,7 @@ or on any missing figure or corner.
 | offset_sample, each of the 40 samples | offset_track on the same seed plus pedestal_mid plus 0.75 V times the coupling | 1 mV |
 | noise_static (.noise of the static switch and array) | noise_random (the random source on the same case) | 10% |
 | noise at tt | noise_repeat, a second run | equal |
+| the noise bench's charge method | noise_method_rc, sqrt(kTC) of an RC, and noise_method_kick, a kick into CS | 1% and 5%, rows of signoff/slice.toml |
 | droop | droop_hold | factor of 2 |
 
 The plan combined the two settling figures as 1.5 V / SR + 4.96 tau. That sum
@@ -294,50 +305,54 @@ SR tau, instead. The hand model in sizing/settling.tcl uses the same form.
 
 ## Measured figures
 
-From `signoff run signoff/slice.toml` on commit 8d3e9d8 (build/signoff/slice/spec/values.csv).
-Crossings run the settling, gain and noise benches over the whole 0.5 to
-2.0 V range.
+From `signoff run signoff/slice.toml` on the commit that shortened the pair to 8/1.25 um (build/signoff/slice/spec/values.csv).
+Crossings run the settling and gain benches over the whole 0.5 to 2.0 V
+range. The noise figures of the strip are under Noise.
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| settling | Settling (ns) | 1000 max | 472 | 505 | 441 |
-| supply_current | Supply current (uA) | 2.0 max | 1.001 | 1.001 | 1.002 |
-| tail_current | Tail current (uA) | 0.5 to 2.0 | 1.001 | 1.001 | 1.002 |
-| gain_error | Gain error (%) | 1.0 max | 0.53 | 0.49 | 0.60 |
-| gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.54 | 0.50 | 0.60 |
-| offset_late_read | Offset, late read (mV) | 20 max | 6.26 | 5.79 | 6.56 |
-| noise | Noise (uV rms) | 500 max | 423 | 458 | 381 |
-| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 3.93 | 3.82 | 3.81 |
-| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -3.00 | -2.70 | -3.12 |
-| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.018 | 0.800 | 0.093 |
-| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.287 | +0.282 | +0.269 |
-| coupling | COL coupling (V/V) | 0.005 max | 0.0034 | 0.0032 | 0.0037 |
-| supply_current_held | Supply current over a hold (uA) | 2.0 max | 1.001 | 1.001 | 1.002 |
-| settling_linear | Linear time constant (ns) | 201 max | 41.7 | 50.5 | 33.4 |
-| settling_slew | Slew rate (V/us) | 1.5 min | 3.46 | 3.33 | 3.60 |
-| gain_error_track | Track-mode gain error (%) | -1.0 to 1.0 | -0.130 | -0.140 | -0.118 |
+| settling | Settling (ns) | 1000 max | 462 | 494 | 431 |
+| supply_current | Supply current a column (uA) | 2.0 max | 1.127 | 1.127 | 1.127 |
+| tail_current | Tail current (uA) | 0.5 to 2.0 | 1.002 | 1.002 | 1.002 |
+| gain_error | Gain error (%) | 1.0 max | 0.59 | 0.54 | 0.68 |
+| gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.59 | 0.54 | 0.69 |
+| offset_late_read | Offset, late read (mV) | 20 max | 6.22 | 5.84 | 6.32 |
+| noise | Noise (uV rms) | 500 max | 410.3 | 430.1 | 383.4 |
+| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 3.41 | 3.48 | 3.01 |
+| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -2.82 | -2.62 | -3.57 |
+| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.027 | 0.728 | 0.092 |
+| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.253 | +0.260 | +0.218 |
+| coupling | COL coupling (V/V) | 0.005 max | 0.0035 | 0.0032 | 0.0038 |
+| supply_current_held | Supply current a column over a hold (uA) | 2.0 max | 1.127 | 1.127 | 1.127 |
+| settling_linear | Linear time constant (ns) | 201 max | 37.3 | 45.4 | 29.6 |
+| settling_slew | Slew rate (V/us) | 1.5 min | 3.71 | 3.55 | 3.87 |
+| gain_error_track | Track-mode gain error (%) | -1.0 to 1.0 | -0.151 | -0.162 | -0.138 |
 | noise_static | Switch into array, .noise (uV rms) | 500 max (stretch) | 280 | 293 | 258 |
 | noise_random | Switch into array, random source (uV rms) | 500 max (stretch) | 275 | 283 | 253 |
-| droop_hold | Droop from the holding current (mV) | 1.0 max (stretch) | 0.021 | 0.812 | 0.086 |
+| droop_hold | Droop from the holding current (mV) | 1.0 max (stretch) | 0.020 | 0.745 | 0.088 |
+
+The supply current a column is the slice's pin (1.002 uA) and one sixteenth
+of the edge cell's 2.0 uA (IBIAS and the bias diode's branch, with the idle
+clock drivers adding picoamps).
 
 | Crossing | Row | Limit | Figure |
 |---|---|---|---|
-| ss, -40 C, 2.97 V | settling_ss_cold_low | 1000 ns max | 478 ns |
-| ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.47% |
-| ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 473 ns |
-| ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.55% |
-| ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low | 500 uV max | 494.3 uV |
+| ss, -40 C, 2.97 V | settling_ss_cold_low | 1000 ns max | 467 ns |
+| ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.53% |
+| ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 461 ns |
+| ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.62% |
+| ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low (signoff/slice_noise.toml) | 500 uV max | 474.3 uV |
+| ss, 85 C, 3.3 V, fast passives | noise_ss_hot_fast (signoff/slice_noise.toml) | 500 uV max | 469.9 uV |
 
-The pedestal misses the 2 mV stretch row at every corner and is worst at
-0.5 V. The dummies were sized on the schematic bench of doc/pedestal.md, with
-an ideal source on A, where the worst case was 3.0 mV. The extracted slice
+The pedestal misses the 2 mV stretch row at every corner. The dummies were
+sized on the schematic bench of doc/pedestal.md, with an ideal source on A, where the worst case was 3.0 mV. The extracted slice
 sees the column bus on A and 0.215 fF from SMP and 0.235 fF from SMPB to the
 held node in its wiring, balanced as described under Wiring. The COL
-coupling of 0.0032 to 0.0037 V/V, against 0.0023 to 0.0028 V/V on C0, comes
+coupling of 0.0032 to 0.0038 V/V, against 0.0023 to 0.0028 V/V on C0, comes
 from the 0.21 fF that the extraction finds from COL to the held node (0.15 fF
-on C0), most of it along the 29 um of COL beside the pair. It costs about
-In the gain confirmation it enters as 2 x 100% x the coupling, 0.7
-percentage points of the gain error at ff_cold.
+on C0), most of it along the 29 um of COL beside the pair. In the gain
+confirmation it enters as 2 x 100% x the coupling, 0.76 percentage points of
+the gain error at ff_cold.
 
 ## Offset
 
@@ -362,87 +377,59 @@ in the CI run of commit c3372d3).
 
 ## Noise
 
-The noise figure is the sampled kT/C and the buffer's own noise, added in
-power. Both halves need care on this slice.
+The noise figure is the held sample's noise at OUT: the charge that the
+switch opening freezes on the held net, referred to the settled output, added
+in power to the buffer's own noise in hold. Both shares are .noise runs, and
+the benches run on sixteen slices sharing one VBP, because the tails' gate
+capacitance on VBP filters the bias noise that a single slice on edge_left
+would see.
 
-- The kT/C source is a seeded trrandom source in series with COL, with a
-  sigma of sqrt(2kT R / 0.04 ns) from the switch on-resistance that an
-  operating point finds at each corner (4.19 kohm at tt). It repeats from run
-  to run, which noise_repeat checks. On the static case of the switch into
-  the sampling array it agrees with .noise within 1.9 to 3.5% at the three corners.
-- The sampling edge of the noise transient is 20 ps. With the 1 ns edge of
-  the other benches the source keeps the noise of the fully-on switch while
-  the switch resistance rises, and at tt the held node then showed 177 uV
-  instead of 200 uV.
-- The held node is read 1.5 ns after the switch opens, before the buffer has
-  moved. The pair's gate capacitance to the common source takes part of the
-  sampled charge, and as the buffer then moves the common source after the
-  held node, that charge comes back onto the node, so a sampled deviation
-  grows on its way to the settled output. The bench measures this gain with
-  a 2 mV step 1 ns before one of two otherwise equal samples, and it is 1.41
-  to 1.49. The kT/C share is the held-node figure times this gain. At tt it is
-  289 uV, close to kT/C of the sampling array alone (280 uV from .noise of
-  the static case), because the gain makes up for the pair's gate
-  capacitance that the node sees at the sampling instant.
-- The buffer's .noise runs from 1 Hz to 1 GHz with the held node floating on
-  a noiseless 10 Gohm from 1.25 V, and the bench prints the node's operating
-  point. The shift from 1.25 V is 0.05 mV at tt and about 4 mV at 85 C, well
-  inside the 10 mV at which the run is voided.
+- Sampled share. While the slice tracks, every charge that reaches the held
+  net comes through the sample switch from COL, which is an ideal source. A
+  0 V source in series with COL reads that current, and a noiseless
+  integrator (a current-controlled source into 1 fF) turns it into charge, so
+  the .noise of the track state gives the variance of the held charge from
+  every device: the switch's own kT/C, and the noise of the tail and the pair
+  that moves CS and reaches the held net through the pair's gate
+  capacitance. The square root over the hold capacitance is the sampled
+  share. The hold capacitance is what the held net shows from the settled
+  output, from an AC current into it in hold at 10 kHz (55 to 66 fF over
+  the corners).
+- Hold share. The .noise of OUT in hold, with the held nodes floating in
+  band on a noiseless 10 Gohm from their level. The bench prints each held
+  node's shift and voids the run above 10 mV.
+- Both are integrated from 1 kHz to 100 GHz, at 0.5, 1.25 and 2.0 V input,
+  and the worst input is reported (0.5 V at every corner).
 
-| Corner | R_on (kohm) | Held node (uV) | Hold gain | kT/C at OUT (uV) | Buffer (uV) | Total (uV) |
-|---|---|---|---|---|---|---|
-| tt | 4.19 | 198.6 | 1.453 | 288.7 | 308.8 | 422.8 |
-| ss_hot | 5.81 | 215.1 | 1.414 | 304.2 | 342.0 | 457.7 |
-| ff_cold | 2.82 | 176.5 | 1.501 | 265.0 | 274.2 | 381.3 |
-| ff, 85 C, 2.97 V | 5.68 | 225.7 | 1.493 | 336.9 | 361.8 | 494.3 |
+noise_check tests the method at tt. On a 10 kohm, 50 fF RC the probe and
+integrator give 0.999 of sqrt(kTC), and a 200 nA, 1.5 ns kick into CS that
+ends 0.2 ns before the switch opens moves the settled output by 1630 uV,
+against 1633 uV from the probed charge over the hold capacitance (ratio
+1.002).
 
-From the same run as the table above (build/signoff/slice/spec/noise/), on
-commit 8d3e9d8.
+The pair's gate length is 1.25 um. In track the held node sees the pair's
+gate capacitance to CS, which the buffer takes off once it settles in hold,
+so the switch's kT/C charge ends on less capacitance than it was taken on,
+and the tail and pair noise on CS is frozen through the same capacitance. A
+shorter gate cuts both. The sample switch's two devices were 64% of the sampled
+charge variance with the 8/2 um pair at ff, 85 C, 2.97 V, the tail 11%, the
+pair 20% and the load and read switch the rest.
 
-The noise_floating row of the plan measured the same figure as noise once
-the buffer's .noise is taken with the floating node, so the two rows are one
-(doc/design_review.rst, R9).
+| Condition | Hold capacitance (fF) | Sampled (uV) | Hold (uV) | Total (uV) |
+|---|---|---|---|---|
+| tt | 60.5 | 339.7 | 229.7 | 410.0 |
+| ss_hot | 65.6 | 348.6 | 251.4 | 429.8 |
+| ff_cold | 55.3 | 324.6 | 203.3 | 383.0 |
+| ff, 85 C, 2.97 V, fast passives | 55.5 | 396.3 | 260.5 | 474.3 |
+| ss, 85 C, 3.3 V, fast passives | 55.9 | 391.4 | 260.1 | 469.9 |
 
-Noise is the row with the least margin. At the crossing ff, 85 C and 2.97 V
-with fast passives it is 494.3 uV against 500 uV (496.9 uV on C0). The crossing ss, 85 C and
-3.3 V with fast passives cannot be set as a row, because a row can move the
-temperature and supply of a corner but not its passives. It was run outside
-CI on commit 22c5aa8 with an extra corner in a scratch configuration:
-
-    # build/crossing/ss_fast.toml
-    include = "signoff/slice.toml"
-    name = "slice_ss_fast"
-    [[corner]]
-    name = "ss_hot_fast"
-    process = "ss"
-    vdd = 3.3
-    temp = 85
-    res = "bcs"
-    cap = "bcs"
-
-    signoff sim build/crossing/ss_fast.toml noise --corner ss_hot_fast
-
-It gives 495.2 uV (kT/C 335.1 uV, buffer 364.6 uV), and 497.8 uV at
-2.97 V, so both crossings meet the row by 2 to 5 uV. The bias margin rule
-holds at both, since ss at 85 C and 3.3 V is the ss_hot corner of the
-operating-point table in doc/sizing.md and ff at 85 C and 2.97 V is the
-ff_hot_low crossing.
-
-The buffer's share depends on the feedback from its output onto the floating
-held node. benches/noise_feedback.sp runs the buffer's .noise three ways at
-ss_hot (`signoff sim signoff/slice.toml noise_feedback --corner ss_hot`,
-commit 22c5aa8):
-
-| Held node | Buffer noise (uV) |
-|---|---|
-| floating, as extracted | 344.2 |
-| floating, with the 7.17 fF from the held node to the buffer output cancelled | 337.1 |
-| clamped to 1.25 V | 285.7 |
-
-The 7.17 fF of coupling, most of it the 6.3 fF between INP and INN inside
-input_pair, accounts for 7 uV of the 344 uV, or 4% of the noise power. All
-feedback together, which is mostly the pair's gate capacitance, accounts for
-31% of the power.
+From `signoff run signoff/slice_noise.toml` (the extracted strip, column 0,
+build/signoff/slice_noise/spec/noise_strip/) on the commit that set the pair
+to 8/1.25 um, at 0.5 V input. The two crossings need corners of their own,
+because a row can move a corner's temperature and supply but not its
+passives. The noise row of signoff/slice.toml runs benches/noise.sp, the
+same method on sixteen extracted slices and edge_left, and reads within
+0.5 uV of the strip at the three corners.
 
 ## Droop
 
@@ -465,28 +452,28 @@ it is searched from 1.25 V for the range over which it holds.
 | Crossing | Process | Temperature (C) | VDD (V) | Rule at 0.5 V | Rule at 2.0 V | Rule holds (V) |
 |---|---|---|---|---|---|---|
 | ss_cold | ss | -40 | 3.3 | pass | pass | 0.50 to 2.00 |
-| ss_cold_low | ss | -40 | 2.97 | pass | fail, tail VDS 0.150 V against VDSAT 0.179 V | 0.50 to 1.91 |
+| ss_cold_low | ss | -40 | 2.97 | pass | fail, tail VDS 1 mV short of VDSAT plus 50 mV | 0.50 to 1.95 |
 | ff_hot | ff | 85 | 3.3 | pass | pass | 0.50 to 2.00 |
 | ff_hot_low | ff | 85 | 2.97 | pass | pass | 0.50 to 2.00 |
 
-At ss, -40 C and 2.97 V the tail leaves saturation above 1.91 V input, while
-the settling and gain rows there still pass (the track-mode gain barely
+At ss, -40 C and 2.97 V the tail loses its 50 mV margin above 1.95 V input,
+while the settling and gain rows there still pass (the track-mode gain barely
 moves). The crossing therefore stays open in signoff/pending under
-crossings:margin:ss_cold_low, with 0.50 to 1.91 V as the range it reaches.
+crossings:margin:ss_cold_low, with 0.50 to 1.95 V as the range it reaches.
 
 ## Bench rules
 
-- The noise bench takes the buffer's .noise with the held node floating in
-  band, biased through a noiseless 10 Gohm resistor from 1.25 V, not clamped
-  by a source. The 8/2 pair gate couples the held node to the common source,
-  which follows the output, so a clamped node hides part of the buffer noise.
-  A schematic probe at ss and 85 C (buffer of doc/sizing.md, 50 fF held node,
-  100 fF load) gave 371 uV clamped and 464 uV floating, which with 301 uV of
-  kT/C is about 553 uV against the 500 uV row. With 200 fF at the output the
-  same probe gave 334 uV floating, about 450 uV in total, so the band-limiting
-  MIM at the buffer output is sized from the floating figure. A larger
-  resistor lets the held node's leakage move it, so the bench prints the
-  node's operating point and a shift over 10 mV voids the run.
+- The noise benches take the buffer's .noise with the held nodes floating in
+  band, biased through a noiseless 10 Gohm resistor from their level, not
+  clamped by a source. The pair's gate couples the held node to the common
+  source, which follows the output, so a clamped node hides part of the
+  buffer noise. A larger resistor lets the held node's leakage move it (1 Tohm
+  moved it by 0.6 to 1.3 V in the operating point), so the bench prints each
+  node's operating point and a shift over 10 mV voids the run. The band
+  starts at 1 kHz, above the 10 Gohm pole near 270 Hz. The decks set
+  pivtol=1e-20, because with the default pivot tolerance the operating point
+  in hold at ff_cold fell back on a transient that left the held nodes 0.78 V
+  off their level.
 - The gain, offset and droop benches move COL to the other end of the range
   after SMP falls, as the next row of pixels does. The pedestal bench holds
   COL, so that it sees the switch charge alone.
@@ -497,5 +484,3 @@ crossings:margin:ss_cold_low, with 0.50 to 1.91 V as the range it reaches.
   cell's drivers idle. pedestal_driven alone clocks the slices from the
   drivers, on the extracted strip.
 
-noise_floating and offset_late_read are rows of signoff/slice.toml and stand
-in signoff/pending until their benches exist.

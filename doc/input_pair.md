@@ -1,7 +1,7 @@
 # Input pair
 
-The input pair of the column buffer is two sg13_hv_pmos devices of 8/2 um, each
-split into four units of 2/2 um. The units stand in two columns of six gates,
+The input pair of the column buffer is two sg13_hv_pmos devices of 8/1.25 um, each
+split into four units of 2/1.25 um. The units stand in two columns of six gates,
 with a dummy at both ends of each column:
 
 | Row | Left column | Right column |
@@ -17,8 +17,8 @@ Device A has its gate on INP and its drain on DP, device B its gate on INN and
 its drain on DN. Each column is the ABBA row of the architecture, and the right
 column is its mirror, so both devices share one centroid in x and in y. The
 rows are turned by 90 degrees, with current flowing along the column, because
-a row of six 2 um gates with shared diffusion is about 15 um long and would not
-fit the 12 um pitch. Turned, the cell is 8.64 um wide.
+a row of six gates with shared diffusion would not fit the 12 um pitch at the
+2 um length of the first pair, and the columns keep the 2 um unit width. Turned, the cell is 8.64 um wide.
 
 Neighbouring units share their diffusion contacts. Sources and drains
 alternate down each column, and every unit of A or B has a source on one side
@@ -43,18 +43,29 @@ net must keep 1.8 um away (NW.b1), which the tiler has to respect.
 
 ## Figures
 
-From `signoff run signoff/slice.toml` on this cell:
+From `signoff run signoff/slice.toml` on this cell, at the commit that brought
+the gate length from 2 to 1.25 um:
 
 | Figure | Value |
 |---|---|
-| footprint | 8.64 by 17.22 um, 148.78 um2 |
-| wiring capacitance | 23.7 fF |
-| INP to INN coupling | 6.3 fF |
+| footprint | 8.64 by 12.72 um, 109.9 um2 |
+| wiring capacitance | 18.2 fF |
+| INP to INN coupling | 4.7 fF |
 
 The INP to INN coupling comes mostly from the two gate lines, which run side by
 side, and from their Metal3 joins. In hold, INP is the held node and INN the
 buffer output, so this coupling feeds a part of the output back onto the held
-node. Its effect on the noise row is studied with the noise bench.
+node.
+
+The gate length is 1.25 um because the pair's gate capacitance sets the sampled
+noise. While the slice tracks, the held node sees the whole gate capacitance
+to CS, which the buffer takes off again once it settles in hold, so the
+switch's kT/C charge ends on less capacitance than it was taken on. The tail
+and pair noise on CS also reaches the held net through the same capacitance
+and is frozen with it. At 8/2 um the held-sample noise of the strip was
+546.1 uV at ff, 85 C, 2.97 V with fast passives, and 474.3 uV at 8/1.25 um
+(doc/column_slice.md). At 8/1 um it was 452.1 uV, but the lower loop gain
+put the strip's gain error at ff_cold over 1%.
 
 ## Ports
 
