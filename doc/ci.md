@@ -23,6 +23,15 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-23 | the same, commit 802adcd | the same, after a review of the slice wiring | 1915 s |
 | 2026-12-24 | the same, commit c62c437, while eight other jobs ran on the machine's other six cores | the line buffer drawn, with the short pattern at three corners and two supply ends and the rbl_opened fault (eight pattern runs): 1101 s of the slice's spec check, 684 s of its faults check, 523 s of the line buffer's spec check and 366 s of its faults check | 2795 s |
 | 2026-12-24 | the same, commit 4f1b836, while up to six other jobs ran on the machine's other six cores | the same, with the line buffer's notes: 553 s of the line buffer's spec check and 380 s of its faults check | 2932 s |
+| 2026-12-24 | two clean clones on this machine at once, pinned to cores 0 and 1 (commit 02a49c2) and 2 and 3 (commit 5037e61), empty HOME | the noise benches on the charge method (three input levels a run, and noise_check's two transients at tt) in place of the 400-sample transients, and signoff/slice_noise.toml: for 5037e61, 1316 s of the slice's spec check, 818 s of its faults check, 124 s of slice_noise's DRC and spec, 910 s of the line buffer's spec check and 701 s of its faults check | 3783 s and 3964 s |
+
+The two runs of 02a49c2 and 5037e61 shared the machine's memory and disk with
+each other, and the line buffer's checks, which this change does not touch,
+took 910 and 701 s against 553 and 380 s in the run of 4f1b836, so both are
+over 60 minutes. A quiet run of either commit on two cores was not made. The
+run of e9ad50d, quiet on two cores, took 2945 s, and this change adds
+slice_noise (about 2 minutes) while the noise faults no longer run 400-sample
+transients.
 
 The row of commit 2c063c6 times the line buffer's sign-off alone. In the
 run of commit c3372d3 it took 41 s on the two cores.
