@@ -210,7 +210,7 @@ dict for {name row} $settling {
     lappend lines [format "| %s | %.2f | %.2f | %.1f | %.0f | %.0f | %.0f | %.3f | %.0f |" $name [expr {$c_x * 1e15}] [expr {$r_on / 1e3}] $gm_over_id \
         [expr {$t_bus * 1e9}] [expr {$t_buffer * 1e9}] [expr {($t_bus + $t_buffer) * 1e9}] [expr {$least * 1e6}] [expr {$area * 1e12}]]
 }
-lappend lines "" "The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 16 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch."
+lappend lines "" "The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the [format %.4g [expr {[dict get $table input_pair w] * [dict get $table input_pair l]}]] um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch."
 
 set handle [open $out_path w]
 puts $handle [join $lines \n]

@@ -110,4 +110,4 @@ The column-bus model is the Elmore sum of the ladder in "Analog readout circuits
 | ss_hot | 1.89 | 10.70 | 14.7 | 33 | 391 | 424 | 0.404 | 404 |
 | ff_cold | 1.84 | 4.49 | 21.5 | 14 | 367 | 382 | 0.372 | 475 |
 
-The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 16 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch.
+The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 10 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch.
