@@ -289,6 +289,6 @@ bus_segment and tgate.
        so far, now with the slice benches.
    * - R27
      - The sampled share counted only the switch's kT/C, so the strip read
-       546 uV at ff, 85 C, 2.97 V with fast passives.
-     - Charge-probe .noise in track; pair shortened to 8/1.25 um.
-     - 474.3 uV there (doc/column_slice.md, Noise).
+       546 uV at ff, 85 C, 2.97 V, fast passives.
+     - Charge-probe .noise in track; pair 8/1.5 um.
+     - 497.6 uV there; 8/1.25 um raised the driven pedestal 15%.

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798146687
+timestamp 1798163561
 << checkpaint >>
 rect -2000 -2000 4400 8580
 << metal2 >>
@@ -17,39 +17,39 @@ rect 0 334 60 394
 rect 0 184 60 244
 rect 0 60 60 120
 use cap_array  cap_array_0
-timestamp 1798146686
+timestamp 1798163561
 transform 1 0 380 0 1 2624
 box 0 0 1972 1046
 use cap_array  cap_array_1
-timestamp 1798146686
+timestamp 1798163561
 transform 1 0 380 0 1 3824
 box 0 0 1972 1046
 use cap_array  cap_array_2
-timestamp 1798146686
+timestamp 1798163561
 transform 1 0 380 0 1 4944
 box 0 0 1972 1046
 use column_slice_wiring  column_slice_wiring_0
-timestamp 1798146687
+timestamp 1798163561
 transform 1 0 0 0 1 0
 box 0 0 2400 6580
 use input_pair  input_pair_0
-timestamp 1798146686
-transform 1 0 1248 0 1 5533
-box -604 -2087 1124 457
+timestamp 1798163561
+transform 1 0 1248 0 1 5808
+box -604 -2362 1124 482
 use load_mirror  load_mirror_0
-timestamp 1798146687
+timestamp 1798163561
 transform 1 0 1158 0 1 2728
 box -1018 -594 1018 594
 use tail_source  tail_source_0
-timestamp 1798146686
+timestamp 1798163561
 transform 0 1 1608 -1 0 802
 box -742 -674 742 748
 use tgate  tgate_0
-timestamp 1798146686
+timestamp 1798163561
 transform 0 1 762 -1 0 689
 box -237 -622 629 378
 use tgate  tgate_1
-timestamp 1798146686
+timestamp 1798163561
 transform 0 1 762 1 0 1223
 box -237 -622 629 378
 << labels >>

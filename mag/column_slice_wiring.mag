@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798146687
+timestamp 1798163561
 << checkpaint >>
 rect -1980 7527 4370 8580
 rect -1988 4194 4370 7527
@@ -70,7 +70,7 @@ rect 558 70 598 110
 rect 868 6330 928 6370
 rect 868 6290 878 6330
 rect 918 6290 928 6330
-rect 868 5930 928 6290
+rect 868 6230 928 6290
 rect 974 4516 1034 4526
 rect 974 4476 984 4516
 rect 1024 4476 1034 4516

@@ -3,7 +3,7 @@
 input_pair {
     model sg13_hv_pmos
     w 8.0
-    l 1.25
+    l 1.5
     nf 4
 }
 

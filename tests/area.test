@@ -41,10 +41,10 @@ test drawn-parts {every leaf box of the model is within 5% of the drawn leaf} -b
     set off
 } -result {}
 
-# Listed miss (signoff/pending, study:area:model): the model lets the rows set
-# the height, where the drawn slice with the 8/1.25 um pair is as high as its
-# capacitor arrays and their landings, 32.90 um against the model's 29.95 um.
-test drawn-slice {the drawn plan is within 5% of the tiled slice's height and area} -constraints knownBug -body {
+# The model lets the rows set the height, where the drawn slice with the
+# 8/1.5 um pair is as high as its capacitor arrays and their landings: 32.90 um
+# against the model's 31.45 um, 4.4% (signoff/pending, study:area:model).
+test drawn-slice {the drawn plan is within 5% of the tiled slice's height and area} -body {
     lassign [mag_box [file join $root mag column_slice.mag]] x1 y1 x2 y2
     set model [coitile::sizing::area::candidate {plan stacked_beside_tail} $sizes]
     list [within [dict get $model height] [expr {$y2 - $y1}]] \

@@ -26,7 +26,7 @@ the bottom, from `make mag` on this revision:
 | sample switch | tgate | turned and flipped, B at the top | 0.70 to 5.70 | 4.93 to 9.26 | 5.00 | 4.33 |
 | tail | tail_source | turned | 4.67 to 11.78 | 0.30 to 7.72 | 7.11 | 7.42 |
 | load mirror | load_mirror | as drawn | 0.70 to 10.88 | 10.67 to 16.61 | 10.18 | 5.94 |
-| input pair | input_pair | as drawn | 3.22 to 11.86 | 17.23 to 29.95 | 8.64 | 12.72 |
+| input pair | input_pair | as drawn | 3.22 to 11.86 | 17.23 to 31.45 | 8.64 | 14.22 |
 | sampling capacitor | cap_array | | 1.90 to 11.76 | 13.12 to 18.35 | 9.86 | 5.23 |
 | band-limiting capacitors | 2 x cap_array | | 1.90 to 11.76 | 19.12 to 29.95 | 9.86 | 2 x 5.23 |
 
@@ -49,10 +49,11 @@ The three capacitor arrays lie over the load and the pair on Metal5 to
 TopMetal1. Their bottom plates are VSS and shield the held node from the
 wiring below. The sampling array sits lowest, with its TopVia1 landing on
 the held node below it, clear of the VSS rail. The band-limiting arrays lie
-over the pair and land on the pair's INN line above them. Since the pair's
-gate length is 1.25 um, the arrays reach higher than the pair, so the slice's
-height is set by the output landing 1.6 um above the top array, and the INN
-line continues on Metal2 from the pair's top edge up to that landing.
+over the pair and land on the pair's INN line above them. The output
+landing keeps 1.6 um above the top array (31.55 um) and 1.35 um below the top
+edge. With the 8/1.5 um pair that landing lies above the pair's top edge
+(31.45 um), so the arrays set the slice's height, and the INN line continues
+on Metal2 from the pair's top edge up to the landing.
 
 ## Wiring
 
@@ -127,9 +128,9 @@ tiled layout. They share no code with the tiler.
 
 The first slice (C0) stacked its five rows to 44.23 um (530.8 um2), with
 about 7 um of each switch row empty. The area study in doc/area.md compares
-the floor plans, and this slice is its candidate C8 with an 8/1.25 um pair,
+the floor plans, and this slice is its candidate C8 with an 8/1.5 um pair,
 394.8 um2, which meets the 420 um2 row area_target. The study's hand model
-lets the pair set the height and gives C8 29.95 um, where the drawn slice is
+lets the pair set the height and gives C8 31.45 um, where the drawn slice is
 32.90 um high because the capacitor arrays set it. The hand analysis there
 picks C9, the same floor plan with a pair of two 3.4/1.5 um fingers, at
 332.3 um2. C9 is not drawn in this revision.
@@ -178,16 +179,22 @@ the 5 mV of the pedestal_driven row.
 benches/pedestal_driven.sp runs the extracted column_strip16 from an ideal
 1 ns SMP at the strip's port, with the column bus on column 15 and the other
 columns at 1.25 V with RD open. It takes the skew on the strip's rails.
-The figures are from `signoff run signoff/slice.toml` on commit 8d3e9d8.
+The figures are from `signoff run signoff/slice.toml` on the commit that set
+the pair to 8/1.5 um.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| skew_ns | clock_skew | 0 to 0.5 ns | 0.219 | 0.272 | 0.156 |
-| driven_max_mv | pedestal_driven | 5 mV max | 2.90 | 2.77 | 3.75 |
-| low_mv (0.5 V) | | | +0.21 | -0.22 | +0.97 |
-| high_mv (2.0 V) | | | +2.90 | +2.77 | +3.75 |
+| skew_ns | clock_skew | 0 to 0.5 ns | 0.218 | 0.272 | 0.155 |
+| driven_max_mv | pedestal_driven | 5 mV max | 3.22 | 2.95 | 4.09 |
+| driven_max_mv | pedestal_driven_stretch | 2 mV max (stretch) | 3.22 | 2.95 | 4.09 |
+| low_mv (0.5 V) | | | +0.69 | +0.12 | +1.62 |
+| high_mv (2.0 V) | | | +3.22 | +2.95 | +4.09 |
 
-Both sample edges of a run give the same skew within 2 ps. The bench takes
+The driven pedestal misses the 2 mV stretch row at every corner, by most at
+ff_cold. It is largest at 2.0 V input, where the PMOS dummy on SMP turns on
+while the main PMOS, on the later SMPB, still conducts.
+
+Both sample edges of a run give the same skew within 7 ps. The bench takes
 the worse edge as the one nearer an end of the window and prints the
 smaller and the larger skew as skew_min_ns and skew_max_ns.
 
@@ -213,18 +220,16 @@ carries the pedestal through the drivers, the coupling of every COL move
 onto the held nodes, the previous column's level on OUT, and the clock
 rails' kick into all sixteen columns at once.
 
-From `signoff run signoff/slice.toml` on the commit that shortened the pair to 8/1.25 um
+From `signoff run signoff/slice.toml` on the commit that set the pair to 8/1.5 um
 (build/signoff/slice/spec/values.csv):
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain_error_pct | strip_gain_error | 1.0% max | 0.835 | 0.747 | 0.983 |
-| offset_mv | strip_offset | 20 mV max | 10.89 | 8.94 | 13.80 |
+| gain_error_pct | strip_gain_error | 1.0% max | 0.820 | 0.726 | 0.988 |
+| offset_mv | strip_offset | 20 mV max | 10.59 | 8.69 | 13.43 |
 
-The strip gain error at ff_cold keeps 2% of its limit. With a pair of 8/1 um
-it read 1.019%, over the limit, because the shorter pair lowers the loop gain
-(track-mode gain error -0.164% against -0.118% at 8/2 um), so the pair stays
-at 1.25 um. On C0 (commit
+The strip gain error at ff_cold keeps 1.2% of its limit. A shorter pair
+lowers the loop gain and raises it (1.019% with an 8/1 um pair). On C0 (commit
 97207c0) it was 0.75% there, and the COL coupling of this floor plan (below)
 accounts for most of the rise. We have not separated the shares of the
 drivers' skew, the COL sources and the shared OUT.
@@ -305,31 +310,31 @@ SR tau, instead. The hand model in sizing/settling.tcl uses the same form.
 
 ## Measured figures
 
-From `signoff run signoff/slice.toml` on the commit that shortened the pair to 8/1.25 um (build/signoff/slice/spec/values.csv).
+From `signoff run signoff/slice.toml` on the commit that set the pair to 8/1.5 um (build/signoff/slice/spec/values.csv).
 Crossings run the settling and gain benches over the whole 0.5 to 2.0 V
 range. The noise figures of the strip are under Noise.
 
 | Row | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| settling | Settling (ns) | 1000 max | 462 | 494 | 431 |
+| settling | Settling (ns) | 1000 max | 465 | 498 | 434 |
 | supply_current | Supply current a column (uA) | 2.0 max | 1.127 | 1.127 | 1.127 |
 | tail_current | Tail current (uA) | 0.5 to 2.0 | 1.002 | 1.002 | 1.002 |
-| gain_error | Gain error (%) | 1.0 max | 0.59 | 0.54 | 0.68 |
-| gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.59 | 0.54 | 0.69 |
-| offset_late_read | Offset, late read (mV) | 20 max | 6.22 | 5.84 | 6.32 |
-| noise | Noise (uV rms) | 500 max | 410.3 | 430.1 | 383.4 |
-| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 3.41 | 3.48 | 3.01 |
-| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -2.82 | -2.62 | -3.57 |
-| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.027 | 0.728 | 0.092 |
-| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.253 | +0.260 | +0.218 |
+| gain_error | Gain error (%) | 1.0 max | 0.56 | 0.52 | 0.65 |
+| gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.57 | 0.52 | 0.65 |
+| offset_late_read | Offset, late read (mV) | 20 max | 6.21 | 5.80 | 6.40 |
+| noise | Noise (uV rms) | 500 max | 429.6 | 448.1 | 403.7 |
+| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 3.60 | 3.61 | 3.30 |
+| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -2.89 | -2.65 | -3.56 |
+| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.059 | 0.744 | 0.083 |
+| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.265 | +0.268 | +0.237 |
 | coupling | COL coupling (V/V) | 0.005 max | 0.0035 | 0.0032 | 0.0038 |
 | supply_current_held | Supply current a column over a hold (uA) | 2.0 max | 1.127 | 1.127 | 1.127 |
-| settling_linear | Linear time constant (ns) | 201 max | 37.3 | 45.4 | 29.6 |
-| settling_slew | Slew rate (V/us) | 1.5 min | 3.71 | 3.55 | 3.87 |
-| gain_error_track | Track-mode gain error (%) | -1.0 to 1.0 | -0.151 | -0.162 | -0.138 |
+| settling_linear | Linear time constant (ns) | 201 max | 38.8 | 47.2 | 30.9 |
+| settling_slew | Slew rate (V/us) | 1.5 min | 3.62 | 3.47 | 3.78 |
+| gain_error_track | Track-mode gain error (%) | -1.0 to 1.0 | -0.138 | -0.149 | -0.126 |
 | noise_static | Switch into array, .noise (uV rms) | 500 max (stretch) | 280 | 293 | 258 |
 | noise_random | Switch into array, random source (uV rms) | 500 max (stretch) | 275 | 283 | 253 |
-| droop_hold | Droop from the holding current (mV) | 1.0 max (stretch) | 0.020 | 0.745 | 0.088 |
+| droop_hold | Droop from the holding current (mV) | 1.0 max (stretch) | 0.033 | 0.761 | 0.084 |
 
 The supply current a column is the slice's pin (1.002 uA) and one sixteenth
 of the edge cell's 2.0 uA (IBIAS and the bias diode's branch, with the idle
@@ -337,12 +342,12 @@ clock drivers adding picoamps).
 
 | Crossing | Row | Limit | Figure |
 |---|---|---|---|
-| ss, -40 C, 2.97 V | settling_ss_cold_low | 1000 ns max | 467 ns |
-| ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.53% |
-| ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 461 ns |
-| ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.62% |
-| ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low (signoff/slice_noise.toml) | 500 uV max | 474.3 uV |
-| ss, 85 C, 3.3 V, fast passives | noise_ss_hot_fast (signoff/slice_noise.toml) | 500 uV max | 469.9 uV |
+| ss, -40 C, 2.97 V | settling_ss_cold_low | 1000 ns max | 470 ns |
+| ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.51% |
+| ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 465 ns |
+| ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.59% |
+| ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low (signoff/slice_noise.toml) | 500 uV max | 497.6 uV |
+| ss, 85 C, 3.3 V, fast passives | noise_ss_hot_fast (signoff/slice_noise.toml) | 500 uV max | 492.1 uV |
 
 The pedestal misses the 2 mV stretch row at every corner. The dummies were
 sized on the schematic bench of doc/pedestal.md, with an ideal source on A, where the worst case was 3.0 mV. The extracted slice
@@ -403,29 +408,30 @@ would see.
 
 noise_check tests the method at tt. On a 10 kohm, 50 fF RC the probe and
 integrator give 0.999 of sqrt(kTC), and a 200 nA, 1.5 ns kick into CS that
-ends 0.2 ns before the switch opens moves the settled output by 1630 uV,
-against 1633 uV from the probed charge over the hold capacitance (ratio
+ends 0.2 ns before the switch opens moves the settled output by 1247 uV,
+against 1249 uV from the probed charge over the hold capacitance (ratio
 1.002).
 
-The pair's gate length is 1.25 um. In track the held node sees the pair's
+The pair's gate length is 1.5 um. In track the held node sees the pair's
 gate capacitance to CS, which the buffer takes off once it settles in hold,
 so the switch's kT/C charge ends on less capacitance than it was taken on,
 and the tail and pair noise on CS is frozen through the same capacitance. A
-shorter gate cuts both. The sample switch's two devices were 64% of the sampled
+shorter gate cuts both, but raises the pedestal through the drivers and
+lowers the loop gain (under Strip read). The sample switch's two devices were 64% of the sampled
 charge variance with the 8/2 um pair at ff, 85 C, 2.97 V, the tail 11%, the
 pair 20% and the load and read switch the rest.
 
 | Condition | Hold capacitance (fF) | Sampled (uV) | Hold (uV) | Total (uV) |
 |---|---|---|---|---|
-| tt | 60.5 | 339.7 | 229.7 | 410.0 |
-| ss_hot | 65.6 | 348.6 | 251.4 | 429.8 |
-| ff_cold | 55.3 | 324.6 | 203.3 | 383.0 |
-| ff, 85 C, 2.97 V, fast passives | 55.5 | 396.3 | 260.5 | 474.3 |
-| ss, 85 C, 3.3 V, fast passives | 55.9 | 391.4 | 260.1 | 469.9 |
+| tt | 60.8 | 358.1 | 236.8 | 429.3 |
+| ss_hot | 66.0 | 365.6 | 258.5 | 447.7 |
+| ff_cold | 55.6 | 344.1 | 210.4 | 403.3 |
+| ff, 85 C, 2.97 V, fast passives | 55.8 | 418.6 | 269.1 | 497.6 |
+| ss, 85 C, 3.3 V, fast passives | 56.2 | 412.5 | 268.4 | 492.1 |
 
 From `signoff run signoff/slice_noise.toml` (the extracted strip, column 0,
 build/signoff/slice_noise/spec/noise_strip/) on the commit that set the pair
-to 8/1.25 um, at 0.5 V input. The two crossings need corners of their own,
+to 8/1.5 um, at 0.5 V input. The two crossings need corners of their own,
 because a row can move a corner's temperature and supply but not its
 passives. The noise row of signoff/slice.toml runs benches/noise.sp, the
 same method on sixteen extracted slices and edge_left, and reads within

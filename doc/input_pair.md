@@ -1,7 +1,7 @@
 # Input pair
 
-The input pair of the column buffer is two sg13_hv_pmos devices of 8/1.25 um, each
-split into four units of 2/1.25 um. The units stand in two columns of six gates,
+The input pair of the column buffer is two sg13_hv_pmos devices of 8/1.5 um, each
+split into four units of 2/1.5 um. The units stand in two columns of six gates,
 with a dummy at both ends of each column:
 
 | Row | Left column | Right column |
@@ -43,29 +43,30 @@ net must keep 1.8 um away (NW.b1), which the tiler has to respect.
 
 ## Figures
 
-From `signoff run signoff/slice.toml` on this cell, at the commit that brought
-the gate length from 2 to 1.25 um:
+From `signoff run signoff/slice.toml` on this cell, at the commit that set
+the gate length to 1.5 um:
 
 | Figure | Value |
 |---|---|
-| footprint | 8.64 by 12.72 um, 109.9 um2 |
-| wiring capacitance | 18.2 fF |
-| INP to INN coupling | 4.7 fF |
+| footprint | 8.64 by 14.22 um, 122.9 um2 |
+| wiring capacitance | 20.2 fF |
+| INP to INN coupling | 5.2 fF |
 
 The INP to INN coupling comes mostly from the two gate lines, which run side by
 side, and from their Metal3 joins. In hold, INP is the held node and INN the
 buffer output, so this coupling feeds a part of the output back onto the held
 node.
 
-The gate length is 1.25 um because the pair's gate capacitance sets the sampled
-noise. While the slice tracks, the held node sees the whole gate capacitance
-to CS, which the buffer takes off again once it settles in hold, so the
-switch's kT/C charge ends on less capacitance than it was taken on. The tail
-and pair noise on CS also reaches the held net through the same capacitance
-and is frozen with it. At 8/2 um the held-sample noise of the strip was
-546.1 uV at ff, 85 C, 2.97 V with fast passives, and 474.3 uV at 8/1.25 um
-(doc/column_slice.md). At 8/1 um it was 452.1 uV, but the lower loop gain
-put the strip's gain error at ff_cold over 1%.
+The pair's gate capacitance sets the sampled noise. While the slice tracks,
+the held node sees the whole gate capacitance to CS, which the buffer takes
+off again once it settles in hold, so the switch's kT/C charge ends on less
+capacitance than it was taken on. The tail and pair noise on CS also reaches
+the held net through the same capacitance and is frozen with it. A shorter
+gate lowers the noise but raises the pedestal through the strip's drivers
+and lowers the loop gain. At 1.5 um the held-sample noise of the strip is
+497.6 uV at ff, 85 C, 2.97 V with fast passives and 492.1 uV at ss, 85 C,
+3.3 V with fast passives, under the 500 uV of the noise rows, and the
+pedestal through the drivers is 4.09 mV at ff_cold (doc/column_slice.md).
 
 ## Ports
 

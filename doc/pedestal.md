@@ -20,14 +20,14 @@ Each figure is one ngspice run on one thread with the gear method and a relative
 
 | Corner | Input (V) | Held (V) | Pedestal (mV) | Run folder |
 |---|---|---|---|---|
-| tt | 0.5 | 0.5005 | +0.45 | build/pedestal/sized/tt_0.5 |
-| tt | 1.25 | 1.2472 | -2.77 | build/pedestal/sized/tt_1.25 |
+| tt | 0.5 | 0.5004 | +0.43 | build/pedestal/sized/tt_0.5 |
+| tt | 1.25 | 1.2472 | -2.78 | build/pedestal/sized/tt_1.25 |
 | tt | 2.0 | 2.0001 | +0.13 | build/pedestal/sized/tt_2.0 |
-| ss_hot | 0.5 | 0.4989 | -1.14 | build/pedestal/sized/ss_hot_0.5 |
+| ss_hot | 0.5 | 0.4988 | -1.16 | build/pedestal/sized/ss_hot_0.5 |
 | ss_hot | 1.25 | 1.2470 | -3.03 | build/pedestal/sized/ss_hot_1.25 |
 | ss_hot | 2.0 | 2.0002 | +0.15 | build/pedestal/sized/ss_hot_2.0 |
-| ff_cold | 0.5 | 0.5028 | +2.83 | build/pedestal/sized/ff_cold_0.5 |
-| ff_cold | 1.25 | 1.2481 | -1.86 | build/pedestal/sized/ff_cold_1.25 |
+| ff_cold | 0.5 | 0.5028 | +2.81 | build/pedestal/sized/ff_cold_0.5 |
+| ff_cold | 1.25 | 1.2481 | -1.87 | build/pedestal/sized/ff_cold_1.25 |
 | ff_cold | 2.0 | 2.0001 | +0.10 | build/pedestal/sized/ff_cold_2.0 |
 
 The largest magnitude is 3.03 mV (ss_hot, 1.25 V), so the switch meets the 5 mV limit and misses the 2 mV stretch row.
@@ -38,21 +38,21 @@ We first ran the dummies as drawn at half the main width. They over-compensate a
 
 | Corner | Input (V) | No dummies (mV) | Half-width dummies (mV) | Run folders |
 |---|---|---|---|---|
-| tt | 0.5 | -15.61 | +6.18 | build/pedestal/bare/tt_0.5, build/pedestal/half/tt_0.5 |
-| tt | 1.25 | -14.89 | +1.11 | build/pedestal/bare/tt_1.25, build/pedestal/half/tt_1.25 |
+| tt | 0.5 | -15.64 | +6.16 | build/pedestal/bare/tt_0.5, build/pedestal/half/tt_0.5 |
+| tt | 1.25 | -14.90 | +1.11 | build/pedestal/bare/tt_1.25, build/pedestal/half/tt_1.25 |
 | tt | 2.0 | -1.57 | -1.40 | build/pedestal/bare/tt_2.0, build/pedestal/half/tt_2.0 |
-| ss_hot | 0.5 | -15.64 | +3.97 | build/pedestal/bare/ss_hot_0.5, build/pedestal/half/ss_hot_0.5 |
-| ss_hot | 1.25 | -13.74 | +0.32 | build/pedestal/bare/ss_hot_1.25, build/pedestal/half/ss_hot_1.25 |
+| ss_hot | 0.5 | -15.66 | +3.95 | build/pedestal/bare/ss_hot_0.5, build/pedestal/half/ss_hot_0.5 |
+| ss_hot | 1.25 | -13.74 | +0.33 | build/pedestal/bare/ss_hot_1.25, build/pedestal/half/ss_hot_1.25 |
 | ss_hot | 2.0 | -1.59 | -1.11 | build/pedestal/bare/ss_hot_2.0, build/pedestal/half/ss_hot_2.0 |
-| ff_cold | 0.5 | -14.75 | +9.18 | build/pedestal/bare/ff_cold_0.5, build/pedestal/half/ff_cold_0.5 |
-| ff_cold | 1.25 | -15.51 | +2.62 | build/pedestal/bare/ff_cold_1.25, build/pedestal/half/ff_cold_1.25 |
+| ff_cold | 0.5 | -14.78 | +9.16 | build/pedestal/bare/ff_cold_0.5, build/pedestal/half/ff_cold_0.5 |
+| ff_cold | 1.25 | -15.52 | +2.61 | build/pedestal/bare/ff_cold_1.25, build/pedestal/half/ff_cold_1.25 |
 | ff_cold | 2.0 | -1.51 | -1.78 | build/pedestal/bare/ff_cold_2.0, build/pedestal/half/ff_cold_2.0 |
 
-Without dummies the worst case is 15.64 mV (ss_hot, 0.5 V), and with half-width dummies 9.18 mV (ff_cold, 0.5 V).
+Without dummies the worst case is 15.66 mV (ss_hot, 0.5 V), and with half-width dummies 9.16 mV (ff_cold, 0.5 V).
 
 We then swept the dummy widths in scratch netlists, which this script does not repeat (0.15 to 0.3 um for the NMOS dummy, 0.15 to 0.45 um for the PMOS dummy) with the main devices kept at 0.6 um. The pedestal moves by about 50 to 105 mV per um of NMOS dummy width, most at 0.5 V, and by about -15 to -54 mV per um of PMOS dummy width, most at 2.0 V. A linear fit to these probes pointed to 0.22 um for the NMOS dummy and 0.165 um for the PMOS dummy, close to the kit's 0.15 um minimum width, and probes around that pair gave no smaller worst case. The PMOS dummy is drawn at 0.17 um, because the kit's generator draws widths on a 0.01 um grid and LVS compares the schematic with the drawn width.
 
-The remaining spread, from +2.83 mV (ff_cold, 0.5 V) to -3.03 mV (ss_hot, 1.25 V), follows the share of channel charge that reaches B. That share changes with the input level and the corner, so no single pair of dummy widths cancels it everywhere.
+The remaining spread, from +2.81 mV (ff_cold, 0.5 V) to -3.03 mV (ss_hot, 1.25 V), follows the share of channel charge that reaches B. That share changes with the input level and the corner, so no single pair of dummy widths cancels it everywhere.
 
 A scratch probe, also not repeated here, with the main NMOS narrowed to 0.45 um and both dummies near the minimum width reached about 2.1 to 2.4 mV, still short of the stretch row and at a higher on-resistance, so the main devices stay at 0.6 um.
 
@@ -74,10 +74,10 @@ Cox is epsroxo times the permittivity of vacuum over toxo, both from the sg13g2_
 
 The PMOS is below its threshold at 1.25 V, because its body sits at VDD, so it adds overlap coupling only.
 
-The held capacitance is 58.0 fF (capacitor 50.0 fF, buffer input 8.0 fF). The estimate is -17.10 mV against -14.89 mV simulated (build/pedestal/bare/tt_1.25), a ratio of 0.87 (simulated over estimate), inside the factor of 2.
+The held capacitance is 59.3 fF (capacitor 50.0 fF, buffer input 9.3 fF). The estimate is -16.72 mV against -14.90 mV simulated (build/pedestal/bare/tt_1.25), a ratio of 0.89 (simulated over estimate), inside the factor of 2.
 
 ## Clock skew
 
-With the sized dummies at tt and 1.25 V, and CKB rising 2 ns before CK starts to fall, the pedestal is -24.94 mV (held 1.2251 V, build/pedestal/skew/tt_1.25) against -2.77 mV with aligned clocks. The early CKB edge forms the channel of the NMOS dummy and couples through the overlaps of the main PMOS and the NMOS dummy while the main NMOS still conducts, so the source on A supplies that charge. Only the CK edge then reaches B, with the channel charge of the main NMOS and the overlap coupling of the main NMOS and the PMOS dummy.
+With the sized dummies at tt and 1.25 V, and CKB rising 2 ns before CK starts to fall, the pedestal is -24.93 mV (held 1.2251 V, build/pedestal/skew/tt_1.25) against -2.78 mV with aligned clocks. The early CKB edge forms the channel of the NMOS dummy and couples through the overlaps of the main PMOS and the NMOS dummy while the main NMOS still conducts, so the source on A supplies that charge. Only the CK edge then reaches B, with the channel charge of the main NMOS and the overlap coupling of the main NMOS and the PMOS dummy.
 
-The skewed switch is worse than the switch without dummies (-14.89 mV), so the drivers must bound how far SMPB can lead the falling edge of SMP.
+The skewed switch is worse than the switch without dummies (-14.90 mV), so the drivers must bound how far SMPB can lead the falling edge of SMP.

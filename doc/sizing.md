@@ -5,7 +5,7 @@ The sizes below are those of the sizing table, which the layout procedures and t
 
 | Device | Model | W/L (um) | Fingers |
 |---|---|---|---|
-| input_pair | sg13_hv_pmos | 8.0/1.25 | 4 |
+| input_pair | sg13_hv_pmos | 8.0/1.5 | 4 |
 | load_mirror | sg13_hv_nmos | 2.0/8.0 | 1 |
 | tail_source | sg13_hv_pmos | 4.0/4.0 | 1 |
 | cascode_mirror | sg13_hv_nmos | 2.0/4.0 | 1 |
@@ -22,7 +22,7 @@ Every current-source device must have an overdrive of 5 to 10% of VDD, and every
 
 | Run | Device | VGS-VTH (V) | % of VDD | VDS (V) | VDSAT (V) | Margin (mV) |
 |---|---|---|---|---|---|---|
-| tt 0.5 V | xbuf.xtail.xt | 0.227 | 6.9 | 2.135 | 0.208 | 1928 |
+| tt 0.5 V | xbuf.xtail.xt | 0.227 | 6.9 | 2.121 | 0.208 | 1913 |
 | tt 0.5 V | xedge.xp | 0.227 | 6.9 | 0.914 | 0.208 | 707 |
 | tt 0.5 V | xbuf.xload.xd | 0.224 | 6.8 | 0.786 | 0.211 | 575 |
 | tt 0.5 V | xbuf.xload.xo | 0.224 | 6.8 | 0.501 | 0.211 | 290 |
@@ -30,19 +30,19 @@ Every current-source device must have an overdrive of 5 to 10% of VDD, and every
 | tt 0.5 V | xedge.xm.xmd | 0.216 | 6.6 | 0.787 | 0.207 | 581 |
 | tt 0.5 V | xedge.xm.xco | 0.220 | 6.7 | 1.597 | 0.212 | 1385 |
 | tt 0.5 V | xedge.xm.xmo | 0.216 | 6.6 | 0.789 | 0.207 | 582 |
-| tt 0.5 V | xbuf.xpair.xa | -0.009 | - | 0.378 | 0.116 | 263 |
-| tt 0.5 V | xbuf.xpair.xb | -0.009 | - | 0.664 | 0.116 | 548 |
-| tt 2.0 V | xbuf.xtail.xt | 0.227 | 6.9 | 0.637 | 0.208 | 430 |
+| tt 0.5 V | xbuf.xpair.xa | 0.002 | - | 0.393 | 0.118 | 275 |
+| tt 0.5 V | xbuf.xpair.xb | 0.002 | - | 0.679 | 0.118 | 560 |
+| tt 2.0 V | xbuf.xtail.xt | 0.227 | 6.9 | 0.623 | 0.208 | 415 |
 | tt 2.0 V | xedge.xp | 0.227 | 6.9 | 0.914 | 0.208 | 707 |
 | tt 2.0 V | xbuf.xload.xd | 0.222 | 6.7 | 0.784 | 0.210 | 574 |
-| tt 2.0 V | xbuf.xload.xo | 0.223 | 6.8 | 1.998 | 0.210 | 1788 |
+| tt 2.0 V | xbuf.xload.xo | 0.223 | 6.8 | 1.999 | 0.210 | 1788 |
 | tt 2.0 V | xedge.xm.xcd | 0.221 | 6.7 | 0.999 | 0.212 | 787 |
 | tt 2.0 V | xedge.xm.xmd | 0.216 | 6.6 | 0.787 | 0.207 | 581 |
 | tt 2.0 V | xedge.xm.xco | 0.220 | 6.7 | 1.597 | 0.212 | 1385 |
 | tt 2.0 V | xedge.xm.xmo | 0.216 | 6.6 | 0.789 | 0.207 | 582 |
-| tt 2.0 V | xbuf.xpair.xa | -0.010 | - | 1.878 | 0.115 | 1763 |
-| tt 2.0 V | xbuf.xpair.xb | -0.009 | - | 0.664 | 0.116 | 549 |
-| ss_hot 0.5 V | xbuf.xtail.xt | 0.251 | 7.6 | 2.158 | 0.237 | 1921 |
+| tt 2.0 V | xbuf.xpair.xa | 0.001 | - | 1.893 | 0.118 | 1775 |
+| tt 2.0 V | xbuf.xpair.xb | 0.002 | - | 0.679 | 0.118 | 561 |
+| ss_hot 0.5 V | xbuf.xtail.xt | 0.251 | 7.6 | 2.143 | 0.237 | 1906 |
 | ss_hot 0.5 V | xedge.xp | 0.251 | 7.6 | 0.926 | 0.237 | 689 |
 | ss_hot 0.5 V | xbuf.xload.xd | 0.240 | 7.3 | 0.798 | 0.236 | 561 |
 | ss_hot 0.5 V | xbuf.xload.xo | 0.240 | 7.3 | 0.501 | 0.236 | 265 |
@@ -50,9 +50,9 @@ Every current-source device must have an overdrive of 5 to 10% of VDD, and every
 | ss_hot 0.5 V | xedge.xm.xmd | 0.233 | 7.1 | 0.800 | 0.232 | 568 |
 | ss_hot 0.5 V | xedge.xm.xco | 0.239 | 7.3 | 1.572 | 0.239 | 1334 |
 | ss_hot 0.5 V | xedge.xm.xmo | 0.233 | 7.1 | 0.801 | 0.232 | 569 |
-| ss_hot 0.5 V | xbuf.xpair.xa | -0.024 | - | 0.344 | 0.136 | 208 |
-| ss_hot 0.5 V | xbuf.xpair.xb | -0.024 | - | 0.641 | 0.136 | 505 |
-| ss_hot 2.0 V | xbuf.xtail.xt | 0.251 | 7.6 | 0.660 | 0.237 | 423 |
+| ss_hot 0.5 V | xbuf.xpair.xa | -0.010 | - | 0.360 | 0.139 | 221 |
+| ss_hot 0.5 V | xbuf.xpair.xb | -0.011 | - | 0.657 | 0.139 | 518 |
+| ss_hot 2.0 V | xbuf.xtail.xt | 0.251 | 7.6 | 0.645 | 0.237 | 408 |
 | ss_hot 2.0 V | xedge.xp | 0.251 | 7.6 | 0.926 | 0.237 | 689 |
 | ss_hot 2.0 V | xbuf.xload.xd | 0.239 | 7.2 | 0.796 | 0.235 | 561 |
 | ss_hot 2.0 V | xbuf.xload.xo | 0.239 | 7.2 | 1.998 | 0.235 | 1763 |
@@ -60,9 +60,9 @@ Every current-source device must have an overdrive of 5 to 10% of VDD, and every
 | ss_hot 2.0 V | xedge.xm.xmd | 0.233 | 7.1 | 0.800 | 0.232 | 568 |
 | ss_hot 2.0 V | xedge.xm.xco | 0.239 | 7.3 | 1.572 | 0.239 | 1334 |
 | ss_hot 2.0 V | xedge.xm.xmo | 0.233 | 7.1 | 0.801 | 0.232 | 569 |
-| ss_hot 2.0 V | xbuf.xpair.xa | -0.025 | - | 1.844 | 0.136 | 1708 |
-| ss_hot 2.0 V | xbuf.xpair.xb | -0.024 | - | 0.641 | 0.136 | 505 |
-| ff_cold 0.5 V | xbuf.xtail.xt | 0.201 | 6.1 | 2.116 | 0.175 | 1940 |
+| ss_hot 2.0 V | xbuf.xpair.xa | -0.012 | - | 1.860 | 0.139 | 1721 |
+| ss_hot 2.0 V | xbuf.xpair.xb | -0.011 | - | 0.657 | 0.139 | 518 |
+| ff_cold 0.5 V | xbuf.xtail.xt | 0.201 | 6.1 | 2.102 | 0.175 | 1927 |
 | ff_cold 0.5 V | xedge.xp | 0.201 | 6.1 | 0.898 | 0.175 | 723 |
 | ff_cold 0.5 V | xbuf.xload.xd | 0.213 | 6.5 | 0.774 | 0.187 | 587 |
 | ff_cold 0.5 V | xbuf.xload.xo | 0.213 | 6.5 | 0.501 | 0.187 | 314 |
@@ -70,22 +70,22 @@ Every current-source device must have an overdrive of 5 to 10% of VDD, and every
 | ff_cold 0.5 V | xedge.xm.xmd | 0.204 | 6.2 | 0.774 | 0.182 | 591 |
 | ff_cold 0.5 V | xedge.xm.xco | 0.205 | 6.2 | 1.627 | 0.186 | 1441 |
 | ff_cold 0.5 V | xedge.xm.xmo | 0.204 | 6.2 | 0.775 | 0.182 | 593 |
-| ff_cold 0.5 V | xbuf.xpair.xa | 0.007 | - | 0.410 | 0.093 | 318 |
-| ff_cold 0.5 V | xbuf.xpair.xb | 0.006 | - | 0.684 | 0.093 | 591 |
-| ff_cold 2.0 V | xbuf.xtail.xt | 0.201 | 6.1 | 0.617 | 0.175 | 442 |
+| ff_cold 0.5 V | xbuf.xpair.xa | 0.015 | - | 0.424 | 0.095 | 328 |
+| ff_cold 0.5 V | xbuf.xpair.xb | 0.015 | - | 0.697 | 0.095 | 602 |
+| ff_cold 2.0 V | xbuf.xtail.xt | 0.201 | 6.1 | 0.604 | 0.175 | 428 |
 | ff_cold 2.0 V | xedge.xp | 0.201 | 6.1 | 0.898 | 0.175 | 723 |
 | ff_cold 2.0 V | xbuf.xload.xd | 0.211 | 6.4 | 0.772 | 0.186 | 586 |
-| ff_cold 2.0 V | xbuf.xload.xo | 0.212 | 6.4 | 1.998 | 0.186 | 1812 |
+| ff_cold 2.0 V | xbuf.xload.xo | 0.212 | 6.4 | 1.999 | 0.186 | 1812 |
 | ff_cold 2.0 V | xedge.xm.xcd | 0.206 | 6.3 | 0.967 | 0.186 | 781 |
 | ff_cold 2.0 V | xedge.xm.xmd | 0.204 | 6.2 | 0.774 | 0.182 | 591 |
 | ff_cold 2.0 V | xedge.xm.xco | 0.205 | 6.2 | 1.627 | 0.186 | 1441 |
 | ff_cold 2.0 V | xedge.xm.xmo | 0.204 | 6.2 | 0.775 | 0.182 | 593 |
-| ff_cold 2.0 V | xbuf.xpair.xa | 0.005 | - | 1.910 | 0.092 | 1818 |
-| ff_cold 2.0 V | xbuf.xpair.xb | 0.006 | - | 0.684 | 0.093 | 591 |
+| ff_cold 2.0 V | xbuf.xpair.xa | 0.014 | - | 1.924 | 0.095 | 1829 |
+| ff_cold 2.0 V | xbuf.xpair.xb | 0.015 | - | 0.697 | 0.095 | 602 |
 
 Lowest overdrive 6.10% of VDD (xbuf.xtail.xt, ff_cold 2.0 V).
 Highest overdrive 7.62% of VDD (xbuf.xtail.xt, ss_hot 0.5 V).
-Least VDS margin 208 mV (xbuf.xpair.xa, ss_hot 0.5 V).
+Least VDS margin 221 mV (xbuf.xpair.xa, ss_hot 0.5 V).
 
 The rule holds at every corner and input level.
 
@@ -95,19 +95,19 @@ The specification covers -40 to 85 C and 3.3 V +-10%, which the three corners ab
 
 | Crossing | Process | Temperature (C) | VDD (V) | Rule at 0.5 V | Rule at 2.0 V | Rule holds (V) |
 |---|---|---|---|---|---|---|
-| ss_cold | ss | -40 | 3.3 | pass, xbuf.xload.xo 308 mV | pass, xbuf.xtail.xt 330 mV | 0.50 to 2.00 |
-| ss_cold_low | ss | -40 | 2.97 | pass, xbuf.xload.xo 308 mV | fail, xbuf.xtail.xt 1 mV | 0.50 to 1.95 |
-| ff_hot | ff | 85 | 3.3 | pass, xbuf.xpair.xa 206 mV | pass, xbuf.xpair.xb 402 mV | 0.50 to 2.00 |
-| ff_hot_low | ff | 85 | 2.97 | pass, xbuf.xpair.xa 206 mV | pass, xbuf.xtail.xt 202 mV | 0.50 to 2.00 |
+| ss_cold | ss | -40 | 3.3 | pass, xbuf.xload.xo 308 mV | pass, xbuf.xtail.xt 318 mV | 0.50 to 2.00 |
+| ss_cold_low | ss | -40 | 2.97 | pass, xbuf.xload.xo 308 mV | fail, xbuf.xtail.xt -11 mV | 0.50 to 1.93 |
+| ff_hot | ff | 85 | 3.3 | pass, xbuf.xpair.xa 220 mV | pass, xbuf.xpair.xb 416 mV | 0.50 to 2.00 |
+| ff_hot_low | ff | 85 | 2.97 | pass, xbuf.xpair.xa 220 mV | pass, xbuf.xtail.xt 186 mV | 0.50 to 2.00 |
 
 ## Settling
 
-The column-bus model is the Elmore sum of the ladder in "Analog readout circuits for a filterless color CMOS image sensor", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer slews over the 1.5 V step until the error is down to slew rate times time constant, then settles linearly to 0.7%. Its load is 220 fF, the 100 fF standard load, 20 fF of output wiring and the 100 fF of the slice's two band-limiting cap_array instances, plus its own input capacitance from equation (D.11) of Appendix D (8.0 fF for the pair device). The tail current is the hand value above. The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance.
+The column-bus model is the Elmore sum of the ladder in "Analog readout circuits for a filterless color CMOS image sensor", Appendix B.1, equations (B.1) and (B.2), for 240 segments, with 4.96 time constants to 99.3%. The buffer slews over the 1.5 V step until the error is down to slew rate times time constant, then settles linearly to 0.7%. Its load is 220 fF, the 100 fF standard load, 20 fF of output wiring and the 100 fF of the slice's two band-limiting cap_array instances, plus its own input capacitance from equation (D.11) of Appendix D (9.3 fF for the pair device). The tail current is the hand value above. The on-resistance is the worst of 0.5, 1.25 and 2.0 V from benches/switch_ron.sp (folders build/sizing/ron/CORNER_VIN), and gm/ID is that of the pair device at the worse input end, from the operating points above. C_X is the load of one off segment, from a 1 MHz ac run of benches/segment_load.sp on the extracted bus_segment (signoff extract) at the worst of 0.5, 1.25 and 2.0 V (folders build/sizing/segment/CORNER_VIN). The segment resistance is the hand estimate of sizing/analysis.tcl, because the extracted segment carries no wire resistance.
 
 | Corner | C_X (fF) | R_on (kohm) | gm/ID (1/V) | Bus (ns) | Buffer at 1 uA (ns) | Total (ns) | Least tail (uA) | Largest pair area (um2) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.87 | 7.22 | 17.4 | 22 | 379 | 401 | 0.387 | 440 |
-| ss_hot | 1.89 | 10.70 | 14.7 | 33 | 391 | 424 | 0.404 | 404 |
-| ff_cold | 1.84 | 4.49 | 21.5 | 14 | 367 | 382 | 0.372 | 475 |
+| tt | 1.87 | 7.22 | 16.5 | 23 | 384 | 407 | 0.393 | 447 |
+| ss_hot | 1.89 | 10.70 | 14.0 | 33 | 397 | 430 | 0.410 | 410 |
+| ff_cold | 1.84 | 4.49 | 20.4 | 15 | 372 | 386 | 0.377 | 484 |
 
-The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 10 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch.
+The least tail current is what the 1 us budget alone asks for. The tail_current row asks for 0.5 uA or more, and the noise row wants more gm, so the tail stays at 1 uA. The largest pair area is far above the 12 um2 of each pair device, so the settling budget does not limit the pair, and its size is set by offset, noise and the 12 um pitch.
