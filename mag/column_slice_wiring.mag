@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1798163561
+timestamp 1798164368
 << checkpaint >>
 rect -1980 7527 4370 8580
 rect -1988 4194 4370 7527
@@ -27,10 +27,10 @@ rect 548 1820 608 1830
 rect 548 1780 558 1820
 rect 598 1780 608 1820
 rect 548 1770 608 1780
-rect 548 1450 608 1460
-rect 548 1410 558 1450
-rect 598 1410 608 1450
-rect 548 1400 608 1410
+rect 548 1456 608 1466
+rect 548 1416 558 1456
+rect 598 1416 608 1456
+rect 548 1406 608 1416
 rect 996 1196 1078 1256
 rect 548 1080 608 1090
 rect 548 1040 558 1080
@@ -60,7 +60,7 @@ rect 548 60 608 70
 << via1 >>
 rect 380 2144 420 2184
 rect 558 1780 598 1820
-rect 558 1410 598 1450
+rect 558 1416 598 1456
 rect 558 1040 598 1080
 rect 558 840 598 880
 rect 2182 504 2222 544
@@ -105,10 +105,10 @@ rect 540 1820 616 1838
 rect 540 1780 558 1820
 rect 598 1780 616 1820
 rect 540 1762 616 1780
-rect 540 1450 616 1468
-rect 540 1410 558 1450
-rect 598 1410 616 1450
-rect 540 1392 616 1410
+rect 540 1456 616 1474
+rect 540 1416 558 1456
+rect 598 1416 616 1456
+rect 540 1398 616 1416
 rect 132 1200 208 1218
 rect 132 1160 150 1200
 rect 190 1160 208 1200

@@ -114,11 +114,11 @@ proc coitile::column_slice_wiring_draw {{params {}}} {
     # the pair's INP line, which it meets below the pair's lowest A unit. A
     # second Metal2 pad on B, between the dummies' gate lines, is placed where
     # the extracted couplings of SMPB and SMP onto the held node come out
-    # about 0.02 fF apart. Their difference sets the pedestal, the SMPB lag of
+    # about 0.014 fF apart. Their difference sets the pedestal, the SMPB lag of
     # the strip's drivers pushes it the other way, and this balance keeps both
     # the pedestal at 1.25 V and the driven pedestal inside their rows.
     set held_y [expr {$switch_top - 0.26}]
-    stack $bar_x [expr {$read_top + 2.52}] 1 2
+    stack $bar_x [expr {$read_top + 2.55}] 1 2
     set held_land [dict get $plan held_land]
     set inp_x [lindex $at(pair_inp) 0]
     set inp_y [expr {$pair_bottom + 5.25}]

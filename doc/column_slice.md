@@ -88,10 +88,13 @@ The pedestal is set by the difference of the couplings from SMPB and SMP
 onto the held node, because the two phases switch in opposite directions.
 The held node carries a second Metal2 pad on B of the sample switch,
 between the gate lines of its two dummies, at the height where SMPB couples
-0.235 fF and SMP 0.215 fF. With SMP 0.071 fF below SMPB, the pedestal at
+0.235 fF and SMP 0.221 fF. With SMP 0.071 fF below SMPB, the pedestal at
 1.25 V was near zero but the driven pedestal reached 6.2 mV, because the
 drivers' SMPB lags SMP. With SMP 0.028 fF above SMPB the driven pedestal was
-within 2.6 mV but the pedestal at 1.25 V reached -5.6 mV.
+within 2.6 mV but the pedestal at 1.25 V reached -5.6 mV. The pad's
+height is set for the 8/1.5 um pair: 0.03 um lower, the driven pedestal at
+ff, 85 C, 2.97 V with fast passives read 5.03 mV, and 0.1 um lower 5.47 mV
+(fault held_pad_low), against 4.75 mV as drawn and the 5 mV of its row.
 
 ## Strip
 
@@ -180,21 +183,23 @@ benches/pedestal_driven.sp runs the extracted column_strip16 from an ideal
 1 ns SMP at the strip's port, with the column bus on column 15 and the other
 columns at 1.25 V with RD open. It takes the skew on the strip's rails.
 The figures are from `signoff run signoff/slice.toml` on the commit that set
-the pair to 8/1.5 um.
+the held node's pad for the 8/1.5 um pair.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| skew_ns | clock_skew | 0 to 0.5 ns | 0.218 | 0.272 | 0.155 |
-| driven_max_mv | pedestal_driven | 5 mV max | 3.22 | 2.95 | 4.09 |
-| driven_max_mv | pedestal_driven_stretch | 2 mV max (stretch) | 3.22 | 2.95 | 4.09 |
-| low_mv (0.5 V) | | | +0.69 | +0.12 | +1.62 |
-| high_mv (2.0 V) | | | +3.22 | +2.95 | +4.09 |
+| skew_ns | clock_skew | 0 to 0.5 ns | 0.219 | 0.272 | 0.155 |
+| driven_max_mv | pedestal_driven | 5 mV max | 2.92 | 2.67 | 3.51 |
+| driven_max_mv | pedestal_driven_stretch | 2 mV max (stretch) | 2.92 | 2.67 | 3.51 |
+| low_mv (0.5 V) | | | +0.40 | -0.14 | +1.33 |
+| high_mv (2.0 V) | | | +2.92 | +2.67 | +3.51 |
 
-The driven pedestal misses the 2 mV stretch row at every corner, by most at
-ff_cold. It is largest at 2.0 V input, where the PMOS dummy on SMP turns on
-while the main PMOS, on the later SMPB, still conducts.
+At ff, 85 C, 2.97 V with fast passives, the row pedestal_driven_ff_hot_low
+reads 4.75 mV against 5 mV (-0.21 mV at 0.5 V, +4.75 mV at 2.0 V, skew
+0.280 ns). The driven pedestal misses the 2 mV stretch row at every corner,
+by most at ff_cold. It is largest at 2.0 V input, where the PMOS dummy on
+SMP turns on while the main PMOS, on the later SMPB, still conducts.
 
-Both sample edges of a run give the same skew within 7 ps. The bench takes
+Both sample edges of a run give the same skew within 6 ps. The bench takes
 the worse edge as the one nearer an end of the window and prints the
 smaller and the larger skew as skew_min_ns and skew_max_ns.
 
@@ -220,15 +225,15 @@ carries the pedestal through the drivers, the coupling of every COL move
 onto the held nodes, the previous column's level on OUT, and the clock
 rails' kick into all sixteen columns at once.
 
-From `signoff run signoff/slice.toml` on the commit that set the pair to 8/1.5 um
+From `signoff run signoff/slice.toml` on the commit that set the held node's pad for the 8/1.5 um pair
 (build/signoff/slice/spec/values.csv):
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain_error_pct | strip_gain_error | 1.0% max | 0.820 | 0.726 | 0.988 |
-| offset_mv | strip_offset | 20 mV max | 10.59 | 8.69 | 13.43 |
+| gain_error_pct | strip_gain_error | 1.0% max | 0.821 | 0.727 | 0.991 |
+| offset_mv | strip_offset | 20 mV max | 10.31 | 8.42 | 13.14 |
 
-The strip gain error at ff_cold keeps 1.2% of its limit. A shorter pair
+The strip gain error at ff_cold keeps 0.9% of its limit. A shorter pair
 lowers the loop gain and raises it (1.019% with an 8/1 um pair). On C0 (commit
 97207c0) it was 0.75% there, and the COL coupling of this floor plan (below)
 accounts for most of the rise. We have not separated the shares of the
@@ -310,7 +315,7 @@ SR tau, instead. The hand model in sizing/settling.tcl uses the same form.
 
 ## Measured figures
 
-From `signoff run signoff/slice.toml` on the commit that set the pair to 8/1.5 um (build/signoff/slice/spec/values.csv).
+From `signoff run signoff/slice.toml` on the commit that set the held node's pad for the 8/1.5 um pair (build/signoff/slice/spec/values.csv).
 Crossings run the settling and gain benches over the whole 0.5 to 2.0 V
 range. The noise figures of the strip are under Noise.
 
@@ -319,14 +324,14 @@ range. The noise figures of the strip are under Noise.
 | settling | Settling (ns) | 1000 max | 465 | 498 | 434 |
 | supply_current | Supply current a column (uA) | 2.0 max | 1.127 | 1.127 | 1.127 |
 | tail_current | Tail current (uA) | 0.5 to 2.0 | 1.002 | 1.002 | 1.002 |
-| gain_error | Gain error (%) | 1.0 max | 0.56 | 0.52 | 0.65 |
+| gain_error | Gain error (%) | 1.0 max | 0.57 | 0.52 | 0.65 |
 | gain_error_late_read | Gain error, late read (%) | 1.0 max | 0.57 | 0.52 | 0.65 |
-| offset_late_read | Offset, late read (mV) | 20 max | 6.21 | 5.80 | 6.40 |
-| noise | Noise (uV rms) | 500 max | 429.6 | 448.1 | 403.7 |
-| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 3.60 | 3.61 | 3.30 |
-| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -2.89 | -2.65 | -3.56 |
-| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.059 | 0.744 | 0.083 |
-| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.265 | +0.268 | +0.237 |
+| offset_late_read | Offset, late read (mV) | 20 max | 6.53 | 6.11 | 6.73 |
+| noise | Noise (uV rms) | 500 max | 429.6 | 448.0 | 403.7 |
+| pedestal | Pedestal, worse of 0.5 and 2.0 V (mV) | 2.0 max (stretch) | 3.89 | 3.88 | 3.59 |
+| pedestal_mid | Pedestal at 1.25 V (mV) | -5 to 5 | -3.21 | -2.95 | -3.92 |
+| droop | Droop over 100 us (mV) | 1.0 max (stretch) | 0.034 | 0.750 | 0.090 |
+| pedestal_slope | Pedestal slope (%) | -0.5 to 0.5 | +0.261 | +0.266 | +0.231 |
 | coupling | COL coupling (V/V) | 0.005 max | 0.0035 | 0.0032 | 0.0038 |
 | supply_current_held | Supply current a column over a hold (uA) | 2.0 max | 1.127 | 1.127 | 1.127 |
 | settling_linear | Linear time constant (ns) | 201 max | 38.8 | 47.2 | 30.9 |
@@ -346,12 +351,13 @@ clock drivers adding picoamps).
 | ss, -40 C, 2.97 V | gain_error_ss_cold_low | 1.0% max | 0.51% |
 | ff, 85 C, 2.97 V | settling_ff_hot_low | 1000 ns max | 465 ns |
 | ff, 85 C, 2.97 V | gain_error_ff_hot_low | 1.0% max | 0.59% |
+| ff, 85 C, 2.97 V, fast passives | pedestal_driven_ff_hot_low | 5 mV max | 4.75 mV |
 | ff, 85 C, 2.97 V, fast passives | noise_ff_hot_low (signoff/slice_noise.toml) | 500 uV max | 497.6 uV |
 | ss, 85 C, 3.3 V, fast passives | noise_ss_hot_fast (signoff/slice_noise.toml) | 500 uV max | 492.1 uV |
 
 The pedestal misses the 2 mV stretch row at every corner. The dummies were
 sized on the schematic bench of doc/pedestal.md, with an ideal source on A, where the worst case was 3.0 mV. The extracted slice
-sees the column bus on A and 0.215 fF from SMP and 0.235 fF from SMPB to the
+sees the column bus on A and 0.221 fF from SMP and 0.235 fF from SMPB to the
 held node in its wiring, balanced as described under Wiring. The COL
 coupling of 0.0032 to 0.0038 V/V, against 0.0023 to 0.0028 V/V on C0, comes
 from the 0.21 fF that the extraction finds from COL to the held node (0.15 fF
@@ -408,9 +414,9 @@ would see.
 
 noise_check tests the method at tt. On a 10 kohm, 50 fF RC the probe and
 integrator give 0.999 of sqrt(kTC), and a 200 nA, 1.5 ns kick into CS that
-ends 0.2 ns before the switch opens moves the settled output by 1247 uV,
-against 1249 uV from the probed charge over the hold capacitance (ratio
-1.002).
+ends 0.2 ns before the switch opens moves the settled output by 1245 uV,
+against 1248 uV from the probed charge over the hold capacitance (ratio
+1.003).
 
 The pair's gate length is 1.5 um. In track the held node sees the pair's
 gate capacitance to CS, which the buffer takes off once it settles in hold,
@@ -423,15 +429,15 @@ pair 20% and the load and read switch the rest.
 
 | Condition | Hold capacitance (fF) | Sampled (uV) | Hold (uV) | Total (uV) |
 |---|---|---|---|---|
-| tt | 60.8 | 358.1 | 236.8 | 429.3 |
+| tt | 60.8 | 358.0 | 236.8 | 429.3 |
 | ss_hot | 66.0 | 365.6 | 258.5 | 447.7 |
-| ff_cold | 55.6 | 344.1 | 210.4 | 403.3 |
+| ff_cold | 55.6 | 344.0 | 210.4 | 403.3 |
 | ff, 85 C, 2.97 V, fast passives | 55.8 | 418.6 | 269.1 | 497.6 |
 | ss, 85 C, 3.3 V, fast passives | 56.2 | 412.5 | 268.4 | 492.1 |
 
 From `signoff run signoff/slice_noise.toml` (the extracted strip, column 0,
-build/signoff/slice_noise/spec/noise_strip/) on the commit that set the pair
-to 8/1.5 um, at 0.5 V input. The two crossings need corners of their own,
+build/signoff/slice_noise/spec/noise_strip/) on the commit that set the held
+node's pad for the 8/1.5 um pair, at 0.5 V input. The two crossings need corners of their own,
 because a row can move a corner's temperature and supply but not its
 passives. The noise row of signoff/slice.toml runs benches/noise.sp, the
 same method on sixteen extracted slices and edge_left, and reads within
@@ -443,11 +449,12 @@ The droop bench holds 0.5 V and 2.0 V for 100 us with COL at the other end
 and reads OUT at both ends of the hold. At 0.5 V the held node leaks up at
 every corner, toward COL 1.5 V above it. At 2.0 V it leaks up at ss_hot and
 slightly down at tt and ff_cold. The stretch row is met at every
-corner, by the least margin at ss_hot (0.80 mV against 1 mV). The confirming
+corner, by the least margin at ss_hot (0.75 mV against 1 mV). The confirming
 bench holds the node at the same levels from a source and divides its current
 times 100 us by the node's capacitance, which the same source gives at 10 kHz
 (55 to 66 fF over the corners, the array with the gate and wiring). The two agree
-within a factor of 1.02 to 1.13.
+within 7% at each corner (0.034 against 0.033 mV at tt, 0.750 against
+0.761 mV at ss_hot, 0.090 against 0.084 mV at ff_cold).
 
 ## Crossings
 

@@ -66,7 +66,8 @@ gate lowers the noise but raises the pedestal through the strip's drivers
 and lowers the loop gain. At 1.5 um the held-sample noise of the strip is
 497.6 uV at ff, 85 C, 2.97 V with fast passives and 492.1 uV at ss, 85 C,
 3.3 V with fast passives, under the 500 uV of the noise rows, and the
-pedestal through the drivers is 4.09 mV at ff_cold (doc/column_slice.md).
+pedestal through the drivers is 3.51 mV at ff_cold and 4.75 mV at ff, 85 C,
+2.97 V with fast passives, under its 5 mV (doc/column_slice.md).
 
 ## Ports
 
