@@ -24,6 +24,7 @@ sign-off ends in FAIL or ERROR.
 | 2026-12-24 | the same, commit c62c437, while eight other jobs ran on the machine's other six cores | the line buffer drawn, with the short pattern at three corners and two supply ends and the rbl_opened fault (eight pattern runs): 1101 s of the slice's spec check, 684 s of its faults check, 523 s of the line buffer's spec check and 366 s of its faults check | 2795 s |
 | 2026-12-24 | the same, commit 4f1b836, while up to six other jobs ran on the machine's other six cores | the same, with the line buffer's notes: 553 s of the line buffer's spec check and 380 s of its faults check | 2932 s |
 | 2026-12-24 | two clean clones on this machine at once, pinned to cores 0 and 1 (commit 02a49c2) and 2 and 3 (commit 5037e61), empty HOME | the noise benches on the charge method (three input levels a run, and noise_check's two transients at tt) in place of the 400-sample transients, and signoff/slice_noise.toml: for 5037e61, 1316 s of the slice's spec check, 818 s of its faults check, 124 s of slice_noise's DRC and spec, 910 s of the line buffer's spec check and 701 s of its faults check | 3783 s and 3964 s |
+| 2026-12-25 | this machine with the run pinned to 2 cores (taskset -c 0,1), clean clone, empty HOME, no other heavy job on the machine, commit 3ace181 | the 8/1.5 um pair, the crossing row pedestal_driven_ff_hot_low and the fault held_pad_low: 914 s of the slice's spec check, 493 s of its faults check, 44 s of slice_noise's spec, 584 s of the line buffer's spec check and 410 s of its faults check | 2590 s |
 
 The two runs of 02a49c2 and 5037e61 shared the machine's memory and disk with
 each other, and the line buffer's checks, which this change does not touch,
