@@ -153,7 +153,7 @@ Each figure is the worst over tt, ss_hot, ff_cold and the crossings ss_cold_low 
 | C7 | both switches beside the tail in fingers, pair 6.8/1.25, 2 fingers | 29.92 | 359.0 | 478 (ss_hot) | 1.002 (ff_cold) | 0.60 (ff_cold) | 12.6 (tt) | 13.5 (tt) | 454.0 (ff_hot_low) | -4.97 (tt) | 0.0030 (ff_cold) | 5.06 (ss_hot) | 0.874 (ss_hot) | hand |
 | C8 | both switches turned, one over the other beside the turned tail | 31.45 | 377.4 | 483 (ss_hot) | 1.002 (ff_cold) | 0.56 (ff_cold) | 11.4 (tt) | 12.6 (tt) | 469.3 (ff_hot_low) | -4.79 (tt) | 0.0029 (ff_cold) | 4.88 (ss_hot) | 0.844 (ss_hot) | hand |
 | C8 | |  | 413.4 | 505 | 1.002 | 0.60 | 7.0 | 10.7 | 494.3 | -3.12 | 0.0037 | 3.93 | 0.800 | signoff run signoff/slice.toml, commit 8d3e9d8 |
-| C8 | |  | 394.8 | 498 | 1.127 | 0.65 | 7.2 | 11.1 | 448.0 | -3.92 | 0.0038 | 3.89 | 0.750 | signoff run signoff/slice.toml, pair 8/1.5 um |
+| C8 | |  | 394.8 | 498 | 1.127 | 0.65 | 7.2 | 11.1 | 448.0 | -3.92 | 0.0038 | 3.89 | 0.750 | signoff run signoff/slice.toml, commit 3ace181 |
 | C9 | both switches turned, one over the other beside the turned tail, pair 6.8/1.5, 2 fingers | 27.69 | 332.3 | 485 (ss_hot) | 1.002 (ff_cold) | 0.58 (ff_cold) | 12.0 (tt) | 13.1 (tt) | 466.7 (ff_hot_low) | -4.89 (tt) | 0.0030 (ff_cold) | 4.98 (ss_hot) | 0.860 (ss_hot) | hand |
 | C9 | |  | | | | | | | | | | | | | signoff, not run yet |
 

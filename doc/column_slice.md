@@ -182,8 +182,7 @@ the 5 mV of the pedestal_driven row.
 benches/pedestal_driven.sp runs the extracted column_strip16 from an ideal
 1 ns SMP at the strip's port, with the column bus on column 15 and the other
 columns at 1.25 V with RD open. It takes the skew on the strip's rails.
-The figures are from `signoff run signoff/slice.toml` on the commit that set
-the held node's pad for the 8/1.5 um pair.
+The figures are from `signoff run signoff/slice.toml` on commit 3ace181.
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -225,7 +224,7 @@ carries the pedestal through the drivers, the coupling of every COL move
 onto the held nodes, the previous column's level on OUT, and the clock
 rails' kick into all sixteen columns at once.
 
-From `signoff run signoff/slice.toml` on the commit that set the held node's pad for the 8/1.5 um pair
+From `signoff run signoff/slice.toml` on commit 3ace181
 (build/signoff/slice/spec/values.csv):
 
 | Figure | Row | Limit | tt | ss_hot | ff_cold |
@@ -315,7 +314,7 @@ SR tau, instead. The hand model in sizing/settling.tcl uses the same form.
 
 ## Measured figures
 
-From `signoff run signoff/slice.toml` on the commit that set the held node's pad for the 8/1.5 um pair (build/signoff/slice/spec/values.csv).
+From `signoff run signoff/slice.toml` on commit 3ace181 (build/signoff/slice/spec/values.csv).
 Crossings run the settling and gain benches over the whole 0.5 to 2.0 V
 range. The noise figures of the strip are under Noise.
 
@@ -436,8 +435,8 @@ pair 20% and the load and read switch the rest.
 | ss, 85 C, 3.3 V, fast passives | 56.2 | 412.5 | 268.4 | 492.1 |
 
 From `signoff run signoff/slice_noise.toml` (the extracted strip, column 0,
-build/signoff/slice_noise/spec/noise_strip/) on the commit that set the held
-node's pad for the 8/1.5 um pair, at 0.5 V input. The two crossings need corners of their own,
+build/signoff/slice_noise/spec/noise_strip/) on commit 3ace181,
+at 0.5 V input. The two crossings need corners of their own,
 because a row can move a corner's temperature and supply but not its
 passives. The noise row of signoff/slice.toml runs benches/noise.sp, the
 same method on sixteen extracted slices and edge_left, and reads within

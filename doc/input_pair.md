@@ -43,8 +43,7 @@ net must keep 1.8 um away (NW.b1), which the tiler has to respect.
 
 ## Figures
 
-From `signoff run signoff/slice.toml` on this cell, at the commit that set
-the gate length to 1.5 um:
+From `signoff run signoff/slice.toml` on this cell, at commit 3ace181:
 
 | Figure | Value |
 |---|---|
